@@ -1,0 +1,80 @@
+#!/usr/bin/env python3
+"""Bench figures from ngspice data files."""
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from dulmera import measure  # noqa: E402
+
+# alive window of the core
+VREF_MIN = 0.4
+VREF_MAX = 0.6
+IQ1_MIN = 40e-9
+
+# stop time of both start-up transients
+TRAN_STOP = 150e-6
+
+
+def check_complete(time, stop):
+    if time[-1] < stop * 0.999:
+        raise measure.MeasureError(f"transient stopped early at {time[-1] * 1e6:.2f} us")
+
+
+def check_alive(vref, iq1, where):
+    if not VREF_MIN <= vref <= VREF_MAX:
+        raise measure.MeasureError(f"{where}: core not alive, VREF = {vref:.4f} V")
+    if iq1 < IQ1_MIN:
+        raise measure.MeasureError(f"{where}: core not alive, Q1 carries {iq1 * 1e9:.1f} nA")
+
+
+def startup(folder):
+    data = measure.read_wrdata(folder / "startup.txt")
+    time = data["time"]
+    vref = data["v(vref)"]
+    check_complete(time, TRAN_STOP)
+    check_alive(vref[-1], data["iq1"][-1], "end of the start-up run")
+
+    # idle current over the last 50 us
+    idd = measure.average(time, data["isup"], time[-1] - 50e-6, time[-1])
+    settle = measure.settle_time(time, vref, 0.0, band=0.01)
+    print(f"settle_us = {settle * 1e6:.4g}")
+    print(f"idd_ua = {idd * 1e6:.5g}")
+    print(f"vref_v = {vref[-1]:.6g}")
+
+
+def static(folder):
+    data = measure.read_wrdata(folder / "static.txt")
+    time = data["time"]
+    vref = data["v(vref)"]
+    check_complete(time, TRAN_STOP)
+    check_alive(vref[-1], data["iq1"][-1], "end of the static start-up run")
+    print(f"settle_static_us = {measure.settle_time(time, vref, 0.0, band=0.01) * 1e6:.4g}")
+
+
+def loop(folder):
+    data = measure.read_wrdata(folder / "loop.txt")
+    check_alive(float(np.real(data["vref"][0])), float(np.real(data["iq1"][0])), "loop operating point")
+    frequency = np.real(data["frequency"])
+    gain = data["loopgain"]
+    print(f"pm_deg = {measure.phase_margin_deg(frequency, gain):.4g}")
+    print(f"ugf_khz = {measure.unity_gain_hz(frequency, gain) / 1e3:.4g}")
+    print(f"dc_gain_db = {20 * np.log10(abs(gain[0])):.4g}")
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    kinds = {"startup": startup, "static": static, "loop": loop}
+    try:
+        kinds[sys.argv[1]](folder)
+    except (measure.MeasureError, KeyError, IndexError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(2)
+
+
+if __name__ == "__main__":
+    main()

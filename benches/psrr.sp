@@ -1,0 +1,56 @@
+* Dulmera supply rejection
+.include $ROOT/spice/dulmera.spice
+
+* supply with the ripple, through 1 ohm
+Vsup vsup 0 dc {vdd} ac 1
+Rsup vsup vdd 1
+
+* mid-scale codes, bits at 1 follow the supply
+Vhi hi 0 dc {vdd} ac 1
+Vlo lo 0 0
+Rs0 lo slope0 1k
+Rs1 lo slope1 1k
+Rs2 lo slope2 1k
+Rs3 lo slope3 1k
+Rs4 lo slope4 1k
+Rs5 lo slope5 1k
+Rs6 lo slope6 1k
+Rs7 hi slope7 1k
+Rv0 lo value0 1k
+Rv1 lo value1 1k
+Rv2 lo value2 1k
+Rv3 lo value3 1k
+Rv4 lo value4 1k
+Rv5 lo value5 1k
+Rv6 lo value6 1k
+Rv7 hi value7 1k
+
+Xdut vdd 0 vref slope0 slope1 slope2 slope3 slope4 slope5 slope6 slope7
++ value0 value1 value2 value3 value4 value5 value6 value7 dulmera
+
+* next stage: a PMOS pair's gates and 2 pF of wire
+Vload vload 0 {vdd}
+Rtail vload tail 2meg
+Xin1 0 vref tail vload sg13_hv_pmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xin2 0 vref tail vload sg13_hv_pmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Cwire vref 0 2p
+
+* operating point hint near the live state
+.nodeset v(xdut.vg)={vdd-1.3} v(xdut.va)=0.62 v(xdut.vb)=0.62 v(xdut.vc)=0.63 v(xdut.xgain.x)=0.74 v(vref)=0.5
++ v(xdut.xgain.tail)={vdd-1.96} v(xdut.xgain.n1)=0.74 v(xdut.xstart.s)=0.012 v(xdut.r1)=0.015 v(xdut.vsw)={vdd-0.62}
+
+.control
+set num_threads=1
+op
+let iq1 = @q.xdut.xcore.xq1_0.qnpn13g2[ic] + @q.xdut.xcore.xq1_1.qnpn13g2[ic]
+if (v(vref) < 0.4) | (v(vref) > 0.6) | (iq1 < 40n)
+  echo "error: core not alive"
+  quit 1
+end
+ac dec 20 1 1meg
+meas ac gain100 find vdb(vref) at=100
+let psrr = -gain100
+echo "psrr_100hz_db = $&psrr"
+quit
+.endc
+.end

@@ -1,0 +1,250 @@
+#!/usr/bin/env python3
+"""Trim bench: the production procedure on simulated tester readings."""
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from dulmera import measure, trim  # noqa: E402
+
+# tester code pairs, mid-scale and the supplies read after trim
+PAIR_A = (64, 128)
+PAIR_B = (192, 128)
+MID = (128, 128)
+SUPPLIES = (2.3, 3.3, 3.6)
+
+# alive window of the core, as in the other benches
+VREF_MIN = 0.4
+VREF_MAX = 0.6
+IQ1_MIN = 40e-9
+
+# design constants of the procedure
+P_RATIO = trim.P_RATIO
+RESIDUAL = 4.0e-4
+
+# sweep grids from 27 degC outward; the stops sit just past the ends so rounding keeps them
+HOT_POINTS = 15
+COLD_POINTS = 11
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
+    return (pathlib.Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
+            os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))
+
+
+def code_bits(prefix, code):
+    return [(f"V{prefix}{bit}", (code >> bit) & 1) for bit in range(8)]
+
+
+def fixture(vdd, slope, value):
+    lines = [
+        "* supply through 1 ohm",
+        f"Vsup vsup 0 {vdd}",
+        "Rsup vsup vdd 1",
+        "",
+        "* code pins through 1 kOhm",
+    ]
+    for prefix, pin, code in (("s", "slope", slope), ("v", "value", value)):
+        for bit in range(8):
+            level = vdd if (code >> bit) & 1 else 0
+            lines.append(f"V{prefix}{bit} d{prefix}{bit} 0 {level}")
+            lines.append(f"R{prefix}{bit} d{prefix}{bit} {pin}{bit} 1k")
+    pins = " ".join(f"slope{bit}" for bit in range(8)) + " " + " ".join(f"value{bit}" for bit in range(8))
+    lines += [
+        "",
+        f"Xdut vdd 0 vref {pins} dulmera",
+        "",
+        "* next stage: a PMOS pair's gates and 2 pF of wire",
+        f"Vload vload 0 {vdd}",
+        "Rtail vload tail 2meg",
+        "Xin1 0 vref tail vload sg13_hv_pmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u",
+        "Xin2 0 vref tail vload sg13_hv_pmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u",
+        "Cwire vref 0 2p",
+    ]
+    return "\n".join(lines)
+
+
+def alter_codes(vdd, slope, value):
+    lines = []
+    for prefix, code in (("s", slope), ("v", value)):
+        for name, bit in code_bits(prefix, code):
+            lines.append(f"alter {name} dc={vdd if bit else 0}")
+    return lines
+
+
+SAVE = "save v(vref) @q.xdut.xcore.xq1_0.qnpn13g2[ic] @q.xdut.xcore.xq1_1.qnpn13g2[ic]"
+IQ1 = "let iq1 = @q.xdut.xcore.xq1_0.qnpn13g2[ic] + @q.xdut.xcore.xq1_1.qnpn13g2[ic]"
+
+
+def sweeps(tag):
+    """Control lines for two temperature sweeps from 27 degC outward."""
+    return [
+        "dc temp 27 125.001 7",
+        IQ1,
+        f"wrdata {tag}_hot.txt v(vref) iq1",
+        "dc temp 27 -40.001 -6.7",
+        IQ1,
+        f"wrdata {tag}_cold.txt v(vref) iq1",
+    ]
+
+
+def run_deck(folder, name, header, netlist, body, control):
+    deck = "\n".join([
+        f"* Dulmera trim bench, {name}",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'spice' / 'dulmera.spice'}",
+        "",
+        body,
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        *control,
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ])
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    print(f"running {name}", flush=True)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "rror" in result.stdout + result.stderr:
+        raise BenchError(f"ngspice failed on {name}, see {name}.log")
+
+
+def read_sweep(folder, tag):
+    """Join the two sweeps of one run, checking every point and the alive window."""
+    temps, vrefs = [], []
+    for half, points in (("hot", HOT_POINTS), ("cold", COLD_POINTS)):
+        data = measure.read_wrdata(folder / f"{tag}_{half}.txt")
+        scale = next(iter(data.values()))
+        end = 125.0 if half == "hot" else -40.0
+        if len(scale) != points or abs(scale[-1] - end) > 1e-6:
+            raise BenchError(f"{tag} {half} sweep stopped after {len(scale)} of {points} points")
+        vref = data["v(vref)"]
+        if vref.min() < VREF_MIN or vref.max() > VREF_MAX or data["iq1"].min() < IQ1_MIN:
+            raise BenchError(f"{tag} {half} sweep: core not alive somewhere in the sweep")
+        temps.append(scale)
+        vrefs.append(vref)
+    return np.concatenate(temps), np.concatenate(vrefs)
+
+
+def vref_at(temps, vrefs, temp):
+    index = int(np.argmin(abs(temps - temp)))
+    if abs(temps[index] - temp) > 1e-6:
+        raise BenchError(f"no point at {temp} degC")
+    return float(vrefs[index])
+
+
+def ladder_tables(folder, header, netlist, vdd):
+    body = (ROOT / "benches" / "ladders.cir").read_text()
+    run_deck(folder, "ladders", header, netlist, body, [])
+    rows = np.loadtxt(folder / "ladders.txt", skiprows=1)
+    if rows.shape != (256, 3):
+        raise BenchError("ladder table is not 256 rows of code, slope and value")
+    return rows[:, 1], rows[:, 2]
+
+
+def r1_fixed_units(netlist):
+    """The rppd units of R1's fixed part, as the core's netlist places them."""
+    units = []
+    for line in pathlib.Path(netlist).read_text().splitlines():
+        if line.startswith(".include"):
+            units += r1_fixed_units(line.split(None, 1)[1].strip().strip('"'))
+        elif line.upper().startswith("XR1F_"):
+            fields = line.split()
+            units.append(" ".join(fields[fields.index("rppd"):]))
+    return units
+
+
+def fixed_r1_ohm(folder, header, netlist):
+    """Resistance of R1's fixed part, from a replica of its rppd units."""
+    units = r1_fixed_units(netlist)
+    if not units:
+        raise BenchError("no R1 fixed-part units (XR1F_*) in the netlist")
+    nodes = ["top"] + [f"n{index}" for index in range(1, len(units))] + ["0"]
+    body = ["Itest 0 top 0.41u"]
+    body += [f"Xunit{index} {nodes[index]} {nodes[index + 1]} 0 {unit}" for index, unit in enumerate(units)]
+    run_deck(folder, "r1fixed", header, netlist, "\n".join(body),
+             ["op", "let r1fixed = v(top) / 0.41u", "echo \"r1fixed $&r1fixed\" > r1fixed.txt"])
+    text = (folder / "r1fixed.txt").read_text().split()
+    if len(text) != 2 or text[0] != "r1fixed":
+        raise BenchError("no R1 fixed-part value was written")
+    return float(text[1])
+
+
+def main():
+    folder, header, netlist, vdd = environment()
+
+    # ladder tables and R1's fixed part at this corner
+    slope_ohm, value_ohm = ladder_tables(folder, header, netlist, vdd)
+    design = trim.TrimDesign(r1_ohm=slope_ohm + fixed_r1_ohm(folder, header, netlist),
+                             r4_ohm=value_ohm, p_ratio=P_RATIO, residual=RESIDUAL)
+
+    # tester readings: both code pairs at 27 and 125 degC
+    control = [SAVE]
+    for tag, (slope, value) in (("a", PAIR_A), ("b", PAIR_B)):
+        control += alter_codes(vdd, slope, value)
+        control += ["dc temp 27 125 98", IQ1, f"wrdata read_{tag}.txt v(vref) iq1"]
+    run_deck(folder, "readings", header, netlist, fixture(vdd, *PAIR_A), control)
+
+    readings = []
+    for tag, (slope, value) in (("a", PAIR_A), ("b", PAIR_B)):
+        data = measure.read_wrdata(folder / f"read_{tag}.txt")
+        temps = next(iter(data.values()))
+        if len(temps) != 2 or data["iq1"].min() < IQ1_MIN:
+            raise BenchError(f"reading run {tag} incomplete or core not alive")
+        for temp, vref in zip(trim.TEMPS_C, data["v(vref)"]):
+            readings.append(trim.Reading(temp, slope, value, float(vref)))
+            print(f"reading {temp:5.1f} degC  slope {slope:3d}  value {value:3d}  VREF {vref:.6f} V",
+                  flush=True)
+
+    result = trim.trim(design, readings)
+    codes = (result.slope_code, result.value_code)
+    print(f"slope_code = {result.slope_code}")
+    print(f"value_code = {result.value_code}")
+
+    # trimmed sweeps at each supply, then mid-scale at the corner's supply
+    for supply in SUPPLIES:
+        run_deck(folder, f"sweep_{tag_of(supply)}", header, netlist, fixture(supply, *codes),
+                 [SAVE] + sweeps(tag_of(supply)))
+    run_deck(folder, "sweep_mid", header, netlist, fixture(vdd, *MID), [SAVE] + sweeps("mid"))
+
+    for supply in SUPPLIES:
+        temps, vrefs = read_sweep(folder, tag_of(supply))
+        error = (vref_at(temps, vrefs, 27.0) / design.target_v - 1) * 100
+        print(f"vref_error_{tag_of(supply)}_pct = {error:.4f}")
+        print(f"tc_{tag_of(supply)}_ppm = {measure.box_tc_ppm(temps, vrefs):.4f}")
+
+    temps, vrefs = read_sweep(folder, "mid")
+    print(f"vref_untrimmed_v = {vref_at(temps, vrefs, 27.0):.6f}")
+    print(f"tc_untrimmed_ppm = {measure.box_tc_ppm(temps, vrefs):.4f}")
+
+
+def tag_of(supply):
+    return f"{supply:.1f}".replace(".", "v")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, trim.TrimError, measure.MeasureError, OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,1 @@
+"""Dulmera bandgap reference: production trim procedure and bench measurements."""
