@@ -45,10 +45,6 @@ Xin1 0 vref tail vload sg13_hv_pmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p ps=20.68
 Xin2 0 vref tail vload sg13_hv_pmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 Cwire vref 0 2p
 
-* operating point hint near the live state
-.nodeset v(vg)={vdd-1.3} v(va)=0.62 v(vb)=0.62 v(vc)=0.63 v(xgain.x)=0.74 v(vref)=0.5
-+ v(xgain.tail)={vdd-1.96} v(xgain.n1)=0.74 v(xstart.s)=0.012 v(r1)=0.015 v(vsw)={vdd-0.62}
-
 .control
 set num_threads=1
 set wr_singlescale

@@ -53,7 +53,7 @@ def static(folder):
     vref = data["v(vref)"]
     check_complete(time, TRAN_STOP)
     check_alive(vref[-1], data["iq1"][-1], "end of the static start-up run")
-    print(f"settle_static_us = {measure.settle_time(time, vref, 0.0, band=0.01) * 1e6:.4g}")
+    print(f"settle_static_us = {measure.settle_time(time, vref, time[0], band=0.01) * 1e6:.4g}")
 
 
 def loop(folder):

@@ -35,10 +35,6 @@ Xin1 0 vref tail vload sg13_hv_pmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p ps=20.68
 Xin2 0 vref tail vload sg13_hv_pmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 Cwire vref 0 2p
 
-* operating point hint near the live state
-.nodeset v(xdut.vg)={vdd-1.3} v(xdut.va)=0.62 v(xdut.vb)=0.62 v(xdut.vc)=0.63 v(xdut.xgain.x)=0.74 v(vref)=0.5
-+ v(xdut.xgain.tail)={vdd-1.96} v(xdut.xgain.n1)=0.74 v(xdut.xstart.s)=0.012 v(xdut.r1)=0.015 v(xdut.vsw)={vdd-0.62}
-
 .control
 set num_threads=1
 op

@@ -9,8 +9,11 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from dulmera import measure, trim  # noqa: E402
+
+import ngrun  # noqa: E402
 
 # tester code pairs, mid-scale and the supplies read after trim
 PAIR_A = (64, 128)
@@ -23,8 +26,8 @@ VREF_MIN = 0.4
 VREF_MAX = 0.6
 IQ1_MIN = 40e-9
 
-# design constants of the procedure
-P_RATIO = trim.P_RATIO
+# design constants of the procedure, from the tt readings and a slope-code scan at tt
+P_RATIO = 1.3325
 RESIDUAL = 4.0e-4
 
 # sweep grids from 27 degC outward; the stops sit just past the ends so rounding keeps them
@@ -101,32 +104,14 @@ def sweeps(tag):
     ]
 
 
-def run_deck(folder, name, header, netlist, body, control):
-    deck = "\n".join([
-        f"* Dulmera trim bench, {name}",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT / 'spice' / 'dulmera.spice'}",
-        "",
-        body,
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        *control,
-        "quit",
-        ".endc",
-        ".end",
-        "",
-    ])
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
+def run_deck(folder, name, header, netlist, body, control, check=None):
     print(f"running {name}", flush=True)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "rror" in result.stdout + result.stderr:
-        raise BenchError(f"ngspice failed on {name}, see {name}.log")
+    control_block = "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                                *control, "quit", ".endc", ".end", ""])
+    try:
+        ngrun.run(folder, name, header, netlist, body + "\n\n" + control_block, check)
+    except ngrun.RunError as error:
+        raise BenchError(str(error)) from None
 
 
 def read_sweep(folder, tag):
@@ -144,6 +129,30 @@ def read_sweep(folder, tag):
         temps.append(scale)
         vrefs.append(vref)
     return np.concatenate(temps), np.concatenate(vrefs)
+
+
+def sweep_check(folder, tag):
+    """A retry test: the sweep must hold the live state at every point."""
+    def check(output):
+        try:
+            read_sweep(folder, tag)
+        except (BenchError, measure.MeasureError) as error:
+            raise ngrun.RunError(str(error)) from None
+    return check
+
+
+def readings_check(folder):
+    """A retry test: every reading must come from a live core."""
+    def check(output):
+        for tag in ("a", "b"):
+            try:
+                data = measure.read_wrdata(folder / f"read_{tag}.txt")
+            except measure.MeasureError as error:
+                raise ngrun.RunError(str(error)) from None
+            vref = data["v(vref)"]
+            if vref.min() < VREF_MIN or vref.max() > VREF_MAX or data["iq1"].min() < IQ1_MIN:
+                raise ngrun.RunError(f"reading run {tag}: core not alive")
+    return check
 
 
 def vref_at(temps, vrefs, temp):
@@ -203,7 +212,7 @@ def main():
     for tag, (slope, value) in (("a", PAIR_A), ("b", PAIR_B)):
         control += alter_codes(vdd, slope, value)
         control += ["dc temp 27 125 98", IQ1, f"wrdata read_{tag}.txt v(vref) iq1"]
-    run_deck(folder, "readings", header, netlist, fixture(vdd, *PAIR_A), control)
+    run_deck(folder, "readings", header, netlist, fixture(vdd, *PAIR_A), control, readings_check(folder))
 
     readings = []
     for tag, (slope, value) in (("a", PAIR_A), ("b", PAIR_B)):
@@ -224,8 +233,9 @@ def main():
     # trimmed sweeps at each supply, then mid-scale at the corner's supply
     for supply in SUPPLIES:
         run_deck(folder, f"sweep_{tag_of(supply)}", header, netlist, fixture(supply, *codes),
-                 [SAVE] + sweeps(tag_of(supply)))
-    run_deck(folder, "sweep_mid", header, netlist, fixture(vdd, *MID), [SAVE] + sweeps("mid"))
+                 [SAVE] + sweeps(tag_of(supply)), sweep_check(folder, tag_of(supply)))
+    run_deck(folder, "sweep_mid", header, netlist, fixture(vdd, *MID), [SAVE] + sweeps("mid"),
+             sweep_check(folder, "mid"))
 
     for supply in SUPPLIES:
         temps, vrefs = read_sweep(folder, tag_of(supply))

@@ -1,7 +1,4 @@
-"""Command line: python3 -m dulmera trim ... | python3 -m dulmera measure KIND ...
-
-Figures go to stdout as `name = number` lines; errors go to stderr with exit code 2.
-"""
+"""Command line for testers and benches."""
 
 from __future__ import annotations
 

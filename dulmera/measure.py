@@ -1,4 +1,4 @@
-"""Measurements for the Dulmera ngspice benches: pure functions on arrays, and a wrdata reader."""
+"""Bench measurements."""
 
 from __future__ import annotations
 

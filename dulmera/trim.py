@@ -1,15 +1,4 @@
-"""Production trim of the Dulmera reference from four readings at 27 and 125 degC.
-
-The procedure models VREF(T, s, v) = R4(v) * (p(T) / R1(s) + c(T)), where R1(s) and
-R4(v) are the ladders' simulated resistance against code, and p(T), c(T) are unknown.
-Two code pairs with different R1, each read at 27 and 125 degC, fix p and c at both
-temperatures. The slope code then sets the 27 to 125 degC change to the design's
-residual, and the value code sets VREF at 27 degC to the target.
-
-A swap of a single pair's readings changes p(125)/p(27) in proportion to that pair's
-own 27 to 125 degC change, so it is caught unless that pair's codes are already
-nearly the die's flat ones (then the swap also barely moves the answer).
-"""
+"""Production trim procedure."""
 
 from __future__ import annotations
 
@@ -162,6 +151,9 @@ def trim(design: TrimDesign, readings) -> TrimResult:
     if not p27 > 0:
         raise TrimError(f"p(27) = {p27:.4g} V must be positive: the PTAT share has the wrong "
                         "sign, check the code pairs and readings")
+    # A single-pair swap moves this ratio in proportion to that pair's own 27 to
+    # 125 degC change, so it slips through only on a pair that is already nearly
+    # flat, where it also barely moves the answer.
     ratio = p125 / p27
     if abs(ratio / design.p_ratio - 1.0) > design.ratio_tolerance:
         raise TrimError(f"p(125)/p(27) = {ratio:.4f} is outside {design.p_ratio:.4f} "

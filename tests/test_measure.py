@@ -1,4 +1,4 @@
-"""Bench measurements: each on a signal with a known answer, and on bad input."""
+"""Measurement tests on signals with known answers."""
 
 import math
 import subprocess

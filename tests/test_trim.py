@@ -1,4 +1,4 @@
-"""Trim procedure: synthetic dies built from the model itself, with known codes."""
+"""Trim procedure tests on synthetic dies."""
 
 import dataclasses
 import json

@@ -17,7 +17,8 @@ def cell():
                why="always-on leaker, 32 x 50 um long, about 15 nA" if index == 0 else "leaker")
 
     # kick: pulls vg down while s is high
-    c.nmos("MK", d="vg", g="s", s="vss", b="vss", w=0.3, l=2, why="a few uA of kick, off below 0.3 V")
+    c.nmos("MK", d="vg", g="s", s="vss", b="vss", w=0.3, l=10,
+           why="under 1 uA of kick, gentle enough for the HBT model at -40 degC")
 
     c.wire("CWS", "s", "vss", "3f", why="short")
     return c

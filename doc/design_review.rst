@@ -1,0 +1,120 @@
+Design review
+=============
+
+Each row is a fault found by reading the plan against the specification, with its
+severity, what the design does about it and the run that covers it. Rows R1 to R12
+come from the first review of the plan, rows C1 and C2 from the second. "With the
+corners" means the covering run exists and is part of ``signoff run``, but the
+corner that exposes the fault has not yet been met or recorded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - Slope ladder centred where the box TC is far from its minimum, so every
+       corner runs out of trim range.
+     - serious
+     - R1's fixed part is 2 rppd units of 94.2 um (96 kOhm at tt) above a 0 to
+       66 kOhm ladder. A slope-code scan at tt put the lowest box TC at code 131
+       of 256 (7.7 ppm/degC), 3 codes from mid-scale.
+     - ``trim.tc_untrimmed_ppm`` and the ``tc_trimmed_*`` rows; the slope-code
+       scan is recorded in the datasheet. Slow and fast corners: with the corners.
+   * - R2
+     - Model without NF and TNF reads several mV low at 125 degC.
+     - serious
+     - The model is not built yet. The trim procedure already uses the kit's
+       ratio p(125)/p(27) = 1.346 with TNF.
+     - ``model_agreement`` (pending, with the model).
+   * - R3
+     - Switch on-resistance budget taken at the wrong corner.
+     - serious
+     - Closed switches add 0.035% of R1 and 0.029% of R4 at ss, 2.3 V and
+       125 degC (budget 0.05%), steps are monotonic at tt, ss and ff. The
+       procedure reads the ladders' simulated resistance against code.
+     - ``benches/ladders.cir`` (prints ``ladder_ok``), run inside every trim
+       bench run; ``vref_trimmed_*`` and ``tc_trimmed_*`` rows.
+   * - R4
+     - OTA offset holds the core at low current; a kick released on a fixed
+       voltage level cannot work at every corner.
+     - serious
+     - The kick (MK) holds vg down until a one-unit copy of Q1 (QS) sinks more
+       than the reference share from MS1 and the leaker, which happens when Q1
+       carries about 10% of its branch current.
+     - ``startup_settle_mismatch`` (20 samples); every bench's alive check.
+       The plus and minus 4 sigma skewed start-up runs are not recorded yet.
+   * - R5
+     - A temperature swap inside one code pair is accepted and returns a wrong
+       slope code.
+     - serious
+     - The procedure rejects p(125)/p(27) outside 1.5% of 1.346.
+     - ``tests/test_trim.py``: full swap and four single-pair swaps, slopes of
+       both signs.
+   * - R6
+     - hv devices see more than 3.3 V at 3.6 V.
+     - serious
+     - Switch gates and code latches run from vsw (about 0.65 V below vdd), and
+       each code pin enters through an NMOS pass device gated by vsw. Largest
+       stress seen in the ladders at 3.6 V: 3.05 V. While the core is dead, vsw
+       follows vdd, so a 3.6 V supply loads the latches with 3.6 V until the core
+       starts (about 30 us).
+     - Recorded ladder stress runs only; a whole-macro stress run is not
+       recorded yet.
+   * - R7
+     - HBT self-heating stall at -40 degC from zero current.
+     - serious
+     - Temperature sweeps start at 27 degC and run outward. The stall appeared
+       in a direct operating point at -40 degC, so every npn13G2 sets
+       ``selft=0`` (self-heating is a few mK here).
+     - ``startup_settle`` at -40 degC, the trim bench's sweeps, which fail when
+       a sweep stops early.
+   * - R8
+     - Noise budget too optimistic for small mirrors.
+     - minor (stretch row)
+     - Mirrors are 2/10 um units with 0.11 V of rppd degeneration. The first
+       ``.noise`` run gives 89 uVrms from 0.1 to 10 Hz, above the 15 uVrms
+       stretch row.
+     - ``noise_stretch`` (printed, gates nothing).
+   * - R9
+     - A cascode on MD alone leaves the line sensitivity uncancelled.
+     - minor
+     - No mirror is cascoded.
+     - ``vref_trimmed_2v3``, ``_3v3``, ``_3v6``: trimmed at the corner's supply,
+       read at all three.
+   * - R10
+     - PTAT spread undercounted with a 1 to 8 pair.
+     - minor
+     - Q1 is 2 units and Q2 16, Q3 2 units; slope range is -25% to +25% of R1.
+     - ``tc_trimmed_mismatch_*`` rows.
+   * - R11
+     - The Miller capacitor couples vdd into the OTA output.
+     - minor
+     - Cc is 2 pF (cap_cmim 36.5 um square).
+     - ``psrr_100hz``.
+   * - R12
+     - Supply-current sum misadded.
+     - minor
+     - The budget is recounted from simulation: 5.0 uA at tt.
+     - ``supply_current``.
+   * - C1
+     - Every start-up row ramps vdd, so Cc can start a core whose kick never
+       fires.
+     - serious
+     - The start-up circuit has an always-on leaker, so the kick fires from a
+       static supply with every node dead.
+     - ``startup_static_settle``: supply already up, vg at vdd and x, va, vb,
+       vc at ground, at every corner and both temperature ends.
+   * - C2
+     - A loop broken at vg with a single injection leaves out the mirror gates
+       and overstates the phase margin.
+     - serious
+     - The loop bench breaks the wire between the gain stage's output and the
+       mirror gate line with a double injection (voltage and current), so both
+       sides stay loaded and Cc's inner loop stays closed.
+     - ``phase_margin``. The check against a closed-loop step is not recorded
+       yet.

@@ -1,0 +1,82 @@
+# Dulmera
+
+Dulmera is a curvature-corrected, current-mode bandgap reference for IHP SG13G2. It gives 0.500 V from a 2.3 to 3.6 V supply, draws about 5 uA, and has two 8-bit trim codes, one for its temperature slope and one for its value, with the production procedure that sets them from four tester readings. It is meant for the converters and regulators of a low-power sensor SoC.
+
+Three currents are summed in every branch of the core and mirrored into an output resistor R4: a PTAT current from the VBE difference of Q1 (2 units) and Q2 (16 units) across R1, a CTAT current VBE1/R2, and a T·ln(T) correction (VBE1 − VBE3)/R3, where Q3 runs on a copy of the whole branch current. The correction cancels the bow of VBE, so the trimmed box TC is limited by the second-order residue only.
+
+## Block diagram
+
+```
+                 vdd
+   +-----------+--+-------+--------+--------+---------------+
+   | startup   | MA       | MB     | MC     | MD            | gate_rail -> vsw
+   | kick on vg| vg <-----+--------+--------+--- gain_stage: PMOS-input OTA,
+   | (QS copies|          |        |        |    M6 level shift onto vg, Cc
+   |  Q1)      va --R3A-- vc --R3B-- vb      vref --- Cout 5 pF
+   |           |          |        |        |
+   |   Q1 x2  R2A       Q3 x2  Q2 x16  R2B  value_ladder (R4, 8 bit)
+   |                              |
+   |                          R1 fixed + slope_ladder (8 bit)
+   +-----------+----------+-------+--------+---- vss
+```
+
+The OTA compares va with vb and drives the mirror gate line vg through M6 and the diode M7, so the loop through branch B (the larger resistance) is negative. The start-up cell pulls vg down until a one-unit copy of Q1 sinks more than about 10% of a branch current, so it works from a static supply as well as from a ramp.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd | supply | 2.3 to 3.6 V |
+| vss | supply | ground |
+| vref | output | 0.500 V after trim, about 460 kOhm source; load it with MOS gates and at most 10 pF |
+| slope0 to slope7 | input | slope code, static CMOS levels referred to vdd and vss; a 1 puts its segment of R1 in circuit |
+| value0 to value7 | input | value code, likewise; a 1 puts its segment of R4 in circuit |
+
+Mid-scale (128) on both codes is the untrimmed design point. A higher slope code lowers the PTAT share, and a higher value code raises VREF by about 0.08% a step.
+
+## Results
+
+Every figure below is from the schematic (xschem netlists of the leaf cells with estimated wire loads), simulated in ngspice by `signoff run signoff/dulmera.toml`. The run named in the last column is the bench and corner that printed it. Corners are tt (3.3 V, 27 degC), slow_cold (ss, 2.3 V, -40 degC) and fast_hot (ff, 3.6 V, 125 degC), and each short bench also runs at both supply ends and at -40 and 125 degC.
+
+RESULTS_TABLE
+
+The trimmed figures come from the production procedure run on four simulated readings at the corner's supply. The model row is open because the Verilog-A model is not built yet, and no figure is from an extracted layout yet. `signoff/pending` lists every open item with its reason.
+
+## Using it
+
+Two commands cover a fresh machine:
+
+    make          # install the Python packages, netlist every cell, run every bench at tt and print the results
+    make check    # what CI runs: signoff run on signoff/dulmera.toml, then the unit tests
+
+The project needs the `signoff` command, which judges every row of the specification against the benches. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and `SIGNOFF FAIL` means that something else failed.
+
+It also needs ngspice, xschem and the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`. The trim procedure, the measurements and the tests use Python 3 with numpy, scipy and pytest (`requirements.txt`); matplotlib draws the plots in `doc/`.
+
+### Trimming a die
+
+The tester reads VREF at 27 degC and 125 degC at two code pairs, (slope 64, value 128) and (slope 192, value 128), at one supply, and writes the four readings to a CSV file:
+
+    temp_c,slope_code,value_code,vref_v
+    27,64,128,0.535215
+    125,64,128,0.548713
+    27,192,128,0.476519
+    125,192,128,0.470477
+
+Then it calls the procedure with the design file that holds the ladder tables and the design constants:
+
+    python3 -m dulmera trim --design design.json --readings readings.csv
+
+It prints `slope_code = N` and `value_code = M`, or an error on stderr and exit code 2 when a reading is missing, out of range, or swapped between 27 and 125 degC.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf schematics, the project's device symbols, and `gen/` with the description each schematic is generated from by `schgen.py` (`make sch`) |
+| spice/ | `dulmera.spice`, the hand-written top level |
+| benches/ | ngspice decks, the trim bench, the ladder bench body and their helpers |
+| dulmera/ | trim procedure and measurements (Python) |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| tests/ | unit tests, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
+| doc/ | design review table, design failures |

@@ -1,0 +1,31 @@
+# Design failures
+
+Each entry is a failure met while building the first schematic, with its cause and the fix now in the design.
+
+## Kick turned on again below 0 degC
+
+The core left regulation below about -3 degC at tt and VREF rose to 0.57 V at -40 degC. The start-up reference MS1 (0.5/20 um, no degeneration) carried 190 nA and the leaker 62 nA, more than the 160 nA that the Q1 copy QS sinks when cold, so the kick fired inside a working core. MS1 is now 0.15/30 um (about 50 nA) and the leaker is 32 devices of 0.15/50 um (about 15 nA), which leaves QS a margin of about three at -40 degC.
+
+## Local positive loop in the gain stage
+
+The first loop run gave a loop gain of -30,000 at DC with a right-half-plane pole near 1 Hz. The OTA tail hangs on the gain stage's own vg, so a fall of vg raised the tail current, lifted x in common mode and turned M6 on harder. With M7 degenerated like a mirror unit, M6 into M7 had a gain of about 4, and that local loop had a gain above one. M7 is now a plain 1/10 um diode, so the second stage's gain is near one and the local loop stays at about 0.4. The outer loop now shows 68 dB at DC and 78 degrees of phase margin at tt.
+
+## Operating points that did not converge
+
+About one temperature sweep in five failed to find an operating point, at codes chosen at random. The first gate_rail made vsw with two weak-inversion PMOS devices in series, a node of several hundred MOhm that Newton's method threw around while vg was still wrong. The rail now takes a mirrored sink from vg (MPB, MN1, MN2) under a diode (MP1), and every simulation sets `rshunt=1e12` (a 1 pA load at 1 V). A scan of 50 slope codes then converged at every code.
+
+## Direct operating point at -40 degC stalled
+
+A direct operating point at -40 degC stopped with "timestep too small" on Q1, the HBT self-heating stall. Every npn13G2 now sets `selft=0`, because the dissipation here heats a device by a few mK.
+
+## Load with an ideal current source
+
+The next-stage load first took its 1 uA tail from an ideal current source, which left a node with no DC path during Newton iterations and made operating points fail. The benches now feed the tail through 2 MOhm.
+
+## Untrimmed TC far from its minimum
+
+With R1's fixed part at two 91 um units (93 kOhm), the slope code with the lowest box TC was 145 and mid-scale gave 48 ppm/degC. The units are now 94.2 um long (96 kOhm), which puts the lowest box TC at code 131 and gives 10 ppm/degC at mid-scale.
+
+## Start-up transient stopped early at a looser tolerance
+
+With `reltol=1e-3` the start-up transient stopped at 5 us and the bench reported a dead core. The benches keep `reltol=1e-4`, and the start-up figures are only printed when the transient reached its stop time.
