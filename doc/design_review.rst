@@ -59,10 +59,10 @@ corner that exposes the fault has not yet been met or recorded.
      - hv devices see more than 3.3 V at 3.6 V.
      - serious
      - Switch gates and code latches run from vsw (about 0.65 V below vdd), and
-       each code pin enters through an NMOS pass device gated by vsw. Largest
-       stress seen in the ladders at 3.6 V: 3.05 V. While the core is dead, vsw
-       follows vdd, so a 3.6 V supply loads the latches with 3.6 V until the core
-       starts (about 30 us).
+       each code pin enters through an NMOS pass device gated by vsw. The largest
+       vsw seen is 3.28 V (ff, 3.6 V, 125 degC), which bounds every stress in the
+       code latches. While the core is dead, vsw follows vdd, so a 3.6 V supply
+       loads the latches with 3.6 V until the core starts (about 30 us).
      - Recorded ladder stress runs only; a whole-macro stress run is not
        recorded yet.
    * - R7
@@ -99,7 +99,7 @@ corner that exposes the fault has not yet been met or recorded.
    * - R12
      - Supply-current sum misadded.
      - minor
-     - The budget is recounted from simulation: 5.0 uA at tt.
+     - The budget is recounted from simulation: 5.17 uA at tt.
      - ``supply_current``.
    * - C1
      - Every start-up row ramps vdd, so Cc can start a core whose kick never
@@ -107,8 +107,10 @@ corner that exposes the fault has not yet been met or recorded.
      - serious
      - The start-up circuit has an always-on leaker, so the kick fires from a
        static supply with every node dead.
-     - ``startup_static_settle``: supply already up, vg at vdd and x, va, vb,
-       vc at ground, at every corner and both temperature ends.
+     - ``startup_static_settle``: supply already up, vg at vdd and every other
+       node at ground, at every corner, both temperature ends and both supply
+       ends. Eight of twelve runs settle in 27 to 95 us; four give no figure
+       because the simulator stops at -40 degC (on the pending list).
    * - C2
      - A loop broken at vg with a single injection leaves out the mirror gates
        and overstates the phase margin.

@@ -14,6 +14,14 @@ The first loop run gave a loop gain of -30,000 at DC with a right-half-plane pol
 
 About one temperature sweep in five failed to find an operating point, at codes chosen at random. The first gate_rail made vsw with two weak-inversion PMOS devices in series, a node of several hundred MOhm that Newton's method threw around while vg was still wrong. The rail now takes a mirrored sink from vg (MPB, MN1, MN2) under a diode (MP1), and every simulation sets `rshunt=1e12` (a 1 pA load at 1 V). A scan of 50 slope codes then converged at every code.
 
+## Code latches that did not flip at 2.3 V
+
+After the gate rail was changed, a slow_cold trim run read 0.81 V at 27 degC where 0.48 V was due. The new rail put vsw only 1.46 V high at ss and 2.3 V, so a code pin at 1 reached its latch through the vsw-gated pass device at about 0.6 V, too close to the latch's trip point. MP1 is now 16/1 um, which lifts vsw to 1.72 V there and keeps it at 3.28 V or below at ff, 3.6 V and 125 degC.
+
+## Operating points that settled in the wrong state
+
+Some operating points at -40 degC did not converge with any single solver setting, and a few converged to a state with VREF near 2 V that the next sweep point left again. The benches now rerun a failed or dead operating point with other gmin and rshunt settings (`benches/ngrun.py`), and every figure is still printed only from a run that passed the alive check. Start-up itself is judged only by transients from a dead core, which need no such help.
+
 ## Direct operating point at -40 degC stalled
 
 A direct operating point at -40 degC stopped with "timestep too small" on Q1, the HBT self-heating stall. Every npn13G2 now sets `selft=0`, because the dissipation here heats a device by a few mK.
