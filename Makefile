@@ -10,7 +10,7 @@ CONFIG := signoff/dulmera.toml
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all python sch netlists benches check test clean
+.PHONY: all python sch netlists benches check test plots clean
 
 all: python netlists benches
 
@@ -45,6 +45,10 @@ check: python netlists
 	$(PYTHON) -m pytest -q tests
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# datasheet plots from the last signoff run
+plots: python
+	$(PYTHON) doc/plots.py
 
 test: python
 	$(PYTHON) -m pytest -q tests

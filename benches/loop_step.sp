@@ -1,5 +1,4 @@
-* Dulmera gain-stage loop, closed-loop step against the double-injection loop gain
-.include $ROOT/spice/dulmera.spice
+* Dulmera gain-stage loop, closed-loop step at the injection point
 
 * supply through 1 ohm
 Vsup vsup 0 dc {vdd}
@@ -25,11 +24,18 @@ Rv5 lo value5 1k
 Rv6 lo value6 1k
 Rv7 hi value7 1k
 
-Xdut vdd 0 vref slope0 slope1 slope2 slope3 slope4 slope5 slope6 slope7
-+ value0 value1 value2 value3 value4 value5 value6 value7 dulmera
+* the top level, wired as in dulmera.spice but with the gain stage's output on vgs
+xcore vdd 0 vg va vb vc r1 vref ptat_core
+xcurv 0 va vb vc curvature
+xgain vdd 0 va vb vgs gain_stage
+xstart vdd 0 vg va startup
+xrail vdd 0 vg vsw gate_rail
+xslope 0 vsw vdd r1 slope0 slope1 slope2 slope3 slope4 slope5 slope6 slope7 slope_ladder
+xvalue 0 vsw vdd vref value0 value1 value2 value3 value4 value5 value6 value7 value_ladder
+xcout vref 0 cap_cmim w=57.7e-6 l=57.7e-6 m=1
 
-* a 2 nA step into the mirror gate line, with a 1 ns edge
-Istep 0 xdut.vg pwl(0 0 20u 0 20.001u 2n)
+* a 1 mV step in series between the gain stage output (vgs) and the mirror gates (vg)
+Vinj vg vgs pwl(0 0 20u 0 20.001u 1m)
 
 * next stage: a PMOS pair's gates and 2 pF of wire
 Vload vload 0 {vdd}
@@ -42,9 +48,9 @@ Cwire vref 0 2p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xdut.vg) v(vref)
-tran 5n 80u
-wrdata step.txt v(xdut.vg) v(vref)
+save v(vgs) v(vg) v(vref)
+tran 2n 60u
+wrdata step.txt v(vgs) v(vg) v(vref)
 quit
 .endc
 .end

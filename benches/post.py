@@ -32,12 +32,16 @@ def check_alive(vref, iq1, where):
         raise measure.MeasureError(f"{where}: core not alive, Q1 carries {iq1 * 1e9:.1f} nA")
 
 
+def transient(folder, name, where):
+    """A finished start-up transient that ends with a live core."""
+    data = measure.read_wrdata(folder / name)
+    check_complete(data["time"], TRAN_STOP)
+    check_alive(data["v(vref)"][-1], data["iq1"][-1], where)
+    return data["time"], data["v(vref)"], data
+
+
 def startup(folder):
-    data = measure.read_wrdata(folder / "startup.txt")
-    time = data["time"]
-    vref = data["v(vref)"]
-    check_complete(time, TRAN_STOP)
-    check_alive(vref[-1], data["iq1"][-1], "end of the start-up run")
+    time, vref, data = transient(folder, "startup.txt", "end of the start-up run")
 
     # idle current over the last 50 us
     idd = measure.average(time, data["isup"], time[-1] - 50e-6, time[-1])
@@ -48,11 +52,7 @@ def startup(folder):
 
 
 def static(folder):
-    data = measure.read_wrdata(folder / "static.txt")
-    time = data["time"]
-    vref = data["v(vref)"]
-    check_complete(time, TRAN_STOP)
-    check_alive(vref[-1], data["iq1"][-1], "end of the static start-up run")
+    time, vref, _ = transient(folder, "static.txt", "end of the static start-up run")
     print(f"settle_static_us = {measure.settle_time(time, vref, time[0], band=0.01) * 1e6:.4g}")
 
 

@@ -24,7 +24,8 @@ corner that exposes the fault has not yet been met or recorded.
        66 kOhm ladder. A slope-code scan at tt put the lowest box TC at code 131
        of 256 (7.7 ppm/degC), 3 codes from mid-scale.
      - ``trim.tc_untrimmed_ppm`` and the ``tc_trimmed_*`` rows; the slope-code
-       scan is recorded in the datasheet. Slow and fast corners: with the corners.
+       scan is recorded in doc/recorded_runs.md. The centre at the slow and fast
+       corners is not scanned yet.
    * - R2
      - Model without NF and TNF reads several mV low at 125 degC.
      - serious
@@ -118,5 +119,6 @@ corner that exposes the fault has not yet been met or recorded.
      - The loop bench breaks the wire between the gain stage's output and the
        mirror gate line with a double injection (voltage and current), so both
        sides stay loaded and Cc's inner loop stays closed.
-     - ``phase_margin``. The check against a closed-loop step is not recorded
-       yet.
+     - ``phase_margin``, and a closed-loop step at the same point (no
+       overshoot, rise time as the unity-gain frequency predicts), recorded in
+       doc/recorded_runs.md.

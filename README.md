@@ -98,7 +98,7 @@ It prints `slope_code = N` and `value_code = M`, or an error on stderr and exit 
 | dulmera/ | trim procedure and measurements (Python) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| doc/ | design review table, design failures |
+| doc/ | design review table, design failures, recorded runs, and the plots with `plots.py`, which draws them from the last sign-off run (`make plots`) |
 
 ## Simulation notes
 
