@@ -9,14 +9,16 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-# Solver settings tried in turn when the operating point fails. Each converged
-# answer is a full solution of the same circuit; only Newton's start differs.
+# Solver settings tried in turn when the operating point fails or lands off the
+# live state. Each changes VREF by under 0.01% against the configured settings;
+# a shunt of 1e10 Ohm, for example, would not, because it loads the HBTs' inner
+# base nodes as much as their base current does.
 ATTEMPTS = [
     "",
     ".option gmin=1e-12",
     ".option rshunt=1e12",
-    ".option gmin=1e-14 rshunt=1e9",
-    ".option gmin=1e-13 rshunt=1e11 itl1=400",
+    ".option gmin=1e-14 rshunt=1e12",
+    ".option gmin=1e-12 rshunt=1e12 itl1=400",
 ]
 
 FAILED = re.compile(r"could not be simulated|simulation\(s\) aborted|Timestep too small|"

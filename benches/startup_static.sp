@@ -35,18 +35,17 @@ Xin1 0 vref tail vload sg13_hv_pmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p ps=20.68
 Xin2 0 vref tail vload sg13_hv_pmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 Cwire vref 0 2p
 
-* dead state: supply and mirror gate at vdd, every other node at ground
-* The transient skips the operating point (uic), so no supply edge reaches the core
-* through Cc and only the start-up circuit can wake it.
-.ic v(vsup)={vdd} v(vdd)={vdd} v(hi)={vdd} v(vload)={vdd} v(xdut.vg)={vdd}
-+ v(xdut.xgain.x)=0 v(xdut.va)=0 v(xdut.vb)=0 v(xdut.vc)=0
+* dead state: the supply is up, the mirror gate sits at vdd, and the OTA output and
+* core nodes at ground. The starting point is solved with these held, then released,
+* so no supply edge reaches the core through Cc and only the start-up circuit can wake it.
+.ic v(xdut.vg)={vdd} v(xdut.xgain.x)=0 v(xdut.va)=0 v(xdut.vb)=0 v(xdut.vc)=0
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vref) @q.xdut.xcore.xq1_0.qnpn13g2[ic] @q.xdut.xcore.xq1_1.qnpn13g2[ic]
-tran 20n 150u uic
+tran 20n 150u
 let iq1 = @q.xdut.xcore.xq1_0.qnpn13g2[ic] + @q.xdut.xcore.xq1_1.qnpn13g2[ic]
 wrdata static.txt v(vref) iq1
 quit

@@ -100,7 +100,7 @@ corner that exposes the fault has not yet been met or recorded.
    * - R12
      - Supply-current sum misadded.
      - minor
-     - The budget is recounted from simulation: 5.17 uA at tt.
+     - The budget is recounted from simulation: 5.00 uA at tt.
      - ``supply_current``.
    * - C1
      - Every start-up row ramps vdd, so Cc can start a core whose kick never
@@ -108,10 +108,9 @@ corner that exposes the fault has not yet been met or recorded.
      - serious
      - The start-up circuit has an always-on leaker, so the kick fires from a
        static supply with every node dead.
-     - ``startup_static_settle``: supply already up, vg at vdd and every other
-       node at ground, at every corner, both temperature ends and both supply
-       ends. Eight of twelve runs settle in 27 to 95 us; four give no figure
-       because the simulator stops at -40 degC (on the pending list).
+     - ``startup_static_settle``: supply already up, vg held at vdd and x, va,
+       vb, vc at ground while the starting point is solved, then released, at
+       every corner, both temperature ends and both supply ends (29 to 68 us).
    * - C2
      - A loop broken at vg with a single injection leaves out the mirror gates
        and overstates the phase margin.

@@ -40,21 +40,20 @@ Every figure below is from the schematic (xschem netlists of the leaf cells with
 
 | Row | Limit | Worst figure | Where (bench, corner) |
 |---|---|---|---|
-| Trimmed box TC at 2.3, 3.3 and 3.6 V | at most 25 ppm/degC | 8.18, 8.28, 8.22 ppm/degC | trim, slow_cold |
-| Trimmed VREF error at 2.3, 3.3 and 3.6 V | within 0.3% | +0.030, +0.027, +0.031% | trim, slow_cold |
-| Trimmed VREF error, 20 mismatch samples, at 2.3 V | within 0.3% | -0.87% (missed, 1 sample; the rest within -0.03 to +0.07%) | trim, tt sample 13 |
-| Trimmed VREF error, 20 mismatch samples, at 3.3 and 3.6 V | within 0.3% | +0.071, +0.074% | trim, tt sample 19 |
-| Trimmed box TC, 20 mismatch samples, at 2.3, 3.3 and 3.6 V | at most 35 ppm/degC | 24.7, 14.2, 14.5 ppm/degC | trim, tt samples 13 and 18 |
-| Untrimmed VREF and box TC, sigma of 20 samples | reported | 16.5 mV, 46.0 ppm/degC | trim, tt |
-| Supply current at 3.3 V, 27 degC | at most 10 uA | 5.17 uA | startup, tt |
-| VREF at mid-scale codes | 0.49 to 0.51 V | 0.5045 V | startup, tt |
-| Start-up from a 10 us ramp, within 1% | at most 100 us | 35.1 us | startup, slow_cold at 125 degC and 3.6 V |
-| Start-up over 20 mismatch samples | at most 100 us | 28.4 us | startup, tt sample 18 |
-| Start-up from a static supply with every node dead | at most 100 us | 94.8 us (4 of 12 runs give no figure) | startup_static, slow_cold at 125 degC and 3.6 V |
-| PSRR at 100 Hz | at least 40 dB | 51.1 dB | psrr, slow_cold at 125 degC and 2.3 V |
-| Phase margin of the gain-stage loop | at least 50 deg | 77.0 deg | loop, fast_hot at -40 degC and 3.6 V |
-| Trimmed box TC at tt (stretch) | at most 12 ppm/degC | 7.93 ppm/degC | trim, tt |
-| Output noise, 0.1 to 10 Hz (stretch) | at most 15 uVrms | 101 uVrms (missed) | noise, fast_hot |
+| Trimmed box TC at 2.3, 3.3 and 3.6 V | at most 25 ppm/degC | 8.48, 8.58, 8.51 ppm/degC | trim, slow_cold |
+| Trimmed VREF error at 2.3, 3.3 and 3.6 V | within 0.3% | +0.054, +0.052, +0.056% | trim, slow_cold |
+| Trimmed VREF error, 20 mismatch samples, at 2.3, 3.3 and 3.6 V | within 0.3% | +0.066, +0.063, +0.064% | trim, tt sample 11 |
+| Trimmed box TC, 20 mismatch samples, at 2.3, 3.3 and 3.6 V | at most 35 ppm/degC | 17.0, 16.5, 16.7 ppm/degC | trim, tt sample 18 |
+| Untrimmed VREF and box TC, sigma of 20 samples | reported | 16.6 mV, 42.9 ppm/degC | trim, tt |
+| Supply current at 3.3 V, 27 degC | at most 10 uA | 5.00 uA | startup, tt |
+| VREF at mid-scale codes | 0.49 to 0.51 V | 0.4999 V | startup, tt |
+| Start-up from a 10 us ramp, within 1% | at most 100 us | 35.2 us | startup, slow_cold at 125 degC and 3.6 V |
+| Start-up over 20 mismatch samples | at most 100 us | 28.6 us | startup, tt sample 18 |
+| Start-up from a static supply with the core dead | at most 100 us | 68.0 us | startup_static, slow_cold at 125 degC and 2.3 V |
+| PSRR at 100 Hz | at least 40 dB | 51.0 dB | psrr, slow_cold at 125 degC and 2.3 V |
+| Phase margin of the gain-stage loop | at least 50 deg | 77.1 deg | loop, fast_hot at -40 degC and 3.6 V |
+| Trimmed box TC at tt (stretch) | at most 12 ppm/degC | 7.77 ppm/degC | trim, tt |
+| Output noise, 0.1 to 10 Hz (stretch) | at most 15 uVrms | 102 uVrms (missed) | noise, fast_hot |
 | Model against transistors | within 0.5 mV | not built | model |
 
 ![VREF against temperature at tt, trimmed at each supply and at mid-scale codes](doc/vref_temperature.png)
@@ -102,4 +101,4 @@ It prints `slope_code = N` and `value_code = M`, or an error on stderr and exit 
 
 ## Simulation notes
 
-Every simulation sets `reltol=1e-4`, `method=gear`, `gmin=1e-15` and a 10 GOhm shunt on each node (`rshunt=1e10`, a 60 pA load at 0.6 V). The DC benches rerun an operating point that fails, or that lands in a state other than the live one, with four other gmin and rshunt settings, and they print a figure only when VREF lies between 0.4 and 0.6 V and Q1 carries current. Whether the core reaches that state from power-up is judged separately, by the start-up transients. Every npn13G2 sets `selft=0`, because the kit's self-heating network stalls the solver at -40 degC and heats these devices by a few mK only.
+Every simulation sets `reltol=1e-4`, `method=gear`, `gmin=1e-15` and a 10 TOhm shunt on each node (`rshunt=1e13`). The DC benches rerun an operating point that fails, or that lands in a state other than the live one, with four other gmin and rshunt settings, each of which moves VREF by less than 0.01%, and they print a figure only when VREF lies between 0.4 and 0.6 V and Q1 carries current. Whether the core reaches that state from power-up is judged separately, by the start-up transients. Every npn13G2 sets `selft=0`, because the kit's self-heating network stalls the solver at -40 degC and heats these devices by a few mK only.

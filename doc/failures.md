@@ -12,7 +12,7 @@ The first loop run gave a loop gain of -30,000 at DC with a right-half-plane pol
 
 ## Operating points that did not converge
 
-About one temperature sweep in five failed to find an operating point, at codes chosen at random. The first gate_rail made vsw with two weak-inversion PMOS devices in series, a node of several hundred MOhm that Newton's method threw around while vg was still wrong. The rail now takes a mirrored sink from vg (MPB, MN1, MN2) under a diode (MP1), and every simulation sets `rshunt=1e12` (a 1 pA load at 1 V). A scan of 50 slope codes then converged at every code.
+About one temperature sweep in five failed to find an operating point, at codes chosen at random. The first gate_rail made vsw with two weak-inversion PMOS devices in series, a node of several hundred MOhm that Newton's method threw around while vg was still wrong. The rail now takes a mirrored sink from vg (MPB, MN1, MN2) under a diode (MP1), and simulations add a very large shunt on every node (see below for the value that stayed). A scan of 50 slope codes then converged at every code.
 
 ## Code latches that did not flip at 2.3 V
 
@@ -21,6 +21,14 @@ After the gate rail was changed, a slow_cold trim run read 0.81 V at 27 degC whe
 ## Operating points that settled in the wrong state
 
 Some operating points at -40 degC did not converge with any single solver setting, and a few converged to a state with VREF near 2 V that the next sweep point left again. The benches now rerun a failed or dead operating point with other gmin and rshunt settings (`benches/ngrun.py`), and every figure is still printed only from a run that passed the alive check. Start-up itself is judged only by transients from a dead core, which need no such help.
+
+## A convergence shunt that moved VREF
+
+For a while every simulation carried a 10 GOhm shunt on each node (`rshunt=1e10`). One mismatch sample then read 0.87% low at 2.3 V after a trim at 3.3 V, because its 2.3 V sweep had converged only on a retry with a 1 TOhm shunt. A shunt of 10 GOhm sits on the HBTs' inner base nodes too, where it draws about as much as the 25 nA units' base current, and it moved VREF by 0.9% at mid-scale. The shunt is now 10 TOhm, and every retry setting moves VREF by less than 0.01%.
+
+## Static start-up from an all-zero state stalled the simulator
+
+A first version of the static start-up run began its transient from every node at ground with `uic`, and at -40 degC the npn13G2 model stopped it with "timestep too small" in the first 100 ns in up to eight of twelve runs. The run now solves its starting point with vg held at vdd and x, va, vb and vc held at ground, then releases them, and all twelve runs finish.
 
 ## Direct operating point at -40 degC stalled
 

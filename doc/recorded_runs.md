@@ -8,9 +8,9 @@ These runs were made once, outside CI, on the schematic netlists of this revisio
 
 | Quantity | Closed-loop step | Predicted from the loop bench |
 |---|---|---|
-| Final change of the gain stage's output | -0.9996 mV | -1 mV (loop gain 67 dB) |
-| Overshoot | 0.0% | none for 78.8 degrees of margin |
-| Rise time, 10 to 90% | 6.2 us | 6.6 us (0.35 over the 52.7 kHz unity-gain frequency) |
+| Final change of the gain stage's output | -0.9996 mV | -1 mV (loop gain 68 dB) |
+| Overshoot | 0.0% | none for 78.9 degrees of margin |
+| Rise time, 10 to 90% | 6.3 us | 6.7 us (0.35 over the 52.1 kHz unity-gain frequency) |
 
 The step settles without ringing and as fast as the measured unity-gain frequency predicts, so the double-injection margin is not overstated by missing gate load.
 
