@@ -39,7 +39,8 @@ corner that exposes the fault has not yet been met or recorded.
        125 degC (budget 0.05%), steps are monotonic at tt, ss and ff. The
        procedure reads the ladders' simulated resistance against code.
      - ``benches/ladders.cir`` (prints ``ladder_ok``), run inside every trim
-       bench run; ``vref_trimmed_*`` and ``tc_trimmed_*`` rows.
+       bench run; ``vref_trimmed_*`` and ``tc_trimmed_*`` rows; PSRR at the
+       extreme code pairs, recorded in doc/recorded_runs.md.
    * - R4
      - OTA offset holds the core at low current; a kick released on a fixed
        voltage level cannot work at every corner.
@@ -47,8 +48,9 @@ corner that exposes the fault has not yet been met or recorded.
      - The kick (MK) holds vg down until a one-unit copy of Q1 (QS) sinks more
        than the reference share from MS1 and the leaker, which happens when Q1
        carries about 10% of its branch current.
-     - ``startup_settle_mismatch`` (20 samples); every bench's alive check.
-       The plus and minus 4 sigma skewed start-up runs are not recorded yet.
+     - ``startup_settle_mismatch`` (20 samples); every bench's alive check; a
+       start-up with the input offset skewed by 3.2 mV and 6 mV of either sign
+       at slow_cold and fast_hot, recorded in doc/recorded_runs.md.
    * - R5
      - A temperature swap inside one code pair is accepted and returns a wrong
        slope code.
@@ -60,12 +62,14 @@ corner that exposes the fault has not yet been met or recorded.
      - hv devices see more than 3.3 V at 3.6 V.
      - serious
      - Switch gates and code latches run from vsw (about 0.65 V below vdd), and
-       each code pin enters through an NMOS pass device gated by vsw. The largest
-       vsw seen is 3.28 V (ff, 3.6 V, 125 degC), which bounds every stress in the
-       code latches. While the core is dead, vsw follows vdd, so a 3.6 V supply
-       loads the latches with 3.6 V until the core starts (about 30 us).
-     - Recorded ladder stress runs only; a whole-macro stress run is not
-       recorded yet.
+       each code pin enters through an NMOS pass device gated by vsw. Diodes
+       above the start-up leaker and below MS1 take their share of the supply.
+       While the core is dead, vsw follows vdd, so a 3.6 V supply loads the
+       latches with 3.6 V until the core starts (about 30 us); that transient
+       case has no fix yet.
+     - A whole-macro run of the largest VGS, VGD and VDS at 3.6 V with the
+       codes at 0 and at 255, at three corners (at most 3.28 V), recorded in
+       doc/recorded_runs.md.
    * - R7
      - HBT self-heating stall at -40 degC from zero current.
      - serious
@@ -100,7 +104,7 @@ corner that exposes the fault has not yet been met or recorded.
    * - R12
      - Supply-current sum misadded.
      - minor
-     - The budget is recounted from simulation: 5.00 uA at tt.
+     - The budget is recounted from simulation: 4.99 uA at tt.
      - ``supply_current``.
    * - C1
      - Every start-up row ramps vdd, so Cc can start a core whose kick never
@@ -110,7 +114,7 @@ corner that exposes the fault has not yet been met or recorded.
        static supply with every node dead.
      - ``startup_static_settle``: supply already up, vg held at vdd and x, va,
        vb, vc at ground while the starting point is solved, then released, at
-       every corner, both temperature ends and both supply ends (29 to 68 us).
+       every corner, both temperature ends and both supply ends (29 to 71 us).
    * - C2
      - A loop broken at vg with a single injection leaves out the mirror gates
        and overstates the phase margin.

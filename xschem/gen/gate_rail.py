@@ -15,8 +15,8 @@ def cell():
     # A mirrored sink keeps vsw a defined MOhm node; a weak-inversion follower
     # left it so soft that the operating point often failed to converge.
     c.nmos("MN2", "vsw", "nb", "vss", "vss", 1, 10, "1:1 sink, vsw under 3.1 V at 3.6 V")
-    c.pmos("MP1", "vsw", "vsw", "vdd", "vdd", 16, 1,
-           "wide, so vsw sits only about 0.5 V below vdd and the code latches flip at 2.3 V")
+    c.pmos("MP1", "vsw", "vsw", "vdd", "vdd", 2, 1,
+           "vsw about 0.6 V below vdd, high enough for the code latches at 2.3 V, under 3.3 V at 3.6 V")
 
     # route loads
     c.wire("CW1", "vsw", "vss", "50f", "about 500 um to both ladders")

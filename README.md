@@ -40,19 +40,19 @@ Every figure below is from the schematic (xschem netlists of the leaf cells with
 
 | Row | Limit | Worst figure | Where (bench, corner) |
 |---|---|---|---|
-| Trimmed box TC at 2.3, 3.3 and 3.6 V | at most 25 ppm/degC | 8.48, 8.58, 8.51 ppm/degC | trim, slow_cold |
-| Trimmed VREF error at 2.3, 3.3 and 3.6 V | within 0.3% | +0.054, +0.052, +0.056% | trim, slow_cold |
-| Trimmed VREF error, 20 mismatch samples, at 2.3, 3.3 and 3.6 V | within 0.3% | +0.066, +0.063, +0.064% | trim, tt sample 11 |
-| Trimmed box TC, 20 mismatch samples, at 2.3, 3.3 and 3.6 V | at most 35 ppm/degC | 17.0, 16.5, 16.7 ppm/degC | trim, tt sample 18 |
-| Untrimmed VREF and box TC, sigma of 20 samples | reported | 16.6 mV, 42.9 ppm/degC | trim, tt |
-| Supply current at 3.3 V, 27 degC | at most 10 uA | 5.00 uA | startup, tt |
+| Trimmed box TC at 2.3, 3.3 and 3.6 V | at most 25 ppm/degC | 8.49, 8.59, 8.52 ppm/degC | trim, slow_cold |
+| Trimmed VREF error at 2.3, 3.3 and 3.6 V | within 0.3% | +0.053, +0.050, +0.054% | trim, slow_cold and fast_hot |
+| Trimmed VREF error, 20 mismatch samples, at 2.3, 3.3 and 3.6 V | within 0.3% | +0.086, +0.082, +0.085% | trim, tt sample 7 |
+| Trimmed box TC, 20 mismatch samples, at 2.3, 3.3 and 3.6 V | at most 35 ppm/degC | 14.8, 14.3, 14.5 ppm/degC | trim, tt sample 18 |
+| Untrimmed VREF and box TC, sigma of 20 samples | reported | 16.6 mV, 42.7 ppm/degC | trim, tt |
+| Supply current at 3.3 V, 27 degC | at most 10 uA | 4.99 uA | startup, tt |
 | VREF at mid-scale codes | 0.49 to 0.51 V | 0.4999 V | startup, tt |
 | Start-up from a 10 us ramp, within 1% | at most 100 us | 35.2 us | startup, slow_cold at 125 degC and 3.6 V |
 | Start-up over 20 mismatch samples | at most 100 us | 28.6 us | startup, tt sample 18 |
-| Start-up from a static supply with the core dead | at most 100 us | 68.0 us | startup_static, slow_cold at 125 degC and 2.3 V |
+| Start-up from a static supply with the core dead | at most 100 us | 71.3 us | startup_static, slow_cold at 125 degC and 2.3 V |
 | PSRR at 100 Hz | at least 40 dB | 51.0 dB | psrr, slow_cold at 125 degC and 2.3 V |
 | Phase margin of the gain-stage loop | at least 50 deg | 77.1 deg | loop, fast_hot at -40 degC and 3.6 V |
-| Trimmed box TC at tt (stretch) | at most 12 ppm/degC | 7.77 ppm/degC | trim, tt |
+| Trimmed box TC at tt (stretch) | at most 12 ppm/degC | 7.78 ppm/degC | trim, tt |
 | Output noise, 0.1 to 10 Hz (stretch) | at most 15 uVrms | 102 uVrms (missed) | noise, fast_hot |
 | Model against transistors | within 0.5 mV | not built | model |
 

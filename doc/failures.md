@@ -16,7 +16,7 @@ About one temperature sweep in five failed to find an operating point, at codes 
 
 ## Code latches that did not flip at 2.3 V
 
-After the gate rail was changed, a slow_cold trim run read 0.81 V at 27 degC where 0.48 V was due. The new rail put vsw only 1.46 V high at ss and 2.3 V, so a code pin at 1 reached its latch through the vsw-gated pass device at about 0.6 V, too close to the latch's trip point. MP1 is now 16/1 um, which lifts vsw to 1.72 V there and keeps it at 3.28 V or below at ff, 3.6 V and 125 degC.
+After the gate rail was changed, a slow_cold trim run read 0.81 V at 27 degC where 0.48 V was due. The new rail put vsw only 1.46 V high at ss and 2.3 V, so a code pin at 1 reached its latch through the vsw-gated pass device at about 0.6 V, too close to the latch's trip point. MP1 was widened to 16/1 um, which lifted vsw to 1.72 V there. The stress run further down then took it back to 2/1 um, which still keeps the latches working at 2.3 V.
 
 ## Operating points that settled in the wrong state
 
@@ -45,3 +45,7 @@ With R1's fixed part at two 91 um units (93 kOhm), the slope code with the lowes
 ## Start-up transient stopped early at a looser tolerance
 
 With `reltol=1e-3` the start-up transient stopped at 5 us and the bench reported a dead core. The benches keep `reltol=1e-4`, and the start-up figures are only printed when the transient reached its stop time.
+
+## Devices above 3.3 V at 3.6 V
+
+The whole-macro stress run found 3.6 V from gate to source on the start-up leaker's first device, whose gate sits at vss, and 3.59 V from drain to source on MS1, whose drain sits at the saturated QS. It also found vsw at 3.36 V at fast_hot, where the ladder bench alone had shown 3.28 V. A diode-connected PMOS now sits above the leaker and another below MS1, and MP1 of the gate rail is 2/1 um, which brings the largest stress to 3.28 V.
