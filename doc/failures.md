@@ -20,7 +20,7 @@ After the gate rail was changed, a slow_cold trim run read 0.81 V at 27 degC whe
 
 ## Operating points that settled in the wrong state
 
-Some operating points at -40 degC did not converge with any single solver setting, and a few converged to a state with VREF near 2 V that the next sweep point left again. The benches now rerun a failed or dead operating point with other gmin and rshunt settings (`benches/ngrun.py`), and every figure is still printed only from a run that passed the alive check. Start-up itself is judged only by transients from a dead core, which need no such help.
+Some operating points at -40 degC did not converge with any single solver setting, and a few converged to a state with VREF near 2 V that the next sweep point left again. The benches now rerun a failed or dead operating point with other gmin and rshunt settings (`benches/ngrun.py`), and every figure is still printed only from a run that passed the alive check. The start-up rows are judged by transients from a dead core, and only the static run's held starting point goes through the same retries.
 
 ## A convergence shunt that moved VREF
 
