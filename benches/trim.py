@@ -2,7 +2,6 @@
 """Trim bench: the production procedure on simulated tester readings."""
 import os
 import pathlib
-import subprocess
 import sys
 
 import numpy as np
