@@ -26,10 +26,14 @@ def check_complete(time, stop):
 
 
 def check_alive(vref, iq1, where):
-    if not VREF_MIN <= vref <= VREF_MAX:
-        raise measure.MeasureError(f"{where}: core not alive, VREF = {vref:.4f} V")
-    if iq1 < IQ1_MIN:
-        raise measure.MeasureError(f"{where}: core not alive, Q1 carries {iq1 * 1e9:.1f} nA")
+    """Every point of vref and iq1 (scalars or arrays) must lie in the live window."""
+    vref = np.atleast_1d(vref)
+    iq1 = np.atleast_1d(iq1)
+    if vref.min() < VREF_MIN or vref.max() > VREF_MAX:
+        raise measure.MeasureError(f"{where}: core not alive, VREF from {vref.min():.4f} "
+                                   f"to {vref.max():.4f} V")
+    if iq1.min() < IQ1_MIN:
+        raise measure.MeasureError(f"{where}: core not alive, Q1 carries {iq1.min() * 1e9:.1f} nA")
 
 
 def transient(folder, name, where):

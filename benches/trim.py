@@ -13,17 +13,13 @@ sys.path.insert(0, str(ROOT / "benches"))
 from dulmera import measure, trim  # noqa: E402
 
 import ngrun  # noqa: E402
+from post import check_alive  # noqa: E402
 
 # tester code pairs, mid-scale and the supplies read after trim
 PAIR_A = (64, 128)
 PAIR_B = (192, 128)
 MID = (128, 128)
 SUPPLIES = (2.3, 3.3, 3.6)
-
-# alive window of the core, as in the other benches
-VREF_MIN = 0.4
-VREF_MAX = 0.6
-IQ1_MIN = 40e-9
 
 # design constants of the procedure, from the tt readings and a slope-code scan at tt
 P_RATIO = 1.3325
@@ -123,8 +119,7 @@ def read_sweep(folder, tag):
         if len(scale) != points or abs(scale[-1] - end) > 1e-6:
             raise BenchError(f"{tag} {half} sweep stopped after {len(scale)} of {points} points")
         vref = data["v(vref)"]
-        if vref.min() < VREF_MIN or vref.max() > VREF_MAX or data["iq1"].min() < IQ1_MIN:
-            raise BenchError(f"{tag} {half} sweep: core not alive somewhere in the sweep")
+        check_alive(vref, data["iq1"], f"{tag} {half} sweep")
         temps.append(scale)
         vrefs.append(vref)
     return np.concatenate(temps), np.concatenate(vrefs)
@@ -146,11 +141,9 @@ def readings_check(folder):
         for tag in ("a", "b"):
             try:
                 data = measure.read_wrdata(folder / f"read_{tag}.txt")
+                check_alive(data["v(vref)"], data["iq1"], f"reading run {tag}")
             except measure.MeasureError as error:
                 raise ngrun.RunError(str(error)) from None
-            vref = data["v(vref)"]
-            if vref.min() < VREF_MIN or vref.max() > VREF_MAX or data["iq1"].min() < IQ1_MIN:
-                raise ngrun.RunError(f"reading run {tag}: core not alive")
     return check
 
 
@@ -206,7 +199,7 @@ def main():
     design = trim.TrimDesign(r1_ohm=slope_ohm + fixed_r1_ohm(folder, header, netlist),
                              r4_ohm=value_ohm, p_ratio=P_RATIO, residual=RESIDUAL)
 
-    # tester readings: both code pairs at 27 and 125 degC
+    # tester readings: both code pairs at 27 and 125 degC, checked live by the retry test
     control = [SAVE]
     for tag, (slope, value) in (("a", PAIR_A), ("b", PAIR_B)):
         control += alter_codes(vdd, slope, value)
@@ -217,8 +210,8 @@ def main():
     for tag, (slope, value) in (("a", PAIR_A), ("b", PAIR_B)):
         data = measure.read_wrdata(folder / f"read_{tag}.txt")
         temps = next(iter(data.values()))
-        if len(temps) != 2 or data["iq1"].min() < IQ1_MIN:
-            raise BenchError(f"reading run {tag} incomplete or core not alive")
+        if len(temps) != 2:
+            raise BenchError(f"reading run {tag} incomplete")
         for temp, vref in zip(trim.TEMPS_C, data["v(vref)"]):
             readings.append(trim.Reading(temp, slope, value, float(vref)))
             print(f"reading {temp:5.1f} degC  slope {slope:3d}  value {value:3d}  VREF {vref:.6f} V",
