@@ -50,7 +50,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-let iq1op = @q.xcore.xq1_0.qnpn13g2[ic] + @q.xcore.xq1_1.qnpn13g2[ic]
+let vr1fop = v(xcore.e2) - v(r1)
 let vrefop = v(vref)
 
 * voltage injection
@@ -64,8 +64,8 @@ ac dec 20 1m 100meg
 let ti = i(Vinj) / (1 - i(Vinj))
 let loopgain = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
 let vref = op1.vrefop + 0 * real(frequency)
-let iq1 = op1.iq1op + 0 * real(frequency)
-wrdata loop.txt loopgain vref iq1
+let vr1f = op1.vr1fop + 0 * real(frequency)
+wrdata loop.txt loopgain vref vr1f
 quit
 .endc
 .end

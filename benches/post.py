@@ -14,7 +14,8 @@ from dulmera import measure  # noqa: E402
 # alive window of the core
 VREF_MIN = 0.4
 VREF_MAX = 0.6
-IQ1_MIN = 40e-9
+# least drop across R1's fixed part, about 10% of the live PTAT current
+VR1F_MIN = 4e-3
 
 # stop time of both start-up transients
 TRAN_STOP = 150e-6
@@ -25,22 +26,28 @@ def check_complete(time, stop):
         raise measure.MeasureError(f"transient stopped early at {time[-1] * 1e6:.2f} us")
 
 
-def check_alive(vref, iq1, where):
-    """Every point of vref and iq1 (scalars or arrays) must lie in the live window."""
+def check_alive(vref, vr1f, where, window=(VREF_MIN, VREF_MAX)):
+    """Every point of vref and vr1f (scalars or arrays) must lie in the live window.
+
+    vr1f is the drop across R1's fixed part (e2 to r1), so it reads the PTAT
+    branch current from nets alone, which survive extraction.
+    """
     vref = np.atleast_1d(vref)
-    iq1 = np.atleast_1d(iq1)
-    if vref.min() < VREF_MIN or vref.max() > VREF_MAX:
+    vr1f = np.atleast_1d(vr1f)
+    low, high = window
+    if vref.min() < low or vref.max() > high:
         raise measure.MeasureError(f"{where}: core not alive, VREF from {vref.min():.4f} "
                                    f"to {vref.max():.4f} V")
-    if iq1.min() < IQ1_MIN:
-        raise measure.MeasureError(f"{where}: core not alive, Q1 carries {iq1.min() * 1e9:.1f} nA")
+    if vr1f.min() < VR1F_MIN:
+        raise measure.MeasureError(f"{where}: core not alive, R1's fixed part drops "
+                                   f"{vr1f.min() * 1e3:.2f} mV")
 
 
 def transient(folder, name, where):
     """A finished start-up transient that ends with a live core."""
     data = measure.read_wrdata(folder / name)
     check_complete(data["time"], TRAN_STOP)
-    check_alive(data["v(vref)"][-1], data["iq1"][-1], where)
+    check_alive(data["v(vref)"][-1], data["vr1f"][-1], where)
     return data["time"], data["v(vref)"], data
 
 
@@ -62,7 +69,7 @@ def static(folder):
 
 def loop(folder):
     data = measure.read_wrdata(folder / "loop.txt")
-    check_alive(float(np.real(data["vref"][0])), float(np.real(data["iq1"][0])), "loop operating point")
+    check_alive(float(np.real(data["vref"][0])), float(np.real(data["vr1f"][0])), "loop operating point")
     frequency = np.real(data["frequency"])
     gain = data["loopgain"]
     print(f"pm_deg = {measure.phase_margin_deg(frequency, gain):.4g}")

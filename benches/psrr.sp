@@ -38,8 +38,8 @@ Cwire vref 0 2p
 .control
 set num_threads=1
 op
-let iq1 = @q.xdut.xcore.xq1_0.qnpn13g2[ic] + @q.xdut.xcore.xq1_1.qnpn13g2[ic]
-if (v(vref) < 0.4) | (v(vref) > 0.6) | (iq1 < 40n)
+let vr1f = v(xdut.xcore.e2) - v(xdut.r1)
+if (v(vref) < 0.4) | (v(vref) > 0.6) | (vr1f < 4m)
   echo "error: core not alive"
   quit 1
 end

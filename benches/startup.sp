@@ -39,11 +39,11 @@ Cwire vref 0 2p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vref) i(Vsup) @q.xdut.xcore.xq1_0.qnpn13g2[ic] @q.xdut.xcore.xq1_1.qnpn13g2[ic]
+save v(vref) i(Vsup) v(xdut.xcore.e2) v(xdut.r1)
 tran 20n 150u
-let iq1 = @q.xdut.xcore.xq1_0.qnpn13g2[ic] + @q.xdut.xcore.xq1_1.qnpn13g2[ic]
+let vr1f = v(xdut.xcore.e2) - v(xdut.r1)
 let isup = -i(Vsup)
-wrdata startup.txt v(vref) isup iq1
+wrdata startup.txt v(vref) isup vr1f
 quit
 .endc
 .end

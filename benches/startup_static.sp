@@ -44,10 +44,10 @@ Cwire vref 0 2p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vref) @q.xdut.xcore.xq1_0.qnpn13g2[ic] @q.xdut.xcore.xq1_1.qnpn13g2[ic]
+save v(vref) v(xdut.xcore.e2) v(xdut.r1)
 tran 20n 150u
-let iq1 = @q.xdut.xcore.xq1_0.qnpn13g2[ic] + @q.xdut.xcore.xq1_1.qnpn13g2[ic]
-wrdata static.txt v(vref) iq1
+let vr1f = v(xdut.xcore.e2) - v(xdut.r1)
+wrdata static.txt v(vref) vr1f
 quit
 .endc
 .end

@@ -83,19 +83,19 @@ def alter_codes(vdd, slope, value):
     return lines
 
 
-SAVE = "save v(vref) @q.xdut.xcore.xq1_0.qnpn13g2[ic] @q.xdut.xcore.xq1_1.qnpn13g2[ic]"
-IQ1 = "let iq1 = @q.xdut.xcore.xq1_0.qnpn13g2[ic] + @q.xdut.xcore.xq1_1.qnpn13g2[ic]"
+SAVE = "save v(vref) v(xdut.xcore.e2) v(xdut.r1)"
+VR1F = "let vr1f = v(xdut.xcore.e2) - v(xdut.r1)"
 
 
 def sweeps(tag):
     """Control lines for two temperature sweeps from 27 degC outward."""
     return [
         "dc temp 27 125.001 7",
-        IQ1,
-        f"wrdata {tag}_hot.txt v(vref) iq1",
+        VR1F,
+        f"wrdata {tag}_hot.txt v(vref) vr1f",
         "dc temp 27 -40.001 -6.7",
-        IQ1,
-        f"wrdata {tag}_cold.txt v(vref) iq1",
+        VR1F,
+        f"wrdata {tag}_cold.txt v(vref) vr1f",
     ]
 
 
@@ -119,7 +119,7 @@ def read_sweep(folder, tag):
         if len(scale) != points or abs(scale[-1] - end) > 1e-6:
             raise BenchError(f"{tag} {half} sweep stopped after {len(scale)} of {points} points")
         vref = data["v(vref)"]
-        check_alive(vref, data["iq1"], f"{tag} {half} sweep")
+        check_alive(vref, data["vr1f"], f"{tag} {half} sweep")
         temps.append(scale)
         vrefs.append(vref)
     return np.concatenate(temps), np.concatenate(vrefs)
@@ -141,7 +141,7 @@ def readings_check(folder):
         for tag in ("a", "b"):
             try:
                 data = measure.read_wrdata(folder / f"read_{tag}.txt")
-                check_alive(data["v(vref)"], data["iq1"], f"reading run {tag}")
+                check_alive(data["v(vref)"], data["vr1f"], f"reading run {tag}")
             except measure.MeasureError as error:
                 raise ngrun.RunError(str(error)) from None
     return check
@@ -203,7 +203,7 @@ def main():
     control = [SAVE]
     for tag, (slope, value) in (("a", PAIR_A), ("b", PAIR_B)):
         control += alter_codes(vdd, slope, value)
-        control += ["dc temp 27 125 98", IQ1, f"wrdata read_{tag}.txt v(vref) iq1"]
+        control += ["dc temp 27 125 98", VR1F, f"wrdata read_{tag}.txt v(vref) vr1f"]
     run_deck(folder, "readings", header, netlist, fixture(vdd, *PAIR_A), control, readings_check(folder))
 
     readings = []
