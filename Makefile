@@ -19,9 +19,9 @@ python:
 	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \
 	  $(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
 
-# regenerate schematics from their descriptions
+# regenerate the two trim ladder schematics, the other cells are drawn
 sch:
-	cd xschem && $(PYTHON) schgen.py $(CELLS)
+	cd xschem && $(PYTHON) ladders.py
 
 netlists: $(NETLISTS)
 
@@ -39,8 +39,24 @@ benches: python netlists
 	  cat build/signoff/dulmera.sim.$$bench/spec/table.md; \
 	done
 
+# production trim design file from the tt schematic, and its committed copy on request
+DESIGN := dulmera/design.json
+DESIGN_BUILT := build/design/design.json
+DESIGN_INPUTS := benches/design.py benches/trim.py benches/ngrun.py benches/post.py benches/ladders.cir \
+  spice/dulmera.spice dulmera/trim.py dulmera/measure.py $(CONFIG) $(NETLISTS)
+
+.PHONY: design design-update
+
+design: python $(DESIGN_BUILT)
+
+$(DESIGN_BUILT): $(DESIGN_INPUTS)
+	$(PYTHON) benches/design.py $@
+
+design-update: design
+	cp $(DESIGN_BUILT) $(DESIGN)
+
 # what CI runs
-check: python netlists
+check: python netlists design
 	signoff run $(CONFIG)
 	$(PYTHON) -m pytest -q tests
 	@echo "Open items (signoff/pending):"

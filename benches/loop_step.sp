@@ -34,6 +34,20 @@ xslope 0 vsw vdd r1 slope0 slope1 slope2 slope3 slope4 slope5 slope6 slope7 slop
 xvalue 0 vsw vdd vref value0 value1 value2 value3 value4 value5 value6 value7 value_ladder
 xcout vref 0 cap_cmim w=57.7e-6 l=57.7e-6 m=1
 
+* estimated route loads between blocks
+* mirror gate line along the core, about 200 um
+xwvg vg 0 cparasitic C=20f
+* vg tap to the gate rail, about 200 um
+xwvgr vg 0 cparasitic C=20f
+* va, vb and vc between the core, correction, gain stage and start-up, about 100 um each
+xwva va 0 cparasitic C=10f
+xwvb vb 0 cparasitic C=10f
+xwvc vc 0 cparasitic C=10f
+* core output to the value ladder, about 100 um
+xwvout vref 0 cparasitic C=10f
+* switch gate rail to both ladders, about 500 um
+xwvsw vsw 0 cparasitic C=50f
+
 * a 1 mV step in series between the gain stage output (vgs) and the mirror gates (vg)
 Vinj vg vgs pwl(0 0 20u 0 20.001u 1m)
 

@@ -43,10 +43,12 @@ if (v(vref) < 0.4) | (v(vref) > 0.6) | (vr1f < 4m)
   echo "error: core not alive"
   quit 1
 end
-noise v(vref) Vsup dec 50 0.1 10
+* a summary interval keeps every source's integrated noise for the contribution table
+noise v(vref) Vsup dec 50 0.1 10 1
 setplot noise2
 let vn = onoise_total * 1e6
 echo "vn_uvrms = $&vn"
+print all > noise_summary.txt
 quit
 .endc
 .end

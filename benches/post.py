@@ -17,8 +17,17 @@ VREF_MAX = 0.6
 # least drop across R1's fixed part, about 10% of the live PTAT current
 VR1F_MIN = 4e-3
 
+# instances of the top level, for the noise table
+BLOCKS = {"xcore": "ptat_core", "xcurv": "curvature", "xgain": "gain_stage", "xstart": "startup",
+          "xrail": "gate_rail", "xslope": "slope_ladder", "xvalue": "value_ladder", "xcout": "cout"}
+NOISE_ROWS = 12
+
 # stop time of both start-up transients
 TRAN_STOP = 150e-6
+
+# slow supply ramp and the end of its run
+SLOW_RAMP = 1e-3
+SLOW_STOP = 1.15e-3
 
 
 def check_complete(time, stop):
@@ -43,10 +52,10 @@ def check_alive(vref, vr1f, where, window=(VREF_MIN, VREF_MAX)):
                                    f"{vr1f.min() * 1e3:.2f} mV")
 
 
-def transient(folder, name, where):
+def transient(folder, name, where, stop=TRAN_STOP):
     """A finished start-up transient that ends with a live core."""
     data = measure.read_wrdata(folder / name)
-    check_complete(data["time"], TRAN_STOP)
+    check_complete(data["time"], stop)
     check_alive(data["v(vref)"][-1], data["vr1f"][-1], where)
     return data["time"], data["v(vref)"], data
 
@@ -67,6 +76,12 @@ def static(folder):
     print(f"settle_static_us = {measure.settle_time(time, vref, time[0], band=0.01) * 1e6:.4g}")
 
 
+def ramp(folder):
+    time, vref, _ = transient(folder, "ramp.txt", "end of the 1 ms ramp run", SLOW_STOP)
+    settle = measure.settle_time(time, vref, SLOW_RAMP, band=0.01)
+    print(f"settle_after_ramp_us = {settle * 1e6:.4g}")
+
+
 def loop(folder):
     data = measure.read_wrdata(folder / "loop.txt")
     check_alive(float(np.real(data["vref"][0])), float(np.real(data["vr1f"][0])), "loop operating point")
@@ -77,12 +92,31 @@ def loop(folder):
     print(f"dc_gain_db = {20 * np.log10(abs(gain[0])):.4g}")
 
 
+def noise(folder):
+    text = (folder / "noise_summary.txt").read_text().splitlines()
+    total, powers = measure.noise_contributions(text)
+    blocks = {}
+    for device, power in powers.items():
+        parts = device.split(".")
+        block = BLOCKS.get(parts[1], "other") if parts[0] == "xdut" and len(parts) > 2 else "bench"
+        blocks[block] = blocks.get(block, 0.0) + power
+
+    # largest devices, then the blocks
+    print(f"output noise {total * 1e6:.2f} uVrms, 0.1 to 10 Hz; share of its power:")
+    for device, power in sorted(powers.items(), key=lambda item: -item[1])[:NOISE_ROWS]:
+        print(f"  {device:32s} {power / total ** 2 * 100:6.2f} %")
+    for block, power in sorted(blocks.items(), key=lambda item: -item[1]):
+        print(f"  block {block:26s} {power / total ** 2 * 100:6.2f} %")
+    print(f"noise_gain_stage_pct = {blocks.get('gain_stage', 0.0) / total ** 2 * 100:.4g}")
+    print(f"noise_core_pct = {blocks.get('ptat_core', 0.0) / total ** 2 * 100:.4g}")
+
+
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    kinds = {"startup": startup, "static": static, "loop": loop}
+    kinds = {"startup": startup, "static": static, "loop": loop, "noise": noise, "ramp": ramp}
     try:
         kinds[sys.argv[1]](folder)
-    except (measure.MeasureError, KeyError, IndexError) as error:
+    except (measure.MeasureError, KeyError, IndexError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(2)
 

@@ -43,7 +43,7 @@ def top_instances():
     text = (ROOT / "spice" / "dulmera.spice").read_text()
     for line in text.splitlines():
         fields = line.split()
-        if fields and fields[0].startswith("x") and not fields[-1].startswith("m="):
+        if fields and fields[0].startswith("x") and not fields[-1].startswith(("m=", "C=")):
             instances.append((fields[0], fields[1:-1], fields[-1]))
     return instances
 

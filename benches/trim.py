@@ -21,9 +21,8 @@ PAIR_B = (192, 128)
 MID = (128, 128)
 SUPPLIES = (2.3, 3.3, 3.6)
 
-# design constants of the procedure, from the tt readings and a slope-code scan at tt
-P_RATIO = 1.3325
-RESIDUAL = 4.0e-4
+# production design file, generated at tt and loaded as a tester loads it
+DESIGN = ROOT / "dulmera" / "design.json"
 
 # sweep grids from 27 degC outward; the stops sit just past the ends so rounding keeps them
 HOT_POINTS = 15
@@ -154,50 +153,10 @@ def vref_at(temps, vrefs, temp):
     return float(vrefs[index])
 
 
-def ladder_tables(folder, header, netlist, vdd):
-    body = (ROOT / "benches" / "ladders.cir").read_text()
-    run_deck(folder, "ladders", header, netlist, body, [])
-    rows = np.loadtxt(folder / "ladders.txt", skiprows=1)
-    if rows.shape != (256, 3):
-        raise BenchError("ladder table is not 256 rows of code, slope and value")
-    return rows[:, 1], rows[:, 2]
-
-
-def r1_fixed_units(netlist):
-    """The rppd units of R1's fixed part, as the core's netlist places them."""
-    units = []
-    for line in pathlib.Path(netlist).read_text().splitlines():
-        if line.startswith(".include"):
-            units += r1_fixed_units(line.split(None, 1)[1].strip().strip('"'))
-        elif line.upper().startswith("XR1F_"):
-            fields = line.split()
-            units.append(" ".join(fields[fields.index("rppd"):]))
-    return units
-
-
-def fixed_r1_ohm(folder, header, netlist):
-    """Resistance of R1's fixed part, from a replica of its rppd units."""
-    units = r1_fixed_units(netlist)
-    if not units:
-        raise BenchError("no R1 fixed-part units (XR1F_*) in the netlist")
-    nodes = ["top"] + [f"n{index}" for index in range(1, len(units))] + ["0"]
-    body = ["Itest 0 top 0.41u"]
-    body += [f"Xunit{index} {nodes[index]} {nodes[index + 1]} 0 {unit}" for index, unit in enumerate(units)]
-    run_deck(folder, "r1fixed", header, netlist, "\n".join(body),
-             ["op", "let r1fixed = v(top) / 0.41u", "echo \"r1fixed $&r1fixed\" > r1fixed.txt"])
-    text = (folder / "r1fixed.txt").read_text().split()
-    if len(text) != 2 or text[0] != "r1fixed":
-        raise BenchError("no R1 fixed-part value was written")
-    return float(text[1])
-
-
 def main():
     folder, header, netlist, vdd = environment()
 
-    # ladder tables and R1's fixed part at this corner
-    slope_ohm, value_ohm = ladder_tables(folder, header, netlist, vdd)
-    design = trim.TrimDesign(r1_ohm=slope_ohm + fixed_r1_ohm(folder, header, netlist),
-                             r4_ohm=value_ohm, p_ratio=P_RATIO, residual=RESIDUAL)
+    design = trim.TrimDesign.from_json(DESIGN)
 
     # tester readings: both code pairs at 27 and 125 degC, checked live by the retry test
     control = [SAVE]

@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -247,3 +248,55 @@ def _parse(token):
         return float(token)
     except ValueError:
         return None
+
+
+def noise_contributions(lines) -> tuple[float, dict[str, float]]:
+    """Total output noise (V rms) and each device's share of its power (V^2).
+
+    lines are ngspice's `print all` of the integrated noise plot (noise2) of a
+    .noise run with a summary interval. A device's power is the sum of its
+    sources' squares: the device-level entries of compiled (OSDI) models hold
+    no rms value, so only the sources are read, and they must add up to the
+    total.
+    """
+    entry = re.compile(r"^\s*onoise_total(?:_(.+?))?\s*=\s*(\S+)\s*$")
+    total, values = None, {}
+    for line in lines:
+        match = entry.match(line)
+        if not match:
+            continue
+        value = _parse(match.group(2))
+        if value is None or not math.isfinite(value) or value < 0:
+            raise MeasureError(f"not a noise value in {line.strip()!r}")
+        if match.group(1) is None:
+            if total is not None:
+                raise MeasureError("onoise_total appears twice")
+            total = value
+        else:
+            values.setdefault(match.group(1), []).append(value)
+    if total is None or not total > 0:
+        raise MeasureError("no positive onoise_total in the noise summary")
+    if not values:
+        raise MeasureError("no noise sources in the summary (give .noise a summary interval)")
+
+    names = set(values)
+    devices = {name for name in names
+               if any(other.startswith((name + "_", name + " ")) for other in names)}
+    powers = {}
+    for name in names - devices:
+        owners = [device for device in devices if name.startswith((device + "_", device + " "))]
+        owner = max(owners, key=len) if owners else name
+        key = _instance_path(owner)
+        powers[key] = powers.get(key, 0.0) + sum(value * value for value in values[name])
+    if abs(sum(powers.values()) / total ** 2 - 1) > 0.01:
+        raise MeasureError(f"the sources add up to {math.sqrt(sum(powers.values())):.4g} V rms, "
+                           f"not to the total {total:.4g} V rms")
+    return total, powers
+
+
+def _instance_path(device):
+    """xdut.xgain.xm1 from ngspice's n.xdut.xgain.xm1.nsg13_hv_pmos; native names as they are."""
+    parts = device.split(".")
+    if len(parts) >= 3 and len(parts[0]) == 1:
+        return ".".join(parts[1:-1])
+    return device

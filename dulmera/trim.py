@@ -76,7 +76,10 @@ class TrimDesign:
 
     @classmethod
     def from_json(cls, path) -> TrimDesign:
-        """Load a design from a JSON file holding every key of DESIGN_KEYS."""
+        """Load a design from a JSON file holding every key of DESIGN_KEYS.
+
+        A "generated" field, which names what wrote the file, is ignored.
+        """
         try:
             data = json.loads(Path(path).read_text())
         except OSError as err:
@@ -85,6 +88,7 @@ class TrimDesign:
             raise TrimError(f"design file {path} is not JSON: {err}") from None
         if not isinstance(data, dict):
             raise TrimError(f"design file {path} must hold a JSON object")
+        data.pop("generated", None)
         missing = [key for key in DESIGN_KEYS if key not in data]
         if missing:
             raise TrimError(f"design file {path} lacks {', '.join(missing)}")

@@ -16,8 +16,8 @@ if str(ROOT) not in sys.path:
 
 from dulmera.__main__ import main  # noqa: E402
 from dulmera.measure import (MeasureError, average, box_tc_ppm, gain_db_at,  # noqa: E402
-                             noise_rms, phase_margin_deg, read_wrdata, settle_time,
-                             unity_gain_hz)
+                             noise_contributions, noise_rms, phase_margin_deg, read_wrdata,
+                             settle_time, unity_gain_hz)
 
 TEMPS = np.arange(-40.0, 126.0, 1.0)
 
@@ -362,3 +362,34 @@ def test_cli_measure_tc_from_two_sweep_pieces_through_python_m(tmp_path):
     done = subprocess.run([sys.executable, "-m", "dulmera", "measure", "tc", hot, "--vec", "v(x)"],
                           cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert done.returncode == 2 and done.stdout == "" and done.stderr.startswith("error: ")
+
+
+# Noise contributions --------------------------------------------------------
+
+def _summary(name):
+    return (CASES / name).read_text().splitlines()
+
+
+def test_noise_contributions_add_sources_by_device():
+    total, powers = noise_contributions(_summary("noise_summary.txt"))
+    assert total == pytest.approx(5e-6)
+    # 3 uV of flicker in M1; 2.4 and 3.2 uV in R1's first unit make 4 uV; the rest is zero
+    assert powers["xdut.xgain.xm1"] == pytest.approx(9e-12)
+    assert powers["xdut.xcore.xr1f_0"] == pytest.approx(16e-12)
+    assert powers["rs0"] == 0.0
+    assert sum(powers.values()) == pytest.approx(total ** 2)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("noise_summary_short.txt", "add up"),
+    ("noise_summary_garbled.txt", "not a noise value"),
+    ("noise_summary_no_total.txt", "onoise_total"),
+])
+def test_noise_contributions_reject_bad_summaries(name, message):
+    with pytest.raises(MeasureError, match=message):
+        noise_contributions(_summary(name))
+
+
+def test_noise_contributions_reject_a_run_without_a_summary_interval():
+    with pytest.raises(MeasureError, match="summary interval"):
+        noise_contributions(["onoise_total = 5e-06", "inoise_total = 1.0"])

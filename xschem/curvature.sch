@@ -11,7 +11,6 @@ T {R3B_0 to R3B_14, 15 units in series:
 matched to R3A} 900 270 0 0 0.18 0.18 {}
 T {Q3_0, Q3_1: 2 units like Q1,
 flat current from MC} 370 330 0 1 0.18 0.18 {}
-T {CWC: wire load, about 100 um} 735 350 0 0 0.18 0.18 {}
 C {iopin.sym} -160 480 0 1 {name=p0 lab=vss}
 C {iopin.sym} -160 -320 0 1 {name=p1 lab=va}
 C {iopin.sym} 1120 -320 0 0 {name=p2 lab=vb}
@@ -102,6 +101,3 @@ N 520 340 520 280 {lab=vc}
 N 520 280 560 280 {lab=vc}
 N 560 340 560 370 {lab=vss}
 N 560 370 560 480 {lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 720 300 0 0 {name=CWC model=cparasitic C=10f spiceprefix=X}
-N 720 240 720 270 {lab=vc}
-N 720 330 720 480 {lab=vss}

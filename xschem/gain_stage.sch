@@ -36,21 +36,22 @@ N 240 -250 400 -250 {lab=tail}
 N 400 -250 560 -250 {lab=tail}
 N 400 -250 400 -180 {lab=tail}
 C {lab_wire.sym} 320 -250 0 0 {name=l2 lab=tail}
-C {hv_pmos.sym} 220 -180 0 0 {name=M1 model=sg13_hv_pmos spiceprefix=X w=10u l=5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+C {hv_pmos.sym} 220 -180 0 0 {name=M1 model=sg13_hv_pmos spiceprefix=X w=30u l=10u ng=1 as=10.2p ad=10.2p ps=60.68u pd=60.68u}
 N 240 -250 240 -210 {lab=tail}
 N 240 -180 400 -180 {lab=tail}
 N 100 -180 200 -180 {lab=va}
 N 240 -150 240 -80 {lab=n1}
 C {lab_wire.sym} 240 -115 0 0 {name=l3 lab=n1}
-T {50 um2 for offset under 0.8 mV,
-bulk on source for headroom} -40 -250 0 0 0.2 0.2 {}
-C {hv_pmos.sym} 580 -180 0 1 {name=M2 model=sg13_hv_pmos spiceprefix=X w=10u l=5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+T {300 um2 for flicker noise and offset,
+W/L 3 for headroom at 2.3 V, -40 degC,
+bulk on source} -40 -250 0 0 0.2 0.2 {}
+C {hv_pmos.sym} 580 -180 0 1 {name=M2 model=sg13_hv_pmos spiceprefix=X w=30u l=10u ng=1 as=10.2p ad=10.2p ps=60.68u pd=60.68u}
 N 560 -250 560 -210 {lab=tail}
 N 400 -180 560 -180 {lab=tail}
 N 600 -180 650 -180 {lab=vb}
 N 560 -150 560 -100 {lab=x}
 T {matched to M1} 620 -240 0 0 0.2 0.2 {}
-C {hv_nmos.sym} 260 -10 0 1 {name=M3 model=sg13_hv_nmos spiceprefix=X w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {hv_nmos.sym} 260 -10 0 1 {name=M3 model=sg13_hv_nmos spiceprefix=X w=4u l=30u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 N 240 -80 240 -40 {lab=n1}
 N 240 -80 320 -80 {lab=n1}
 N 320 -80 320 -10 {lab=n1}
@@ -58,16 +59,16 @@ N 280 -10 320 -10 {lab=n1}
 N 240 -10 200 -10 {lab=vss}
 N 200 -10 200 80 {lab=vss}
 N 240 20 240 80 {lab=vss}
-T {low gm load,
-long L for offset} 60 -70 0 0 0.2 0.2 {}
-C {hv_nmos.sym} 540 -10 0 0 {name=M4 model=sg13_hv_nmos spiceprefix=X w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+T {120 um2, W/L 0.13: gm well under
+the pair's, so its flicker stays small} 60 -70 0 0 0.2 0.2 {}
+C {hv_nmos.sym} 540 -10 0 0 {name=M4 model=sg13_hv_nmos spiceprefix=X w=4u l=30u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 N 320 -10 520 -10 {lab=n1}
 N 560 -100 560 -40 {lab=x}
 N 560 -10 600 -10 {lab=vss}
 N 600 -10 600 80 {lab=vss}
 N 560 20 560 80 {lab=vss}
 T {matched to M3} 570 30 0 0 0.2 0.2 {}
-C {hv_nmos.sym} 960 -10 0 0 {name=M6 model=sg13_hv_nmos spiceprefix=X w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {hv_nmos.sym} 960 -10 0 0 {name=M6 model=sg13_hv_nmos spiceprefix=X w=4u l=15u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 N 560 -100 700 -100 {lab=x}
 N 700 -100 740 -100 {lab=x}
 N 700 -100 700 -10 {lab=x}
@@ -77,8 +78,8 @@ N 980 -100 980 -40 {lab=vg}
 N 980 -10 1020 -10 {lab=vss}
 N 1020 -10 1020 80 {lab=vss}
 N 980 20 980 80 {lab=vss}
-T {same density as M3,
-so x sits at Vgs3} 1040 -20 0 0 0.2 0.2 {}
+T {twice M3's W/L, so x sits near
+Vgs3 at twice M3's current} 1040 -20 0 0 0.2 0.2 {}
 C {hv_pmos.sym} 960 -230 0 0 {name=M7 model=sg13_hv_pmos spiceprefix=X w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 N 980 -480 980 -260 {lab=vdd}
 N 980 -230 1020 -230 {lab=vdd}
@@ -94,8 +95,7 @@ T {no degeneration, so gm7 near gm6
 and the tail loop stays under 1} 1040 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 740 -130 2 1 {name=CC model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 N 740 -160 900 -160 {lab=vg}
-T {about 2 pF
-Miller capacitor} 760 -220 0 0 0.2 0.2 {}
+T {about 2 pF Miller capacitor} 760 -220 0 0 0.2 0.2 {}
 T {Wire loads} 160 150 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 240 240 0 0 {name=CWT model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 240 210 0 0 {name=l5 lab=tail}

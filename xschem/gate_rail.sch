@@ -55,12 +55,3 @@ N 600 -220 600 -150 {lab=vsw}
 N 600 -220 760 -220 {lab=vsw}
 T {vsw about 0.6 V below vdd, high enough for
 the code latches at 2.3 V, under 3.3 V at 3.6 V} 680 -350 0 0 0.2 0.2 {}
-T {Wire loads} 200 70 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 280 160 0 0 {name=CW1 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 280 130 0 0 {name=l2 lab=vsw}
-C {lab_pin.sym} 280 190 0 0 {name=l3 lab=vss}
-T {about 500 um to both ladders} 360 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 640 160 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 640 130 0 0 {name=l4 lab=vg}
-C {lab_pin.sym} 640 190 0 0 {name=l5 lab=vss}
-T {about 200 um tap from the core mirror} 720 130 0 0 0.2 0.2 {}

@@ -13,22 +13,16 @@ T {MC0: 2u/10u, half branch current
 for Q3} 2570 -525 0 0 0.18 0.18 {}
 T {MD0, MD1: 2u/10u, output copy
 of the branch current} 2830 -525 0 0 0.18 0.18 {}
-T {CWG: mirror gate line,
-about 200 um} -285 -340 0 0 0.18 0.18 {}
 T {Q1_0, Q1_1: 2 units so the
 10% IS draw averages} -65 -205 0 0 0.18 0.18 {}
 T {R2A_0 to R2A_19, 20 units in series:
 VBE/R2 sets the CTAT share, 0.94 MOhm} 300 260 0 0 0.18 0.18 {}
-T {CWA: wire load, about 100 um} 875 -250 0 0 0.18 0.18 {}
 T {Q2[15:0]: 16 units,
 ratio 8 to Q1} 1265 -275 0 1 0.18 0.18 {}
 T {R1F_0, R1F_1: R1 fixed part, 97 kOhm,
 puts the lowest TC at mid code} 1150 90 0 0 0.18 0.18 {}
 T {R2B_0 to R2B_19, 20 units in series:
 matched to R2A} 1780 260 0 0 0.18 0.18 {}
-T {CWB: wire load, about 100 um} 2355 -250 0 0 0.18 0.18 {}
-T {CWO: to the value ladder,
-about 100 um} 3215 -250 0 0 0.18 0.18 {}
 C {iopin.sym} -400 -800 0 1 {name=p0 lab=vdd}
 C {iopin.sym} -400 400 0 1 {name=p1 lab=vss}
 C {ipin.sym} -400 -460 0 0 {name=p2 lab=vg}
@@ -97,9 +91,6 @@ N 3080 -540 3240 -540 {lab=vdd}
 N 3240 -540 3240 -800 {lab=vdd}
 N 3040 -540 3040 -460 {lab=vg}
 N 3080 -510 3080 -380 {lab=vout}
-C {sg13g2_pr/cap_cpara.sym} -300 -400 0 0 {name=CWG model=cparasitic C=20f spiceprefix=X}
-N -300 -460 -300 -430 {lab=vg}
-N -300 -370 -300 400 {lab=vss}
 N -80 -380 940 -380 {lab=va}
 C {hbt_npn.sym} -100 -260 0 0 {name=Q1_0 model=npn13G2 spiceprefix=X Nx=1 selft=0}
 N -80 -380 -80 -290 {lab=va}
@@ -158,9 +149,6 @@ C {sg13g2_pr/rppd.sym} 680 180 0 0 {name=R2A_18 w=0.5e-6 l=91e-6 model=rppd body
 N 680 210 680 230 {lab=#net26}
 C {sg13g2_pr/rppd.sym} 680 260 0 0 {name=R2A_19 w=0.5e-6 l=91e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 680 290 680 400 {lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 860 -300 0 0 {name=CWA model=cparasitic C=10f spiceprefix=X}
-N 860 -380 860 -330 {lab=va}
-N 860 -270 860 400 {lab=vss}
 N 1320 -380 2420 -380 {lab=vb}
 C {hbt_npn.sym} 1300 -260 0 0 {name=Q2[15:0] model=npn13G2 spiceprefix=X Nx=1 selft=0}
 N 1320 -380 1320 -290 {lab=vb}
@@ -223,10 +211,4 @@ C {sg13g2_pr/rppd.sym} 2160 180 0 0 {name=R2B_18 w=0.5e-6 l=91e-6 model=rppd bod
 N 2160 210 2160 230 {lab=#net46}
 C {sg13g2_pr/rppd.sym} 2160 260 0 0 {name=R2B_19 w=0.5e-6 l=91e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 2160 290 2160 400 {lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2340 -300 0 0 {name=CWB model=cparasitic C=10f spiceprefix=X}
-N 2340 -380 2340 -330 {lab=vb}
-N 2340 -270 2340 400 {lab=vss}
 N 2820 -380 3300 -380 {lab=vout}
-C {sg13g2_pr/cap_cpara.sym} 3200 -300 0 0 {name=CWO model=cparasitic C=10f spiceprefix=X}
-N 3200 -380 3200 -330 {lab=vout}
-N 3200 -270 3200 400 {lab=vss}

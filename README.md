@@ -73,25 +73,42 @@ It also needs ngspice, xschem and the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2
 
 ### Trimming a die
 
-The tester reads VREF at 27 degC and 125 degC at two code pairs, (slope 64, value 128) and (slope 192, value 128), at one supply, and writes the four readings to a CSV file:
+The tester reads VREF at 27 degC and 125 degC at two code pairs, (slope 64, value 128) and (slope 192, value 128), at one supply, and writes the four readings to a CSV file. The readings below are those of the typical corner at 3.3 V, and `doc/readings_example.csv` holds them:
 
     temp_c,slope_code,value_code,vref_v
-    27,64,128,0.535215
-    125,64,128,0.548713
-    27,192,128,0.476519
-    125,192,128,0.470477
+    27,64,128,0.531363
+    125,64,128,0.542418
+    27,192,128,0.475112
+    125,192,128,0.467477
 
-Then it calls the procedure with the design file that holds the ladder tables and the design constants:
+Then it calls the procedure with the design file, which holds the ladder tables and the design constants:
 
-    python3 -m dulmera trim --design design.json --readings readings.csv
+    python3 -m dulmera trim --design dulmera/design.json --readings doc/readings_example.csv
 
-It prints `slope_code = N` and `value_code = M`, or an error on stderr and exit code 2 when a reading is missing, out of range, or swapped between 27 and 125 degC.
+For these readings it prints:
+
+    slope_code = 131
+    value_code = 132
+
+When a reading is missing, out of range, or swapped between 27 and 125 degC, it prints an error on stderr instead and exits with code 2.
+
+The tester knows neither the corner nor the die, so one design file serves every die. `dulmera/design.json` is generated from the schematic at tt (3.3 V, 27 degC) in about half a minute of ngspice. `make design` writes it to `build/design/design.json`, and `make design-update` copies that over the committed file. `make check` fails while the two differ, so you must run `make design-update` after any change that moves the ladders or the core.
+
+| Key | Contents | Obtained from |
+|---|---|---|
+| r1_ohm | R1 at each slope code, fixed part and slope ladder | the ladder bench body `benches/ladders.cir`, plus an operating point of a replica of R1's fixed part (instances XR1F_*) |
+| r4_ohm | R4 at each value code | the ladder bench body |
+| p_ratio | expected p(125)/p(27), against which swapped readings are caught | the four tt readings, solved with the tt ladder tables |
+| residual | predicted slope (VREF(125 degC) − VREF(27 degC)) / VREF(27 degC) that the trim aims at | three tt sweeps from -40 to 125 degC, described below |
+| ratio_tolerance, target_v, vref_min_v, vref_max_v | 0.015, 0.5 V, and the plausible readings from 0.35 to 0.65 V | the procedure's defaults |
+
+The residual comes from three sweeps at tt from -40 to 125 degC, at slope codes 64, 128 and 192 with the value code at 128. Between them, VREF is taken as quadratic in 1/R1, which gives the box TC at every fractional slope code. The box TC rises much faster on the side of the higher slope codes than on the other, so the residual is not simply the slope predicted at its least value. It is the predicted slope that gives the least mean box TC once the procedure has rounded to a code, over dies whose least value falls anywhere between two codes. Resistances are written to 5 significant digits, p_ratio to 4 and the residual to 2, so that the file is the same on every run and solver noise in the last digit that ngspice prints does not change it.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics, the project's device symbols, and `gen/` with the description each schematic is generated from by `schgen.py` (`make sch`) |
+| xschem/ | leaf schematics, the project's device symbols, and `ladders.py`, which writes the two trim ladder schematics (`make sch`) |
 | spice/ | `dulmera.spice`, the hand-written top level |
 | benches/ | ngspice decks, the trim bench, the ladder bench body and their helpers |
 | dulmera/ | trim procedure and measurements (Python) |
