@@ -10,7 +10,7 @@ CONFIG := signoff/dulmera.toml
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all python sch netlists benches check test plots clean
+.PHONY: all python sch netlists benches check test plots clean noise-table records
 
 all: python netlists benches
 
@@ -61,6 +61,29 @@ check: python netlists design
 	$(PYTHON) -m pytest -q tests
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# noise contributions at tt, largest devices and blocks
+noise-table: python netlists
+	signoff sim $(CONFIG) noise --corner tt >/dev/null
+	@cat build/signoff/dulmera.sim.noise/spec/noise/tt/command.log
+
+# runs recorded outside CI: crossings, slope scans and device voltages
+RECORDS := benches/records.toml
+CROSSINGS := ss_bcs ff_wcs slow_cold fast_hot_2v3
+CROSSING_BENCHES := startup startup_static startup_current psrr loop trim
+
+records: python netlists design
+	@mkdir -p build
+	@{ for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	    echo "== $$bench at $$corner"; signoff sim $(RECORDS) $$bench --corner $$corner --samples 0 | grep -v '^Not a'; \
+	  done; done; \
+	  for corner in slow_cold fast_hot; do \
+	    echo "== slope_scan at $$corner"; signoff sim $(RECORDS) slope_scan --corner $$corner --samples 0 | grep -v '^Not a'; \
+	    cat build/signoff/records.sim.slope_scan/spec/slope_scan/$$corner/command.log; \
+	  done; \
+	  for corner in tt slow_cold fast_hot; do \
+	    echo "== stress at $$corner, 3.6 V"; signoff sim $(RECORDS) stress --corner $$corner --at vdd=3.6 | grep -v '^Not a'; \
+	  done; } 2>&1 | tee build/records.log
 
 # datasheet plots from the last signoff run
 plots: python

@@ -148,7 +148,14 @@ def _unity_crossing(freq, loop):
     a, b = math.log(mag[i]), math.log(mag[j])
     frac = a / (a - b)
     ugf = math.exp(math.log(freq[i]) + frac * math.log(freq[j] / freq[i]))
-    return ugf, float(phase[i] + frac * (phase[j] - phase[i]))
+    crossing = float(phase[i] + frac * (phase[j] - phase[i]))
+
+    # A phase that has risen by the crossing means a right-half-plane pole, where
+    # 180 + phase is no margin at all.
+    if crossing > 0:
+        raise MeasureError(f"the phase of L has risen to {crossing:+.1f} deg at the unity crossing "
+                           f"({ugf:.4g} Hz): a right-half-plane pole, so there is no phase margin")
+    return ugf, crossing
 
 
 def phase_margin_deg(freq, loop) -> float:

@@ -200,6 +200,7 @@ def test_phase_margin_takes_the_first_fall_through_unity(phases, expected):
     (-poles(1000.0, 100.0), "not positive"),
     (np.where(FREQ > 1e6, np.nan, poles(1000.0, 100.0)), "NaN"),
     (poles(1000.0, 100.0)[:-1], "lengths differ"),
+    (1000.0 / (1 - 1j * FREQ / 100.0), "right-half-plane pole"),
 ])
 def test_phase_margin_rejects_bad_loops(loop, message):
     with pytest.raises(MeasureError, match=message):

@@ -1,0 +1,44 @@
+#!/usr/bin/env python3
+"""Box TC against slope code at the value code's mid-scale."""
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import trim as bench  # noqa: E402
+from dulmera import measure, trim  # noqa: E402
+
+VALUE = 128
+CODES = list(range(96, 161, 8)) + list(range(122, 141, 2))
+
+
+def main():
+    folder, header, netlist, vdd = bench.environment()
+    codes = sorted(set(CODES))
+
+    # one run per code, each swept from 27 degC outward
+    results = []
+    for code in codes:
+        tag = f"s{code}"
+        print(f"slope code {code}", flush=True)
+        bench.run_deck(folder, tag, header, netlist, bench.fixture(vdd, code, VALUE),
+                       [bench.SAVE] + bench.sweeps(tag), bench.sweep_check(folder, tag))
+        temps, vrefs = bench.read_sweep(folder, tag)
+        results.append((code, measure.box_tc_ppm(temps, vrefs), bench.vref_at(temps, vrefs, 27.0)))
+
+    print(f"{'slope code':>10s} {'box TC ppm/degC':>16s} {'VREF 27 degC':>13s}")
+    for code, tc, vref in results:
+        print(f"{code:10d} {tc:16.2f} {vref:13.5f}")
+    best = min(results, key=lambda row: row[1])
+    print(f"best_slope_code = {best[0]}")
+    print(f"best_tc_ppm = {best[1]:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (bench.BenchError, trim.TrimError, measure.MeasureError, OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
