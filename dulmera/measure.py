@@ -128,7 +128,10 @@ def average(t, y, t_from, t_to) -> float:
 
 
 def _unity_crossing(freq, loop):
-    """(unity-gain frequency, unwrapped phase in degrees there) at |L|'s first fall through 1."""
+    """(unity-gain frequency, phase in degrees there) at |L|'s first fall through 1.
+
+    The phase is unwrapped from the lowest frequency; one above 0 is taken a turn down.
+    """
     freq, loop = _arrays(2, ("freq", freq, float), ("loop", loop, complex))
     _frequency_grid(freq)
     mag = np.abs(loop)
@@ -150,11 +153,10 @@ def _unity_crossing(freq, loop):
     ugf = math.exp(math.log(freq[i]) + frac * math.log(freq[j] / freq[i]))
     crossing = float(phase[i] + frac * (phase[j] - phase[i]))
 
-    # A phase that has risen by the crossing means a right-half-plane pole, where
-    # 180 + phase is no margin at all.
+    # A phase that has risen by the crossing comes from a right-half-plane pole.
+    # Taken one turn down, it gives the negative margin that such a loop has.
     if crossing > 0:
-        raise MeasureError(f"the phase of L has risen to {crossing:+.1f} deg at the unity crossing "
-                           f"({ugf:.4g} Hz): a right-half-plane pole, so there is no phase margin")
+        crossing -= 360.0
     return ugf, crossing
 
 

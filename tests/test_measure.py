@@ -177,6 +177,11 @@ def test_phase_margin_of_pole_loops(gain, corners):
     assert unity_gain_hz(FREQ, loop) == pytest.approx(fu, rel=1e-3)
 
 
+def test_phase_margin_of_a_right_half_plane_pole_is_negative():
+    # the phase rises to +90 deg, one turn down from -270 deg
+    assert phase_margin_deg(FREQ, 1000.0 / (1 - 1j * FREQ / 100.0)) == pytest.approx(-90.057, abs=0.01)
+
+
 def test_phase_margin_of_one_pole_is_near_90_and_of_three_poles_negative():
     assert phase_margin_deg(FREQ, poles(1000.0, 100.0)) == pytest.approx(90.057, abs=0.01)
     assert phase_margin_deg(FREQ, poles(1000.0, 100.0, 1e4, 1e4)) < -10
@@ -200,7 +205,6 @@ def test_phase_margin_takes_the_first_fall_through_unity(phases, expected):
     (-poles(1000.0, 100.0), "not positive"),
     (np.where(FREQ > 1e6, np.nan, poles(1000.0, 100.0)), "NaN"),
     (poles(1000.0, 100.0)[:-1], "lengths differ"),
-    (1000.0 / (1 - 1j * FREQ / 100.0), "right-half-plane pole"),
 ])
 def test_phase_margin_rejects_bad_loops(loop, message):
     with pytest.raises(MeasureError, match=message):
