@@ -3,9 +3,10 @@ Design review
 
 Each row is a fault found by reading the plan against the specification, with its
 severity, what the design does about it and the run that covers it. Rows R1 to R12
-come from the first review of the plan, rows C1 and C2 from the second. "With the
-corners" means the covering run exists and is part of ``signoff run``, but the
-corner that exposes the fault has not yet been met or recorded.
+come from the first review of the plan, rows C1 and C2 from the second, and rows
+R13 to R22 from the review of the layout plan and of the first circuit. A row that
+names a later issue of the plan (the layout, the model) is covered only once that
+part is built.
 
 .. list-table::
    :header-rows: 1
@@ -38,9 +39,10 @@ corner that exposes the fault has not yet been met or recorded.
      - Closed switches add 0.035% of R1 and 0.029% of R4 at ss, 2.3 V and
        125 degC (budget 0.05%), steps are monotonic at tt, ss and ff. The
        procedure reads the ladders' simulated resistance against code.
-     - ``benches/ladders.cir`` (prints ``ladder_ok``), run inside every trim
-       bench run; ``vref_trimmed_*`` and ``tc_trimmed_*`` rows; PSRR at the
-       extreme code pairs, recorded in doc/recorded_runs.md.
+     - ``benches/ladders.cir`` (prints ``ladder_ok``), run by the generator of
+       the production design file at tt; ``vref_trimmed_*`` and
+       ``tc_trimmed_*`` rows, trimmed with that one file at every corner;
+       ``psrr_code_pairs`` at the code pairs (0, 255) and (255, 0).
    * - R4
      - OTA offset holds the core at low current; a kick released on a fixed
        voltage level cannot work at every corner.
@@ -81,10 +83,12 @@ corner that exposes the fault has not yet been met or recorded.
    * - R8
      - Noise budget too optimistic for small mirrors.
      - minor (stretch row)
-     - Mirrors are 2/10 um units with 0.11 V of rppd degeneration. The first
-       ``.noise`` run gives 89 uVrms from 0.1 to 10 Hz, above the 15 uVrms
-       stretch row.
-     - ``noise_stretch`` (printed, gates nothing).
+     - Mirrors are 2/10 um units with 0.11 V of rppd degeneration. The gain
+       stage was resized (R18); the output noise is now 45 uVrms at tt, above
+       the 15 uVrms stretch row, which about 9,100 um2 more gate area would
+       reach.
+     - ``noise_stretch`` (printed, gates nothing); the contribution table
+       (``make noise-table``) in the recorded runs.
    * - R9
      - A cascode on MD alone leaves the line sensitivity uncancelled.
      - minor
@@ -125,3 +129,92 @@ corner that exposes the fault has not yet been met or recorded.
      - ``phase_margin``, and a closed-loop step at the same point (no
        overshoot, rise time as the unity-gain frequency predicts), recorded in
        doc/recorded_runs.md.
+
+   * - R13
+     - A ``netlist`` key in ``[library]`` keeps every drawn block simulated as
+       its schematic, so no row would ever run on an extracted block.
+     - serious
+     - Nothing is drawn yet. The layout issue gives undrawn cells the
+       ``schematic`` key alone and drawn cells a layout key with no
+       ``netlist``.
+     - The layout issue: the note "run with the configured netlist" of every
+       sign-off run must not name a drawn block.
+   * - R14
+     - The benches read Q1's collector current through device probes, which
+       vanish once Q1's two units are merged by extraction.
+     - serious
+     - Every alive check reads the drop across R1's fixed part,
+       ``v(xdut.xcore.e2) - v(xdut.r1)``, at least 4 mV (about 10% of the live
+       PTAT current), and every figure is a node voltage or a source current.
+       Net ``e2`` keeps its name in the schematic, and its layout must label
+       it.
+     - Every bench of ``signoff/dulmera.toml``; no bench names a device inside
+       ptat_core, curvature, gain_stage or startup (searched with grep for
+       ``@`` probes in ``benches/``).
+   * - R15
+     - The command's extracted npn13G2 lines carry no ``selft=0``, so
+       self-heating returns at -40 degC.
+     - serious
+     - The schematic sets ``selft=0`` on every npn13G2. The layout issue signs
+       off on the project's own extraction with ``selft=0`` added.
+     - The layout issue: ``startup_settle`` and the trim rows at -40 degC on the
+       extracted blocks.
+   * - R16
+     - A kick-current row read from MK's device current dies with extraction.
+     - serious
+     - The ``startup_current`` bench settles the whole macro, then runs the
+       start-up cell alone with vg and va held at the settled voltages and
+       reads the current of each holding source.
+     - ``startup_kick`` (at most 1 nA, at every corner, both temperature ends
+       and both supply ends) and ``startup_standing``.
+   * - R17
+     - Per-block rows would simulate the other blocks with no route loads.
+     - minor
+     - The estimated loads of the routes vg, va, vb, vc, vout and vsw are in
+       ``spice/dulmera.spice`` as the kit's parasitic capacitor. The leaves
+       keep only their internal estimates (tail and x in the gain stage, s in
+       the start-up, the ladders' own spines).
+     - Every bench through the top level; the loop, step and skew decks that
+       copy the top-level wiring carry the same loads.
+   * - R18
+     - The gain stage gives 85% of the 0.1 to 10 Hz noise power.
+     - serious (stretch row)
+     - The input pair is 30/10 um (was 10/5), the NMOS load 4/30 um (was
+       2/10), so the load's gm is well under the pair's, and M6 is 4/15 um to
+       keep twice the load's W/L. The gain stage's share is 41% at tt and 45%
+       at fast_hot, below the core's.
+     - ``noise_gain_share`` (at most 50% at every corner); ``phase_margin``,
+       ``psrr_100hz`` and the start-up rows at every corner; the contribution
+       tables before and after, in the recorded runs.
+   * - R19
+     - VREF turns up by about 0.6 mV between 100 and 125 degC.
+     - minor
+     - Deferred: the trimmed box TC already meets the 12 ppm/degC stretch row.
+     - ``tc_trimmed_typical_stretch``; taken up once the specification stands.
+   * - R20
+     - No production design file, and a trim bench that builds its design from
+       each corner's own ladders.
+     - serious
+     - ``make design`` generates ``dulmera/design.json`` from the tt schematic;
+       the committed copy is held equal to it and serves every corner and
+       mismatch sample of the trim bench.
+     - The ``[[rebuilt]]`` check; the trim rows; a unit test that runs the
+       README's trim command as written.
+   * - R21
+     - The start-up's sense branch keeps about 55 nA once the core runs.
+     - minor
+     - Measured: 29 to 65 nA over the corners, temperatures and supplies, and
+       the kick 2 pA at most. The standing current is the kick's release
+       threshold by construction, so lowering it moves the release below 10%
+       of the branch current. Only hysteresis would cut it without that cost,
+       and its switch would need a gate drive of the full supply, beyond the
+       3.3 V rating at 3.6 V. It stays, bound by its own row.
+     - ``startup_kick`` and ``startup_standing`` (at most 70 nA).
+   * - R22
+     - Leaf schematics are label grids with no wires.
+     - minor
+     - ptat_core, curvature, gain_stage, startup and gate_rail are drawn with
+       wires; the two ladders are typed out by ``xschem/ladders.py``.
+     - netgen with no merging of series or parallel devices
+       (``xschem/netgen_strict.tcl``): every redrawn netlist matches the old
+       one, recorded in the recorded runs.

@@ -49,3 +49,15 @@ With `reltol=1e-3` the start-up transient stopped at 5 us and the bench reported
 ## Devices above 3.3 V at 3.6 V
 
 The whole-macro stress run found 3.6 V from gate to source on the start-up leaker's first device, whose gate sits at vss, and 3.59 V from drain to source on MS1, whose drain sits at the saturated QS. It also found vsw at 3.36 V at fast_hot, where the ladder bench alone had shown 3.28 V. A diode-connected PMOS now sits above the leaker and another below MS1, and MP1 of the gate rail is 2/1 um, which brings the largest stress to 3.28 V.
+
+## Static start stalled with the first resized gain stage
+
+The first noise resize (input pair 40/10 um, load 3/30 um, M6 2/10 um, Cc 2.5 pF) met the noise goal and kept 65 degrees of margin, but `startup_static` at slow_cold, -40 degC and 3.6 V had not settled after 150 us. The core sat at the kick's release point while the OTA's output x crept up across the larger Miller capacitor, driven by a few mV at its input, and M6's L of 10 um against the load's 30 um left a systematic offset that held the kick half on. A pair of 30/10 um, a load of 4/30 um, M6 of 4/15 um and Cc back at 2 pF settle within 80 us at every corner, and the gain stage's noise share stays below the core's. Doubling the OTA tail current settled faster still, but made the gain stage's local loop through its tail exceed unity, so the loop bench saw a loop gain of the wrong sign.
+
+## Noise shares read from device totals
+
+The first contribution table put R1's fixed part at about 6% of the output noise. In ngspice's integrated noise summary, the device-level entries of the kit's compiled models (PSP MOS, r3_cmc resistors) are not rms voltages, and reading them gave shares that did not add up. The table now adds the squares of each device's noise sources, and refuses a summary whose sources do not add up to the total within 1%. R1's fixed part gives under 0.01%.
+
+## Planted fault passed with a phase margin of 328 degrees
+
+With the resized gain stage, a Miller capacitor one decimal place too small gave the loop a right-half-plane pole: its phase rose to +149 degrees at the unity crossing, and 180 plus that phase read as a margin of 328 degrees, which met the row. The measurement now takes a phase above zero one turn down, so the same loop reads -32 degrees and fails the row.
