@@ -83,6 +83,10 @@ records: python netlists design
 	  done; \
 	  for corner in tt slow_cold fast_hot; do \
 	    echo "== stress at $$corner, 3.6 V"; signoff sim $(RECORDS) stress --corner $$corner --at vdd=3.6 | grep -v '^Not a'; \
+	  done; \
+	  for corner in slow_cold fast_hot; do \
+	    echo "== startup_skew at $$corner"; \
+	    signoff sim $(RECORDS) startup_skew --corner $$corner --samples 0 --at skew=-0.006,-0.0032,0.0032,0.006 | grep -v '^Not a'; \
 	  done; } 2>&1 | tee build/records.log
 
 # datasheet plots from the last signoff run

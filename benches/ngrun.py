@@ -24,10 +24,29 @@ ATTEMPTS = [
 FAILED = re.compile(r"could not be simulated|simulation\(s\) aborted|Timestep too small|"
                     r"no such vector|is not available|Error on line")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+PRINTED = re.compile(r"^\s*(v\([\w.]+\))\s*=\s*(\S+)\s*$")
 
 
 class RunError(Exception):
     pass
+
+
+def printed(output, names):
+    """The values that ngspice printed as 'name = value', by lower-case name, each exactly once."""
+    found = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line) or PRINTED.match(line)
+        if match and match.group(1).lower() in names:
+            if match.group(1).lower() in found:
+                raise RunError(f"{match.group(1)} printed twice")
+            try:
+                found[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                raise RunError(f"not a number in {line.strip()!r}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise RunError("ngspice printed no " + ", ".join(missing))
+    return found
 
 
 def compose(header, netlist, body, options):

@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Supply rejection at the extreme trim code pairs."""
-import os
 import pathlib
-import re
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -13,7 +11,7 @@ import ngrun  # noqa: E402
 from dulmera import trim  # noqa: E402
 from dulmera.measure import MeasureError  # noqa: E402
 from post import check_alive  # noqa: E402
-from trim import fixture  # noqa: E402
+from trim import BenchError, environment, fixture  # noqa: E402
 
 PAIRS = ((0, 255), (255, 0))
 DESIGN = ROOT / "dulmera" / "design.json"
@@ -22,7 +20,7 @@ DESIGN = ROOT / "dulmera" / "design.json"
 PTAT_SHARE = 0.37
 MARGIN = 0.15
 
-VALUE = re.compile(r"^\s*(vref|vr1f|psrr)\s*=\s*(\S+)\s*$")
+NAMES = ("vref", "vr1f", "psrr")
 
 # The supply gets the ac stimulus; the alive check reads the operating point.
 CONTROL = """
@@ -52,30 +50,15 @@ def trim_range(design):
     return vref(255, 0) * (1 - MARGIN), vref(0, 255) * (1 + MARGIN)
 
 
-def values(output):
-    found = {}
-    for line in output.splitlines():
-        match = VALUE.match(line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    missing = [name for name in ("vref", "vr1f", "psrr") if name not in found]
-    if missing:
-        raise ngrun.RunError("ngspice printed no " + ", ".join(missing))
-    return found
-
-
 def main():
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder, header, netlist, vdd = environment()
 
     # These codes move VREF by up to 25%, so the live window spans the whole trim range.
     design = trim.TrimDesign.from_json(DESIGN)
     window = trim_range(design)
 
     def alive(output):
-        found = values(output)
+        found = ngrun.printed(output, NAMES)
         try:
             check_alive(found["vref"], found["vr1f"], "operating point", window)
         except MeasureError as error:
@@ -89,7 +72,8 @@ def main():
         if supply not in deck:
             raise ngrun.RunError("the fixture's supply line has changed")
         deck = deck.replace(supply, f"Vsup vsup 0 dc {vdd} ac 1\n")
-        found = values(ngrun.run(folder, f"psrr_{slope}_{value}", header, netlist, deck + CONTROL, alive))
+        output = ngrun.run(folder, f"psrr_{slope}_{value}", header, netlist, deck + CONTROL, alive)
+        found = ngrun.printed(output, NAMES)
         print(f"psrr_{slope}_{value}_db = {found['psrr']:.4f}")
         print(f"vref_{slope}_{value}_v = {found['vref']:.5f}")
         worst = found["psrr"] if worst is None else min(worst, found["psrr"])
@@ -99,6 +83,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (ngrun.RunError, trim.TrimError, KeyError, OSError) as error:
+    except (BenchError, ngrun.RunError, trim.TrimError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

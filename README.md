@@ -67,6 +67,15 @@ Two commands cover a fresh machine:
     make          # install the Python packages, netlist every cell, run every bench at tt and print the results
     make check    # what CI runs: signoff run on signoff/dulmera.toml, then the unit tests
 
+`make check` takes about 22 minutes on 8 cores, of which the planted fault's rerun of the loop bench takes 9. Other targets:
+
+| Target | What it does |
+|---|---|
+| `make design` | writes the production design file from the tt schematic into `build/design/` (`make design-update` copies it over the committed one) |
+| `make noise-table` | runs the noise bench at tt and prints the largest noise contributors and each block's share of the output noise power |
+| `make records` | runs the benches at the crossing corners, the slope-code scans and the 3.6 V device-voltage run that `doc/recorded_runs.md` records (about half an hour) |
+| `make plots` | draws the plots in `doc/` from the last sign-off run |
+
 The project needs the `signoff` command, which judges every row of the specification against the benches. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and `SIGNOFF FAIL` means that something else failed.
 
 It also needs ngspice, xschem and the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`. The trim procedure, the measurements and the tests use Python 3 with numpy, scipy and pytest (`requirements.txt`); matplotlib draws the plots in `doc/`.
@@ -76,10 +85,10 @@ It also needs ngspice, xschem and the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2
 The tester reads VREF at 27 degC and 125 degC at two code pairs, (slope 64, value 128) and (slope 192, value 128), at one supply, and writes the four readings to a CSV file. The readings below are those of the typical corner at 3.3 V, and `doc/readings_example.csv` holds them:
 
     temp_c,slope_code,value_code,vref_v
-    27,64,128,0.531363
-    125,64,128,0.542418
-    27,192,128,0.475112
-    125,192,128,0.467477
+    27,64,128,0.531375
+    125,64,128,0.542421
+    27,192,128,0.475121
+    125,192,128,0.467478
 
 Then it calls the procedure with the design file, which holds the ladder tables and the design constants:
 
@@ -110,12 +119,12 @@ The residual comes from three sweeps at tt from -40 to 125 degC, at slope codes 
 |---|---|
 | xschem/ | leaf schematics, the project's device symbols, and `ladders.py`, which writes the two trim ladder schematics (`make sch`) |
 | spice/ | `dulmera.spice`, the hand-written top level |
-| benches/ | ngspice decks, the trim bench, the ladder bench body and their helpers |
-| dulmera/ | trim procedure and measurements (Python) |
+| benches/ | ngspice decks, the command benches (trim, start-up current, code-pair PSRR), the design file generator `design.py`, the ladder bench body, and `records.toml`, the configuration of the runs recorded outside CI |
+| dulmera/ | trim procedure and measurements (Python), and `design.json`, the production design file |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | doc/ | design review table, design failures, recorded runs, and the plots with `plots.py`, which draws them from the last sign-off run (`make plots`) |
 
 ## Simulation notes
 
-Every simulation sets `reltol=1e-4`, `method=gear`, `gmin=1e-15` and a 10 TOhm shunt on each node (`rshunt=1e13`). The DC benches rerun an operating point that fails, or that lands in a state other than the live one, with four other gmin and rshunt settings, each of which moves VREF by less than 0.01%, and they print a figure only when VREF lies between 0.4 and 0.6 V and Q1 carries current. Whether the core reaches that state from power-up is judged separately, by the start-up transients. Every npn13G2 sets `selft=0`, because the kit's self-heating network stalls the solver at -40 degC and heats these devices by a few mK only.
+Every simulation sets `reltol=1e-4`, `method=gear`, `gmin=1e-15` and a 10 TOhm shunt on each node (`rshunt=1e13`). The DC benches rerun an operating point that fails, or that lands in a state other than the live one, with four other gmin and rshunt settings, each of which moves VREF by less than 0.01%. They print a figure only when VREF lies between 0.4 and 0.6 V (between 0.35 and 0.71 V at the extreme code pairs) and R1's fixed part drops at least 4 mV, about a tenth of its live PTAT current. Both are node voltages (`vref`, and `e2` against `r1`), so the checks hold once the core blocks are extracted, as long as the layout labels net `e2`. No bench probes a device inside ptat_core, curvature, gain_stage or startup. Whether the core reaches that state from power-up is judged separately, by the start-up transients. Every npn13G2 sets `selft=0`, because the kit's self-heating network stalls the solver at -40 degC and heats these devices by a few mK only.

@@ -56,7 +56,7 @@ The first noise resize (input pair 40/10 um, load 3/30 um, M6 2/10 um, Cc 2.5 pF
 
 ## Noise shares read from device totals
 
-The first contribution table put R1's fixed part at about 6% of the output noise. In ngspice's integrated noise summary, the device-level entries of the kit's compiled models (PSP MOS, r3_cmc resistors) are not rms voltages, and reading them gave shares that did not add up. The table now adds the squares of each device's noise sources, and refuses a summary whose sources do not add up to the total within 1%. R1's fixed part gives under 0.01%.
+The first contribution table put R1's fixed part at about 6% of the output noise. In ngspice's integrated noise summary, the device-level entries of the kit's compiled models (PSP MOS, r3_cmc resistors) are not rms voltages, and reading them gave shares that did not add up. The table now adds the squares of each device's noise sources, and refuses a summary whose sources do not add up to the total within 1%. Each unit of R1's fixed part gives about 0.01%.
 
 ## Planted fault passed with a phase margin of 328 degrees
 

@@ -1,10 +1,99 @@
 # Recorded runs
 
-These runs were made once, outside CI, on the schematic netlists of this revision. Each section says what was run and what it showed.
+These runs were made once, outside CI, on the schematic netlists. Each section names the commit whose circuits and benches it ran on, says what was run and what it showed. `make records` repeats the crossing runs, the slope-code scans, the device-voltage run and the skewed start-ups; the configuration that adds their corners and benches is `benches/records.toml`.
+
+## Redrawn leaf schematics against the typed-out ones
+
+ptat_core, curvature, gain_stage, startup and gate_rail were redrawn with wires, and the two ladders are now typed out by `xschem/ladders.py`, in commit b43d035. Each cell's new netlist was compared with the one that the general schematic writer had produced (commit c6e6b02) by `netgen -batch lvs` with `xschem/netgen_strict.tcl`, a setup that merges no series or parallel devices, permutes no pins and deletes no property, so every unit, size, junction area and wire load is compared as written.
+
+| Cell | Devices | Result |
+|---|---|---|
+| ptat_core | 78 | Circuits match uniquely, no property errors |
+| curvature | 33 | Circuits match uniquely, no property errors |
+| gain_stage | 11 | Circuits match uniquely, no property errors |
+| startup | 38 | Circuits match uniquely, no property errors |
+| gate_rail | 6 | Circuits match uniquely, no property errors |
+| slope_ladder | 102 | Circuits match uniquely, no property errors |
+| value_ladder | 111 | Circuits match uniquely, no property errors |
+
+The netlists of gain_stage, startup, gate_rail and both ladders are also byte for byte the old ones. The strict setup was checked against altered copies: a resistor unit with its ends swapped, a MOS with drain and source swapped, a dropped Q2 unit, and a one-step change of w, l, as, C or Nx each made the comparison fail.
+
+## Noise contributions
+
+`make noise-table` runs the noise bench at tt (3.3 V, 27 degC, mid codes, 0.1 to 10 Hz) and prints each device's share of the output noise power, summed over its noise sources. Before the resize the bench ran on commit c6e6b02, after it on commit c6a0849.
+
+| Contributor | Before | After |
+|---|---|---|
+| Output noise | 88.9 uVrms | 45.5 uVrms |
+| Gain stage, block | 84.6% | 41.4% |
+| M1, M2 (input pair) | 22.1%, 22.1% | 12.9%, 12.9% |
+| M3, M4 (NMOS load) | 20.2%, 20.3% | 7.8%, 7.8% |
+| PTAT core, block | 15.3% | 58.6% |
+| MB0, MB1 | 5.0%, 5.0% | 19.0%, 19.0% |
+| MD0, MD1 | 1.8%, 1.8% | 7.0%, 7.0% |
+| MA0, MA1 | 0.8%, 0.8% | 3.2%, 3.2% |
+| R1's fixed part, each unit | 0.003% | 0.013% |
+| Every rppd resistor together | 0.03% | 0.10% |
+
+The gain stage's input pair went from 10/5 um to 30/10 um and its load from 2/10 um to 4/30 um, and M6 from 4/10 um to 4/15 um. The noise bench's figures after the resize are 41.6 uVrms at slow_cold and 50.2 uVrms at fast_hot, with the gain stage at 38.3% and 45.2%, below the core at every corner (row `noise_gain_share`). The rppd resistors give almost nothing: the kit's rppd flicker noise is small, and their thermal noise over 10 Hz is a fraction of a uV.
+
+## Noise priced in area
+
+The remaining noise is flicker noise of MOS gates, so it falls with gate area. A copy of the netlists of commit c6a0849 with W and L of every mirror unit (MA, MB, MC, MD), the tail MT and the gain stage's pair and load scaled by the same factor, at the same W/L, was run through the noise bench's deck at tt:
+
+| Scale of W and L | Gate area of those devices | Output noise |
+|---|---|---|
+| 1 (as built) | 1,000 um2 | 45.5 uVrms |
+| 3 | 9,000 um2 | 15.3 uVrms |
+| 3.2 | 10,240 um2 | 14.4 uVrms |
+
+The 15 uVrms stretch row therefore costs about 9,300 um2 more gate area, about a quarter of the drawn core's area budget, and no resistor area. This run did not check the phase margin, headroom or start-up of the scaled devices, so `noise_stretch` stays a stretch row with its figure of 45.5 uVrms at tt.
+
+
+## Crossings
+
+`make records` ran each block's shortest bench at the corners that cross transistors against passives: ss transistors with bcs resistors, capacitors and HBTs (`ss_bcs`), ff transistors with wcs passives (`ff_wcs`), and, as in CI, slow and cold (`slow_cold`) and fast and hot at 2.3 V (`fast_hot_2v3`). Each bench ran at both supply ends and at -40 and 125 degC where its rows ask for them, with the netlists of commit c6a0849 and no mismatch samples. Every row was met at every crossing; the table gives the worst figure of each.
+
+| Row (bench) | ss_bcs | ff_wcs | slow_cold | fast_hot_2v3 |
+|---|---|---|---|---|
+| startup_settle (startup), us | 24.7 | 31.0 | 31.3 | 24.4 |
+| supply_current (startup, corner's own supply and temperature), uA | 5.62 | 4.44 | 4.67 | 5.33 |
+| startup_static_settle (startup_static), us | 59.6 | 66.6 | 79.4 | 49.6 |
+| startup_kick (startup_current), nA | 0.0007 | 0.0016 | 0.0007 | 0.0016 |
+| startup_standing (startup_current), nA | 61.6 | 58.8 | 55.5 | 64.9 |
+| psrr_100hz (psrr), dB | 54.9 | 52.2 | 51.9 | 55.2 |
+| phase_margin (loop), deg | 66.0 | 67.4 | 68.5 | 64.7 |
+| tc_trimmed at 2.3, 3.3, 3.6 V (trim), ppm/degC | 6.72, 6.80, 6.75 | 10.50, 10.05, 10.28 | 8.25, 8.32, 8.27 | 7.51, 7.58, 7.52 |
+| vref_trimmed at 2.3, 3.3, 3.6 V (trim), % | +0.051, +0.045, +0.047 | +0.024, +0.021, +0.025 | +0.041, +0.036, +0.040 | +0.033, +0.030, +0.033 |
+
+No block stopped working at a crossing, so no crossing needed a mend or a row of its own. The short benches of CI already run the low-supply and temperature-end cases of every corner, which covers slow and cold at 2.3 V and fast and hot at 2.3 V on every CI run.
+
+## Box TC against slope code at the corners
+
+`benches/slope_scan.py` sweeps VREF from 27 degC outward at slope codes 96 to 160 with the value code at 128 and the corner's supply, and gives the box TC at each. It ran at slow_cold (2.3 V) and fast_hot (3.6 V) on commit c6a0849, through `make records`.
+
+| Slope code | 96 | 112 | 120 | 124 | 126 | 128 | 130 | 132 | 134 | 136 | 138 | 140 | 144 | 152 | 160 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow_cold, ppm/degC | 117.7 | 69.1 | 45.4 | 33.8 | 27.8 | 22.1 | 16.4 | 10.6 | 8.7 | 8.8 | 13.6 | 18.5 | 28.7 | 49.0 | SLOW160 |
+| fast_hot, ppm/degC | 98.4 | 49.0 | 24.8 | 12.9 | 9.0 | 7.5 | 12.3 | 17.4 | 22.5 | 27.8 | 33.0 | 38.3 | 48.7 | 70.1 | 90.9 |
+
+The least box TC lies at code 134 to 136 at slow_cold and at code 128 at fast_hot, against about 131 at tt, so R1's centre stays within 5 codes of mid-scale at both extremes and leaves about 120 codes of range on either side for mismatch. Each code step moves the box TC by about 2.5 to 3 ppm/degC on either side of the least value.
+
+## Device voltages at 3.6 V on the final sizes
+
+`benches/stress.py` solved the operating point of the whole macro at 3.6 V with every code bit at 0 and then at 1, and took the largest |VGS|, |VGD| and |VDS| of every MOS. It ran through `make records` on commit c6a0849 with the tt, slow_cold and fast_hot models at 27, -40 and 125 degC.
+
+| Models, temperature | Largest voltage | Device |
+|---|---|---|
+| fast_hot, 125 degC | 3.276 V, VGS | first leaker device in startup (ML0) |
+| tt, 27 degC | 3.055 V | not kept (the run's device list was overwritten by the next corner's) |
+| slow_cold, -40 degC | 2.986 V | not kept |
+
+At fast_hot the next largest are 3.251 V from drain to source on MN2 of the gate rail and on the pull-ups MU6 and MU7 of the value ladder's code inputs. Every device stays under the kit's 3.3 V, with 24 mV of margin at fast_hot, as before the resize: the gain stage's new sizes moved none of these devices.
 
 ## Loop check against a closed-loop step
 
-`benches/loop_step.sp` puts a 1 mV step, with a 1 ns edge, in series between the gain stage's output and the mirror gate line, at the point where the loop bench injects. It was run at tt, 3.3 V and 27 degC through `benches/ngrun.py` with the corner's header.
+`benches/loop_step.sp` puts a 1 mV step, with a 1 ns edge, in series between the gain stage's output and the mirror gate line, at the point where the loop bench injects. It was run at tt, 3.3 V and 27 degC through `benches/ngrun.py` with the corner's header, on the first gain stage (commit bb96058, input pair 10/5 um), and has not been repeated since the resize.
 
 | Quantity | Closed-loop step | Predicted from the loop bench |
 |---|---|---|
@@ -16,7 +105,7 @@ The step settles without ringing and as fast as the measured unity-gain frequenc
 
 ## Slope code against box TC at tt
 
-Slope codes 100 to 198 in steps of 2, and 128 to 134 in steps of 1, were swept from 27 degC outward with the value code at 128 and a 3.3 V supply, using the trim bench's fixture and the tt models. The lowest box TC, 7.7 ppm/degC, is at slope code 131, where (VREF at 125 degC - VREF at 27 degC) / VREF at 27 degC is +3.9e-4. The procedure aims at that residual (`RESIDUAL` in `benches/trim.py`). Mid-scale gives 10.0 ppm/degC, and each code step moves the box TC by about 2.5 ppm/degC away from the minimum.
+On the first circuit (commit bb96058), slope codes 100 to 198 in steps of 2, and 128 to 134 in steps of 1, were swept from 27 degC outward with the value code at 128 and a 3.3 V supply, using the trim bench's fixture and the tt models. The lowest box TC, 7.7 ppm/degC, is at slope code 131, where (VREF at 125 degC - VREF at 27 degC) / VREF at 27 degC is +3.9e-4. The procedure then aimed at that residual. The production design file now takes its residual from three sweeps of the current circuit at tt (`benches/design.py`). Mid-scale gives 10.0 ppm/degC, and each code step moves the box TC by about 2.5 ppm/degC away from the minimum.
 
 | Slope code | 120 | 128 | 130 | 131 | 132 | 134 | 140 |
 |---|---|---|---|---|---|---|---|
@@ -24,7 +113,7 @@ Slope codes 100 to 198 in steps of 2, and 128 to 134 in steps of 1, were swept f
 
 ## Ladders at the corners
 
-`benches/ladders.cir` was run alone at tt (3.3 V, 27 degC), ss with wcs resistors (2.3 V at -40, 27 and 125 degC) and ff with bcs resistors (3.6 V at -40, 27 and 125 degC). Every step of both ladders was monotonic at each of them (`ladder_ok = 1`).
+On commit bb96058, whose ladders and gate rail are those of today, `benches/ladders.cir` was run alone at tt (3.3 V, 27 degC), ss with wcs resistors (2.3 V at -40, 27 and 125 degC) and ff with bcs resistors (3.6 V at -40, 27 and 125 degC). Every step of both ladders was monotonic at each of them (`ladder_ok = 1`).
 
 | Corner | vsw |
 |---|---|
@@ -46,28 +135,3 @@ The bench makes vg with its own mirror-unit fixture, so vsw here differs by some
 | +6 mV | 18.4 us, 0.4653 V | 28.8 us, 0.4636 V |
 
 The core started and regulated in every case. The kick holds until Q1 carries its share, so an offset of either sign only moves the settled VREF, which the trim takes out.
-
-## PSRR at the extreme code pairs
-
-The psrr bench was run with its code sources set to the four extreme pairs, at slow_cold's models at 125 degC and 2.3 V (the worst corner of the `psrr_100hz` row) and at fast_hot's at 125 degC and 3.6 V.
-
-| Slope, value code | slow_cold, 125 degC, 2.3 V | fast_hot, 125 degC, 3.6 V |
-|---|---|---|
-| 0, 0 | 51.4 dB | 54.7 dB |
-| 0, 255 | no figure | no figure |
-| 255, 0 | 52.2 dB | no figure |
-| 255, 255 | 50.5 dB | 53.7 dB |
-
-Where no figure is given, VREF at those codes lies outside the benches' 0.4 to 0.6 V alive window, so the bench refused to print one. Every pair that ran keeps more than 10 dB above the 40 dB row.
-
-## Device voltages at 3.6 V
-
-`benches/stress.py` solves the operating point of the whole macro at 3.6 V with every code bit at 0 and then at 1, and reports the largest |VGS|, |VGD| and |VDS| of every MOS. It was run with the tt, slow_cold and fast_hot models at 27, -40 and 125 degC.
-
-| Models, temperature | Largest voltage | Device |
-|---|---|---|
-| fast_hot, 125 degC | 3.28 V, VGS | first leaker device in startup (ML0) |
-| tt, 27 degC | 3.06 V, VGS | ML0 |
-| slow_cold, -40 degC | 2.99 V, VDS | output mirror MD in ptat_core |
-
-Every device stays under the kit's 3.3 V. The first run of this check found 3.6 V across the leaker's first gate and MS1's drain, and 3.36 V on vsw at fast_hot; the design failures note says what changed. The margin at fast_hot is 24 mV.
