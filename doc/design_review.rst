@@ -25,7 +25,7 @@ part is built.
        66 kOhm ladder. A slope-code scan at tt put the lowest box TC at code 131
        of 256 (7.7 ppm/degC), 3 codes from mid-scale.
      - ``trim.tc_untrimmed_ppm`` and the ``tc_trimmed_*`` rows; the slope-code
-       scan is recorded in doc/recorded_runs.md. The centre at the slow and fast
+       scan is in the recorded runs. The centre at the slow and fast
        corners is not scanned yet.
    * - R2
      - Model without NF and TNF reads several mV low at 125 degC.
@@ -52,7 +52,7 @@ part is built.
        carries about 10% of its branch current.
      - ``startup_settle_mismatch`` (20 samples); every bench's alive check; a
        start-up with the input offset skewed by 3.2 mV and 6 mV of either sign
-       at slow_cold and fast_hot, recorded in doc/recorded_runs.md.
+       at slow_cold and fast_hot, in the recorded runs.
    * - R5
      - A temperature swap inside one code pair is accepted and returns a wrong
        slope code.
@@ -71,7 +71,7 @@ part is built.
        case has no fix yet.
      - A whole-macro run of the largest VGS, VGD and VDS at 3.6 V with the
        codes at 0 and at 255, at three corners (at most 3.28 V), recorded in
-       doc/recorded_runs.md.
+       the recorded runs.
    * - R7
      - HBT self-heating stall at -40 degC from zero current.
      - serious
@@ -118,7 +118,8 @@ part is built.
        static supply with every node dead.
      - ``startup_static_settle``: supply already up, vg held at vdd and x, va,
        vb, vc at ground while the starting point is solved, then released, at
-       every corner, both temperature ends and both supply ends (29 to 71 us).
+       every corner, both temperature ends and both supply ends (32 to 79 us
+       after the gain stage's resize); ``startup_ramp_1ms`` from a 1 ms ramp.
    * - C2
      - A loop broken at vg with a single injection leaves out the mirror gates
        and overstates the phase margin.
@@ -128,7 +129,7 @@ part is built.
        sides stay loaded and Cc's inner loop stays closed.
      - ``phase_margin``, and a closed-loop step at the same point (no
        overshoot, rise time as the unity-gain frequency predicts), recorded in
-       doc/recorded_runs.md.
+       the recorded runs.
 
    * - R13
      - A ``netlist`` key in ``[library]`` keeps every drawn block simulated as
@@ -218,3 +219,18 @@ part is built.
      - netgen with no merging of series or parallel devices
        (``xschem/netgen_strict.tcl``): every redrawn netlist matches the old
        one, recorded in the recorded runs.
+   * - D1
+     - Found by the slope-code scan at slow_cold: with the slow_cold models at
+       27 degC and 2.3 V and codes (160, 128), the operating point that the DC
+       benches start from gives VREF 0.4777 V and vsw 1.562 V. A transient
+       started from that point moves within 300 us to 0.4894 V and 1.674 V,
+       the state that a 10 us supply ramp also reaches, so the first point is
+       a false DC solution. The alive window accepts it, and a reading taken
+       there would be 2.4% low.
+     - serious (bench)
+     - Open. The start-up transients are not affected. The trim bench's
+       readings and sweeps at the three corners land in the true state (their
+       sweeps are smooth and the trimmed figures agree with the crossings),
+       but nothing yet proves that for every die. A fix is to accept a DC
+       point only when a short transient from it stays put.
+     - Listed in the pending list as ``dc_false_state``.

@@ -36,29 +36,47 @@ Mid-scale (128) on both codes is the untrimmed design point. A higher slope code
 
 ## Results
 
-Every figure below is from the schematic (xschem netlists of the leaf cells with estimated wire loads), simulated in ngspice by `signoff run signoff/dulmera.toml`. The run named in the last column is the bench and corner that printed it. Corners are tt (3.3 V, 27 degC), slow_cold (ss, 2.3 V, -40 degC) and fast_hot (ff, 3.6 V, 125 degC), and each short bench also runs at both supply ends and at -40 and 125 degC.
+Every figure below is from the schematic (xschem netlists of the leaf cells, with the estimated route loads in the top level), simulated in ngspice by `signoff run signoff/dulmera.toml` on commit 8d0a6ee. No figure is from an extracted layout yet. The last column names the bench and the corner that gave the worst figure. Corners are tt (3.3 V, 27 degC), slow_cold (ss, 2.3 V, -40 degC, wcs passives) and fast_hot (ff, 3.6 V, 125 degC, bcs passives), and each short bench also runs at both supply ends and at -40 and 125 degC.
 
 | Row | Limit | Worst figure | Where (bench, corner) |
 |---|---|---|---|
-| Trimmed box TC at 2.3, 3.3 and 3.6 V | at most 25 ppm/degC | 8.49, 8.59, 8.52 ppm/degC | trim, slow_cold |
-| Trimmed VREF error at 2.3, 3.3 and 3.6 V | within 0.3% | +0.053, +0.050, +0.054% | trim, slow_cold and fast_hot |
-| Trimmed VREF error, 20 mismatch samples, at 2.3, 3.3 and 3.6 V | within 0.3% | +0.086, +0.082, +0.085% | trim, tt sample 7 |
-| Trimmed box TC, 20 mismatch samples, at 2.3, 3.3 and 3.6 V | at most 35 ppm/degC | 14.8, 14.3, 14.5 ppm/degC | trim, tt sample 18 |
-| Untrimmed VREF and box TC, sigma of 20 samples | reported | 16.6 mV, 42.7 ppm/degC | trim, tt |
+| Trimmed box TC at 2.3, 3.3 and 3.6 V | at most 25 ppm/degC | 8.25, 8.32, 8.27 ppm/degC | trim, slow_cold |
+| Trimmed VREF error at 2.3, 3.3 and 3.6 V | within 0.3% | +0.041, +0.036, +0.040% | trim, slow_cold |
+| Trimmed VREF error, 20 mismatch samples, at 2.3, 3.3 and 3.6 V | within 0.3% | +0.068, +0.063, +0.066% | trim, tt samples 3 and 1 |
+| Trimmed box TC, 20 mismatch samples, at 2.3, 3.3 and 3.6 V | at most 35 ppm/degC | 10.2, 9.8, 10.0 ppm/degC | trim, tt sample 20 |
+| Untrimmed VREF and box TC, sigma of 20 samples | reported | 11.1 mV, 34.2 ppm/degC | trim, tt |
 | Supply current at 3.3 V, 27 degC | at most 10 uA | 4.99 uA | startup, tt |
-| VREF at mid-scale codes | 0.49 to 0.51 V | 0.4999 V | startup, tt |
-| Start-up from a 10 us ramp, within 1% | at most 100 us | 35.2 us | startup, slow_cold at 125 degC and 3.6 V |
-| Start-up over 20 mismatch samples | at most 100 us | 28.6 us | startup, tt sample 18 |
-| Start-up from a static supply with the core dead | at most 100 us | 71.3 us | startup_static, slow_cold at 125 degC and 2.3 V |
-| PSRR at 100 Hz | at least 40 dB | 51.0 dB | psrr, slow_cold at 125 degC and 2.3 V |
-| Phase margin of the gain-stage loop | at least 50 deg | 77.1 deg | loop, fast_hot at -40 degC and 3.6 V |
-| Trimmed box TC at tt (stretch) | at most 12 ppm/degC | 7.78 ppm/degC | trim, tt |
-| Output noise, 0.1 to 10 Hz (stretch) | at most 15 uVrms | 102 uVrms (missed) | noise, fast_hot |
+| VREF at mid-scale codes | 0.49 to 0.51 V | 0.4998 V | startup, tt |
+| Start-up from a 10 us ramp, within 1% | at most 100 us | 31.3 us | startup, slow_cold at 125 degC and 3.6 V |
+| Start-up over 20 mismatch samples | at most 100 us | 25.5 us | startup, tt sample 18 |
+| PSRR at 100 Hz | at least 40 dB | 51.9 dB | psrr, slow_cold at 125 degC and 2.3 V |
+| Phase margin of the gain-stage loop | at least 50 deg | 64.7 deg | loop, fast_hot at -40 degC and 3.6 V |
+| Trimmed box TC at tt (stretch) | at most 12 ppm/degC | 7.69 ppm/degC | trim, tt |
+| Output noise, 0.1 to 10 Hz (stretch) | at most 15 uVrms | 50.2 uVrms (missed) | noise, fast_hot |
 | Model against transistors | within 0.5 mV | not built | model |
+
+The project binds these rows of its own as well, on the same run:
+
+| Row | Limit | Worst figure | Where (bench, corner) |
+|---|---|---|---|
+| Start-up from a static supply with the core dead | at most 100 us | 79.4 us | startup_static, slow_cold at 125 degC and 2.3 V |
+| Start-up after a 1 ms supply ramp | at most 100 us | 17.2 us | startup_ramp, slow_cold at 125 degC |
+| Start-up kick once the core runs | at most 1 nA | 0.0016 nA | startup_current, fast_hot at 125 degC and 3.6 V |
+| Start-up cell's standing current once the core runs | at most 70 nA | 64.9 nA | startup_current, fast_hot at -40 degC and 3.6 V |
+| PSRR at 100 Hz at the code pairs (0, 255) and (255, 0) | at least 40 dB | 50.6 dB | psrr_codes, slow_cold at 125 degC and 2.3 V |
+| Gain stage's share of the output noise power | at most 50% | 45.2% | noise, fast_hot |
 
 ![VREF against temperature at tt, trimmed at each supply and at mid-scale codes](doc/vref_temperature.png)
 
-The trimmed figures come from the production procedure run on four simulated readings at the corner's supply. The model row is open because the Verilog-A model is not built yet, and no figure is from an extracted layout yet. `signoff/pending` lists every open item with its reason.
+The trimmed figures come from the production procedure run on four simulated readings at the corner's supply, with the one design file that a tester uses. The model row is open because the Verilog-A model is not built yet. `signoff/pending` lists every open item with its reason.
+
+### Start-up current
+
+The start-up circuit pulls the mirror gate line down until a one-unit copy of Q1 carries more than a reference share of the branch current, which happens when Q1 carries about 10% of its branch current. Once the core runs, the kick carries under 2 pA. The sense branch and the always-on leaker keep drawing current through the saturated copy of Q1: 29 to 65 nA over the corners, both temperature ends and both supply ends, most at -40 degC and 3.6 V. That current is the kick's release threshold by construction, so it can only be lowered by releasing the kick earlier, which would cost start-up margin against the gain stage's offset.
+
+### Noise
+
+The output noise from 0.1 to 10 Hz is 45.5 uVrms at tt, against the 15 uVrms stretch row. It is flicker noise of the mirror units (MB, MD and MA give 58.6% of its power at tt) and of the gain stage's input pair and load (41.4%); the rppd resistors give about 0.1%. `make noise-table` prints the contributions. Scaling W and L of the mirror units and of the gain stage's pair, load and tail by 3.2 would reach 14.4 uVrms, for about 9,300 um2 more gate area (recorded runs, noise priced in area).
 
 ## Using it
 
@@ -67,7 +85,7 @@ Two commands cover a fresh machine:
     make          # install the Python packages, netlist every cell, run every bench at tt and print the results
     make check    # what CI runs: signoff run on signoff/dulmera.toml, then the unit tests
 
-`make check` takes about 22 minutes on 8 cores, of which the planted fault's rerun of the loop bench takes 9. Other targets:
+`make check` takes about 13 minutes on 8 cores: 12 for `signoff run` (of which the planted fault's rerun of the loop bench takes under 2) and half a minute for the design file. Other targets:
 
 | Target | What it does |
 |---|---|

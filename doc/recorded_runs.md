@@ -50,6 +50,18 @@ The remaining noise is flicker noise of MOS gates, so it falls with gate area. A
 The 15 uVrms stretch row therefore costs about 9,300 um2 more gate area, about a quarter of the drawn core's area budget, and no resistor area. This run did not check the phase margin, headroom or start-up of the scaled devices, so `noise_stretch` stays a stretch row with its figure of 45.5 uVrms at tt.
 
 
+## Trim with one production design file
+
+The trim bench used to build its design at each corner and mismatch sample from that corner's own simulated ladders, with a fixed p_ratio of 1.3325 and a residual of 4.0e-4. It now reads the committed `dulmera/design.json`, generated at tt, as a tester would. Before: the trim bench of commit c6e6b02 on the circuits of commit c6a0849, run with `signoff sim signoff/dulmera.toml trim --corner C --samples 0`. After: `signoff run` on commit 8d0a6ee, whose circuits are the same.
+
+| Corner | Codes before, after | VREF error at 2.3, 3.3, 3.6 V, before | after | Box TC at 2.3, 3.3, 3.6 V, before | after |
+|---|---|---|---|---|---|
+| tt | (130, 131), (131, 132) | +0.031, +0.028, +0.031% | +0.024, +0.020, +0.024% | 7.85, 7.96, 7.89 ppm/degC | 8.12, 7.69, 7.90 ppm/degC |
+| slow_cold | (135, 130), (135, 130) | +0.041, +0.036, +0.040% | the same | 8.25, 8.32, 8.27 ppm/degC | the same |
+| fast_hot | (128, 133), (128, 133) | +0.033, +0.030, +0.033% | the same | 7.51, 7.58, 7.52 ppm/degC | the same |
+
+Only tt moved, by one code of each, because the design file's residual (2.5e-4, from the quadratic fit of three tt sweeps) differs from the old constant, which was the slope measured at code 131 rather than the slope that the procedure predicts. The other corners pick the same codes from the tt tables as from their own, so a common resistor scale drops out as expected. Over the 20 mismatch samples at tt the worst figures after the change are +0.068% and 10.2 ppm/degC; the samples were not rerun with the old bench on this circuit.
+
 ## Crossings
 
 `make records` ran each block's shortest bench at the corners that cross transistors against passives: ss transistors with bcs resistors, capacitors and HBTs (`ss_bcs`), ff transistors with wcs passives (`ff_wcs`), and, as in CI, slow and cold (`slow_cold`) and fast and hot at 2.3 V (`fast_hot_2v3`). Each bench ran at both supply ends and at -40 and 125 degC where its rows ask for them, with the netlists of commit c6a0849 and no mismatch samples. Every row was met at every crossing; the table gives the worst figure of each.
@@ -74,10 +86,10 @@ No block stopped working at a crossing, so no crossing needed a mend or a row of
 
 | Slope code | 96 | 112 | 120 | 124 | 126 | 128 | 130 | 132 | 134 | 136 | 138 | 140 | 144 | 152 | 160 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| slow_cold, ppm/degC | 117.7 | 69.1 | 45.4 | 33.8 | 27.8 | 22.1 | 16.4 | 10.6 | 8.7 | 8.8 | 13.6 | 18.5 | 28.7 | 49.0 | SLOW160 |
+| slow_cold, ppm/degC | 117.7 | 69.1 | 45.4 | 33.8 | 27.8 | 22.1 | 16.4 | 10.6 | 8.7 | 8.8 | 13.6 | 18.5 | 28.7 | 49.0 | 252.9 |
 | fast_hot, ppm/degC | 98.4 | 49.0 | 24.8 | 12.9 | 9.0 | 7.5 | 12.3 | 17.4 | 22.5 | 27.8 | 33.0 | 38.3 | 48.7 | 70.1 | 90.9 |
 
-The least box TC lies at code 134 to 136 at slow_cold and at code 128 at fast_hot, against about 131 at tt, so R1's centre stays within 5 codes of mid-scale at both extremes and leaves about 120 codes of range on either side for mismatch. Each code step moves the box TC by about 2.5 to 3 ppm/degC on either side of the least value.
+The least box TC lies at code 134 to 136 at slow_cold and at code 128 at fast_hot, against about 131 at tt, so R1's centre stays within 5 codes of mid-scale at both extremes and leaves about 120 codes of range on either side for mismatch. Each code step moves the box TC by about 2.5 to 3 ppm/degC on either side of the least value. The figure at code 160 at slow_cold is not the circuit's: that sweep started from a false DC solution at 27 degC (VREF 0.4778 V, against 0.4817 V at 34 degC and 0.4964 V at 20 degC), which the alive window accepted. A transient from that point returns to the true state; the design review lists this as D1, and the pending list as `dc_false_state`.
 
 ## Device voltages at 3.6 V on the final sizes
 
@@ -125,13 +137,13 @@ The bench makes vg with its own mirror-unit fixture, so vsw here differs by some
 
 ## Start-up with the gain stage's input skewed
 
-`benches/startup_skew.sp` is the start-up bench with a DC source in series with the OTA's vb input, which adds an input offset of either sign. The plan puts the offset's sigma near 0.8 mV, so 3.2 mV is 4 sigma, and 6 mV was run as well. Each run ramps vdd in 10 us and was run once at slow_cold (-40 degC, 2.3 V) and once at fast_hot (125 degC, 3.6 V), with the corners' models.
+`benches/startup_skew.sp` is the start-up bench with a DC source in series with the OTA's vb input, which adds an input offset of either sign. The plan puts the offset's sigma near 0.8 mV, so 3.2 mV is 4 sigma, and 6 mV was run as well; the resized pair's offset sigma is smaller still. Each run ramps vdd in 10 us, once at slow_cold (-40 degC, 2.3 V) and once at fast_hot (125 degC, 3.6 V). These runs used the resized gain stage (commit c6a0849, through `make records`).
 
 | Added offset | slow_cold: settle, VREF | fast_hot: settle, VREF |
 |---|---|---|
-| -6 mV | 23.0 us, 0.5360 V | 26.8 us, 0.5324 V |
-| -3.2 mV | 22.3 us, 0.5203 V | 27.2 us, 0.5168 V |
-| +3.2 mV | 19.7 us, 0.4827 V | 28.2 us, 0.4801 V |
-| +6 mV | 18.4 us, 0.4653 V | 28.8 us, 0.4636 V |
+| -6 mV | 24.5 us, 0.5360 V | 24.0 us, 0.5323 V |
+| -3.2 mV | 23.9 us, 0.5202 V | 24.2 us, 0.5166 V |
+| +3.2 mV | 21.3 us, 0.4827 V | 24.7 us, 0.4799 V |
+| +6 mV | 18.7 us, 0.4653 V | 24.9 us, 0.4634 V |
 
 The core started and regulated in every case. The kick holds until Q1 carries its share, so an offset of either sign only moves the settled VREF, which the trim takes out.
