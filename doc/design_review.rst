@@ -204,8 +204,9 @@ part is built.
    * - R21
      - The start-up's sense branch keeps about 55 nA once the core runs.
      - minor
-     - Measured: 29 to 65 nA over the corners, temperatures and supplies, and
-       the kick 2 pA at most. The standing current is the kick's release
+     - Measured: 29 to 65 nA over the corners, temperatures and supplies, above
+       the plan's 50 nA budget at -40 degC and 3.6 V, and the kick 2 pA at
+       most. The standing current is the kick's release
        threshold by construction, so lowering it moves the release below 10%
        of the branch current. Only hysteresis would cut it without that cost,
        and its switch would need a gate drive of the full supply, beyond the

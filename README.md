@@ -85,7 +85,7 @@ Two commands cover a fresh machine:
     make          # install the Python packages, netlist every cell, run every bench at tt and print the results
     make check    # what CI runs: signoff run on signoff/dulmera.toml, then the unit tests
 
-`make check` takes about 13 minutes on 8 cores: 12 for `signoff run` (of which the planted fault's rerun of the loop bench takes under 2) and half a minute for the design file. Other targets:
+`make check` takes about 11 minutes on 8 cores: 10 for `signoff run` (of which the planted fault's rerun of the loop bench takes under 2) and half a minute for the design file. Other targets:
 
 | Target | What it does |
 |---|---|

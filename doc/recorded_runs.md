@@ -49,7 +49,6 @@ The remaining noise is flicker noise of MOS gates, so it falls with gate area. A
 
 The 15 uVrms stretch row therefore costs about 9,300 um2 more gate area, about a quarter of the drawn core's area budget, and no resistor area. This run did not check the phase margin, headroom or start-up of the scaled devices, so `noise_stretch` stays a stretch row with its figure of 45.5 uVrms at tt.
 
-
 ## Trim with one production design file
 
 The trim bench used to build its design at each corner and mismatch sample from that corner's own simulated ladders, with a fixed p_ratio of 1.3325 and a residual of 4.0e-4. It now reads the committed `dulmera/design.json`, generated at tt, as a tester would. Before: the trim bench of commit c6e6b02 on the circuits of commit c6a0849, run with `signoff sim signoff/dulmera.toml trim --corner C --samples 0`. After: `signoff run` on commit 8d0a6ee, whose circuits are the same.
