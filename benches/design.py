@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from dulmera import measure  # noqa: E402
-from dulmera.trim import TEMPS_C, TrimDesign, TrimError  # noqa: E402
+from dulmera.trim import TEMPS_C, TrimDesign, TrimError, split  # noqa: E402
 
 import trim as bench  # noqa: E402
 
@@ -153,15 +153,6 @@ def tag_of(pair):
     return f"s{pair[0]}v{pair[1]}"
 
 
-def split(r1_ohm, r4_ohm, vref_a, vref_b):
-    """p and c of VREF = R4 (p / R1 + c), solved from both tester code pairs as the procedure does."""
-    (slope_a, value_a), (slope_b, value_b) = bench.PAIR_A, bench.PAIR_B
-    ga, gb = 1.0 / r1_ohm[slope_a], 1.0 / r1_ohm[slope_b]
-    ya, yb = np.asarray(vref_a) / r4_ohm[value_a], np.asarray(vref_b) / r4_ohm[value_b]
-    p = (ya - yb) / (ga - gb)
-    return p, ya - p * ga
-
-
 def p_ratio(temps, p):
     p27, p125 = (bench.vref_at(temps, p, temp) for temp in TEMPS_C)
     return p125 / p27
@@ -241,7 +232,8 @@ def main():
 
     # sweep the code pairs and split VREF at the tester pairs into p and c
     temps, vrefs = sweeps_at_tt(folder, header, cells)
-    p, c = split(r1_ohm, r4_ohm, vrefs[bench.PAIR_A], vrefs[bench.PAIR_B])
+    tables = TrimDesign(r1_ohm=r1_ohm, r4_ohm=r4_ohm)
+    p, c = split(tables, bench.PAIR_A, vrefs[bench.PAIR_A], bench.PAIR_B, vrefs[bench.PAIR_B])
     for slope, value in (bench.PAIR_A, bench.PAIR_B):
         for temp in TEMPS_C:
             print(f"reading {temp:5.1f} degC  slope {slope:3d}  value {value:3d}  "

@@ -138,6 +138,16 @@ def read_readings(path) -> list[Reading]:
     return readings
 
 
+def split(design: TrimDesign, pair_a, vref_a, pair_b, vref_b):
+    """p and c of VREF = R4 (p / R1 + c) from VREF at two code pairs; VREF may be arrays."""
+    (sa, va), (sb, vb) = pair_a, pair_b
+    ga, gb = 1.0 / design.r1_ohm[sa], 1.0 / design.r1_ohm[sb]
+    ya = np.asarray(vref_a) / design.r4_ohm[va]
+    yb = np.asarray(vref_b) / design.r4_ohm[vb]
+    p = (ya - yb) / (ga - gb)
+    return p, ya - p * ga
+
+
 def trim(design: TrimDesign, readings) -> TrimResult:
     """Slope and value codes from four readings: two code pairs, each at 27 and 125 degC."""
     pairs = _collect(design, readings)
@@ -147,10 +157,7 @@ def trim(design: TrimDesign, readings) -> TrimResult:
         raise TrimError(f"the two code pairs need different R1, both have slope code {sa}")
     p, c = {}, {}
     for temp in TEMPS_C:
-        ya = pairs[(sa, va)][temp] / design.r4_ohm[va]
-        yb = pairs[(sb, vb)][temp] / design.r4_ohm[vb]
-        p[temp] = (ya - yb) / (ga - gb)
-        c[temp] = ya - p[temp] * ga
+        p[temp], c[temp] = split(design, (sa, va), pairs[(sa, va)][temp], (sb, vb), pairs[(sb, vb)][temp])
     p27, p125, c27, c125 = p[27.0], p[125.0], c[27.0], c[125.0]
     if not p27 > 0:
         raise TrimError(f"p(27) = {p27:.4g} V must be positive: the PTAT share has the wrong "

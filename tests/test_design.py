@@ -15,7 +15,7 @@ for folder in (ROOT, ROOT / "benches"):
         sys.path.insert(0, str(folder))
 
 import design as generator  # noqa: E402
-from dulmera.trim import DESIGN_KEYS, TrimDesign, TrimError, trim, read_readings  # noqa: E402
+from dulmera.trim import DESIGN_KEYS, TrimDesign, TrimError, read_readings, split, trim  # noqa: E402
 
 COMMITTED = ROOT / "dulmera" / "design.json"
 README = ROOT / "README.md"
@@ -38,7 +38,8 @@ def test_split_recovers_p_and_c_from_both_code_pairs():
     (slope_a, value_a), (slope_b, value_b) = generator.bench.PAIR_A, generator.bench.PAIR_B
     vref_a = R4[value_a] * (p / R1[slope_a] + c)
     vref_b = R4[value_b] * (p / R1[slope_b] + c)
-    p_found, c_found = generator.split(R1, R4, vref_a, vref_b)
+    p_found, c_found = split(TrimDesign(r1_ohm=R1, r4_ohm=R4), (slope_a, value_a), vref_a,
+                             (slope_b, value_b), vref_b)
     assert np.allclose(p_found, p, rtol=1e-9) and np.allclose(c_found, c, rtol=1e-9, atol=1e-15)
     assert generator.p_ratio(TEMPS, p_found) == pytest.approx(398.15 / 300.15, rel=1e-9)
 
