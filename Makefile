@@ -10,9 +10,17 @@ CONFIG := signoff/dulmera.toml
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all python sch netlists benches check test plots clean noise-table records
+PYTHON_EXE ?= /opt/eda/bin/python3
+DRAWN := ptat_core curvature gain_stage startup
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+EXTRACTED := $(DRAWN:%=build/extracted/%.own.spice)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-all: python netlists benches
+.DELETE_ON_ERROR:
+
+.PHONY: all python sch netlists layout extracted own-rules benches check test plots clean noise-table records
+
+all: python netlists extracted benches
 
 # Python packages of the trim procedure, benches and tests
 python:
@@ -30,6 +38,27 @@ build/netlist/%.spice: xschem/%.sch xschem/hv_pmos.sym xschem/hv_nmos.sym xschem
 	cd xschem && DULMERA_XSCHEM=$(CURDIR)/xschem $(XSCHEM) -o $(CURDIR)/build/netlist -N $*.spice $*.sch >/dev/null
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "netlist of $* misses a symbol"; rm -f $@; exit 1; }
+
+# drawn blocks, from one Magic script each
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl layout/finish_gds.py
+	@mkdir -p build/layout
+	@rm -f $@ build/layout/$*.mag
+	cd build/layout && $(MAGIC) $(CURDIR)/layout/$*.tcl </dev/null >$*.log 2>&1
+	@test -s $@ || { echo "Magic wrote no $@, see build/layout/$*.log"; exit 1; }
+	$(PYTHON_EXE) layout/finish_gds.py $@
+
+# own extraction: the command's Magic netlist with selft=0 on every npn13G2
+extracted: $(EXTRACTED)
+
+build/extracted/%.own.spice: build/layout/%.gds build/netlist/%.spice layout/own_extraction.py
+	signoff extract signoff/extraction.toml $*
+	$(PYTHON) layout/own_extraction.py build/extracted/$*.spice $@
+
+# the project's own measure of LU.b and the wide-metal spacing rules
+own-rules: layout
+	$(PYTHON_EXE) layout/own_rules.py $(LAYOUTS)
 
 # every bench at the typical corner, then the table of results
 benches: python netlists
@@ -56,11 +85,13 @@ design-update: design
 	cp $(DESIGN_BUILT) $(DESIGN)
 
 # what CI runs
-check: python netlists design
-	signoff run $(CONFIG)
-	$(PYTHON) -m pytest -q tests
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+check: python netlists extracted design
+	@status=0; \
+	for config in $(CONFIG) $(DRAWN:%=signoff/%.toml); do signoff run $$config || status=1; done; \
+	$(PYTHON_EXE) layout/own_rules.py $(LAYOUTS) || status=1; \
+	$(PYTHON) -m pytest -q tests || status=1; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
 
 # noise contributions at tt, largest devices and blocks
 noise-table: python netlists
@@ -90,8 +121,9 @@ records: python netlists design
 	  done; } 2>&1 | tee build/records.log
 
 # datasheet plots from the last signoff run
-plots: python
+plots: python layout
 	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/layout_plot.py
 
 test: python
 	$(PYTHON) -m pytest -q tests

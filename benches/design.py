@@ -60,7 +60,7 @@ def prepare(folder, ngspice):
     config = tomllib.loads(CONFIG.read_text())
     try:
         options = config["spice"]["options"]
-        cells = [ROOT / config["library"]["netlist"].format(cell=cell) for cell in config["library"]["cells"]]
+        cells = [ROOT / config["library"]["schematic"].format(cell=cell) for cell in config["library"]["cells"]]
     except KeyError as key:
         raise bench.BenchError(f"{CONFIG} lacks {key}") from None
     missing = [str(path) for path in cells if not path.is_file()]

@@ -162,17 +162,18 @@ def main():
     control = [SAVE]
     for tag, (slope, value) in (("a", PAIR_A), ("b", PAIR_B)):
         control += alter_codes(vdd, slope, value)
-        control += ["dc temp 27 125 98", VR1F, f"wrdata read_{tag}.txt v(vref) vr1f"]
+        control += ["dc temp 27 125 7", VR1F, f"wrdata read_{tag}.txt v(vref) vr1f"]
     run_deck(folder, "readings", header, netlist, fixture(vdd, *PAIR_A), control, readings_check(folder))
 
     readings = []
     for tag, (slope, value) in (("a", PAIR_A), ("b", PAIR_B)):
         data = measure.read_wrdata(folder / f"read_{tag}.txt")
         temps = next(iter(data.values()))
-        if len(temps) != 2:
+        if len(temps) != 15:
             raise BenchError(f"reading run {tag} incomplete")
-        for temp, vref in zip(trim.TEMPS_C, data["v(vref)"]):
-            readings.append(trim.Reading(temp, slope, value, float(vref)))
+        for temp in trim.TEMPS_C:
+            vref = vref_at(temps, data["v(vref)"], temp)
+            readings.append(trim.Reading(temp, slope, value, vref))
             print(f"reading {temp:5.1f} degC  slope {slope:3d}  value {value:3d}  VREF {vref:.6f} V",
                   flush=True)
 

@@ -4,9 +4,9 @@ Design review
 Each row is a fault found by reading the plan against the specification, with its
 severity, what the design does about it and the run that covers it. Rows R1 to R12
 come from the first review of the plan, rows C1 and C2 from the second, and rows
-R13 to R22 from the review of the layout plan and of the first circuit. A row that
-names a later issue of the plan (the layout, the model) is covered only once that
-part is built.
+R13 to R22 from the review of the layout plan and of the first circuit, and rows
+L1 to L4 were found while the core blocks were drawn and extracted. A row that
+names the model is covered only once the model is built.
 
 .. list-table::
    :header-rows: 1
@@ -135,11 +135,11 @@ part is built.
      - A ``netlist`` key in ``[library]`` keeps every drawn block simulated as
        its schematic, so no row would ever run on an extracted block.
      - serious
-     - Nothing is drawn yet. The layout issue gives undrawn cells the
-       ``schematic`` key alone and drawn cells a layout key with no
-       ``netlist``.
-     - The layout issue: the note "run with the configured netlist" of every
-       sign-off run must not name a drawn block.
+     - ``[library]`` of ``signoff/dulmera.toml`` carries only ``schematic``.
+       The four drawn blocks have ``[[cell]]`` entries with a layout and the
+       project's own extraction, and no ``netlist`` key.
+     - Every sign-off run: its note names only gate_rail, slope_ladder and
+       value_ladder as schematics (recorded in the recorded runs).
    * - R14
      - The benches read Q1's collector current through device probes, which
        vanish once Q1's two units are merged by extraction.
@@ -156,10 +156,13 @@ part is built.
      - The command's extracted npn13G2 lines carry no ``selft=0``, so
        self-heating returns at -40 degC.
      - serious
-     - The schematic sets ``selft=0`` on every npn13G2. The layout issue signs
-       off on the project's own extraction with ``selft=0`` added.
-     - The layout issue: ``startup_settle`` and the trim rows at -40 degC on the
-       extracted blocks.
+     - Every configuration signs off on the project's own extraction
+       (``layout/own_extraction.py``): Magic's netlist from ``signoff
+       extract`` with ``selft=0`` added to every npn13G2 and the dummies whose
+       terminals all share one net dropped, all capacitance kept.
+     - ``startup_settle`` and the trim rows at -40 degC on the extracted
+       blocks; a unit test that every npn13G2 line of each built extraction
+       sets ``selft=0``.
    * - R16
      - A kick-current row read from MK's device current dies with extraction.
      - serious
@@ -172,11 +175,14 @@ part is built.
      - Per-block rows would simulate the other blocks with no route loads.
      - minor
      - The estimated loads of the routes vg, va, vb, vc, vout and vsw are in
-       ``spice/dulmera.spice`` as the kit's parasitic capacitor. The leaves
-       keep only their internal estimates (tail and x in the gain stage, s in
-       the start-up, the ladders' own spines).
-     - Every bench through the top level; the loop, step and skew decks that
-       copy the top-level wiring carry the same loads.
+       ``spice/dulmera.spice`` as the kit's parasitic capacitor. The drawn
+       blocks dropped their internal estimates (tail and x in the gain stage,
+       s in the start-up), which their extraction now replaces. The ladders
+       keep their own.
+     - The four block configurations, each with one block extracted and the
+       other cells from their schematics through the same top level; the
+       loop, step and skew decks that copy the top-level wiring carry the
+       same loads.
    * - R18
      - The gain stage gives 85% of the 0.1 to 10 Hz noise power.
      - serious (stretch row)
@@ -235,3 +241,43 @@ part is built.
        but nothing yet proves that for every die. A fix is to accept a DC
        point only when a short transient from it stays put.
      - Listed in the pending list as ``dc_false_state``.
+   * - L1
+     - Found on the first runs of the extracted blocks: most DC benches found
+       no operating point, and some accepted points that broke Kirchhoff's
+       current law at the ladders' switch gates, with VREF up to 2.5% low and
+       vsw 0.12 V low, inside the alive window.
+     - serious (bench)
+     - The own extraction drops the dummies whose terminals all share one
+       net, and every DC bench on extracted blocks seeds ngspice with the
+       node voltages of the same circuit built from the schematics. The trim
+       readings step by 7 degC. Recorded in the design failures.
+     - Every DC row on the extracted blocks, at every corner; the seeded
+       and unseeded operating points against a transient, in the recorded
+       runs.
+   * - L2
+     - The kit's wide-metal spacing checks take the wide lines' own edges out
+       of the check, so two wide lines side by side 0.23 um apart on Metal2
+       pass its deck.
+     - minor
+     - The project's rule script checks wide lines against each other as
+       well, and fails such a pair.
+     - ``layout/own_rules.py`` in CI; the case ``mn_e_two_wide_fail``.
+   * - L3
+     - The kit's LU.b check flags only N+ areas that touch no grown tie at
+       all, so a long N+ shape with one end near a tie passes at any length.
+     - minor
+     - The project's rule script measures the farthest point of every N+
+       area outside a well to the nearest tie (octagonal distance, as the
+       deck sizes ties).
+     - ``layout/own_rules.py`` in CI: the worst figure of each block; the
+       cases ``lu_b_*``.
+   * - L4
+     - Magic's generators for the kit draw a 0.15 um wide thick-oxide PMOS
+       whose gate contacts sit 0.16 um from its source and drain pads
+       (M1.b), and cap a cap_cmim at 30 um a side without an error.
+     - minor
+     - The narrow leakers and MS1 are drawn without gate contacts and
+       contacted by the block's own poly strip; Cc is generated with a 40 um
+       limit and checked at 36.5 um.
+     - DRC of startup and gain_stage in their configurations.
+

@@ -96,12 +96,3 @@ and the tail loop stays under 1} 1040 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 740 -130 2 1 {name=CC model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 N 740 -160 900 -160 {lab=vg}
 T {about 2 pF Miller capacitor} 760 -220 0 0 0.2 0.2 {}
-T {Wire loads} 160 150 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 240 240 0 0 {name=CWT model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 240 210 0 0 {name=l5 lab=tail}
-C {lab_pin.sym} 240 270 0 0 {name=l6 lab=vss}
-T {short} 320 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 520 240 0 0 {name=CWX model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 520 210 0 0 {name=l7 lab=x}
-C {lab_pin.sym} 520 270 0 0 {name=l8 lab=vss}
-T {short} 600 210 0 0 0.2 0.2 {}

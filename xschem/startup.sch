@@ -80,8 +80,3 @@ N 860 -190 860 -220 {lab=vg}
 N 860 -220 960 -220 {lab=vg}
 T {under 1 uA of kick, gentle enough
 for the HBT model at -40 degC} 920 -180 0 0 0.2 0.2 {}
-T {Wire loads} 260 10 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 340 100 0 0 {name=CWS model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 340 70 0 0 {name=l8 lab=s}
-C {lab_pin.sym} 340 130 0 0 {name=l9 lab=vss}
-T {short} 420 70 0 0 0.2 0.2 {}

@@ -61,3 +61,39 @@ The first contribution table put R1's fixed part at about 6% of the output noise
 ## Planted fault passed with a phase margin of 328 degrees
 
 With the resized gain stage, a Miller capacitor one decimal place too small gave the loop a right-half-plane pole: its phase rose to +149 degrees at the unity crossing, and 180 plus that phase read as a margin of 328 degrees, which met the row. The measurement now takes a phase above zero one turn down, so the same loop reads -32 degrees and fails the row.
+
+## Layout
+
+These failures were met while drawing and extracting ptat_core, curvature, gain_stage and startup.
+
+### rppd end pads under the Metal2 area rule
+
+The first curvature layout failed M2.d at all 36 resistor ends that had no route on Metal2. Magic's rppd generator puts a Via1 and a 0.36 x 0.37 um Metal2 pad on each end, which is 0.133 um² against the 0.144 um² minimum. The shared rppd procedure now widens each end pad to 0.36 x 0.45 um.
+
+### Narrow leakers with gate contacts along their length
+
+The start-up's 0.15/50 um leakers failed M1.b 266 times. For a 0.15 um wide device the generator's gate contact strip ends 0.13 um from the source and drain pads, closer than the 0.18 um Metal1 space. The leakers and MS1 are now generated without gate contacts, and one poly strip joins the leakers' gates to a single contact at the foot of the column.
+
+### Latch-up in the long leakers
+
+The leaker column then failed LU.a, because the middle of a 50 um device was more than 20 um from the n-well ties of the ring around it. A row of ties across the middle of the column, broken where the gate poly strip passes, fixed it.
+
+### n-well enclosure of thick-oxide ties
+
+Both ptat_core and startup failed NW.e1. An n-well tie next to thick-oxide devices needs 0.62 um of n-well around it, not the 0.5 um drawn. The wells now reach 0.7 um past their ties.
+
+### Mirror gates shorted to vdd
+
+The first ptat_core LVS found vg shorted to vdd. The generated PMOS devices carry Via1 and Metal2 on their gate bars, so the Metal2 line that joined the mirror gates also touched the end dummies' gates, which are on vdd. The gates are now joined on Metal2 only between active neighbours, and vg leaves on Metal3.
+
+### Via arrays in the gain stage
+
+A Via2 to Via4 painted as a 0.62 um square became a 2 x 2 array of cuts with 5 nm of metal at the corners, which failed the via end-cap rules (V2.c1 to V4.c1 and M3.c1 to M5.c1). The gain stage uses single 0.36 um cuts there, with Metal3 and Metal4 pads of 0.36 x 0.6 um for the area rules.
+
+### Miller capacitor above the generator's size limit
+
+Magic's cap_cmim generator limits each side to 30 um and quietly drew a 30 um plate when asked for 36.5 um. Raising its wmax and lmax to 40 um draws the 36.5 um square of the schematic, which passes the kit's deck.
+
+### Operating points of the extracted blocks
+
+With the extracted blocks in place, most DC benches failed to find an operating point, and some of those that did had VREF 0.3 to 2.5% low with vsw about 0.12 V low. Those points broke Kirchhoff's current law at the ladders' switch gates (26 nA flowing into a node with no DC path), so they were not solutions, and a transient from the same circuit settled elsewhere. Two things caused it. Magic's netlist keeps every dummy device, with all its terminals on one net, and those 34 devices alone turned a converging circuit into one that did not converge. Without them, Newton's method still needed a good starting point. The project's own extraction now drops the devices whose terminals all share one net, which carry no current and no charge. Every DC bench on extracted blocks first solves the same circuit built from the schematics and passes its node voltages to ngspice as nodesets. Both ends of the trim readings now step from 27 to 125 degC in 7 degC steps, because one 98 degC step landed on a false point at 125 degC.
