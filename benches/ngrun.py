@@ -121,51 +121,85 @@ def extracted(netlist):
     return any((netlist.parent / path).resolve() not in schematics for path in INCLUDE.findall(text))
 
 
-def schematic_nodesets(folder, name, header, body):
+def split_body(body):
+    """The circuit part of a deck body, and the temperature line its first analysis starts at."""
+    circuit, control = (re.split(r"^\.control", body, maxsplit=1, flags=re.IGNORECASE | re.MULTILINE) + [""])[:2]
+    sweep = re.search(r"^\s*dc\s+temp\s+(\S+)", control, re.IGNORECASE | re.MULTILINE)
+    return circuit, f".temp {sweep.group(1)}" if sweep else ""
+
+
+def nodeset(pairs):
+    """A .nodeset card from node names and voltages, leaving out device-internal nodes."""
+    sets = [f"+ v({node})={value}" for node, value in pairs
+            if "#" not in node and "branch" not in node and not node.startswith(("i(", "time"))]
+    if not sets:
+        raise RunError("the seed run gave no node voltages")
+    return ".nodeset\n" + "\n".join(sets) + "\n"
+
+
+def schematic_nodesets(folder, name, header, netlist, body):
     """Nodesets from the operating point of the same circuit built from the schematics.
 
-    The extracted blocks' netlists often fail the direct Newton solve and then settle, through
-    gmin stepping, on points that break Kirchhoff's current law at high-impedance nodes (the
-    ladders' switch gates). Seeded with the schematic's node voltages they converge at once.
-    Names of the schematic's inner nodes of a drawn block are unknown to the extracted netlist,
-    and ngspice passes over them.
+    The extracted netlists often fail the direct Newton solve and then stop, through gmin
+    stepping, on points that break Kirchhoff's current law at high-impedance nodes (the
+    ladders' switch gates). Seeded with the schematic's node voltages they mostly converge at
+    once. ngspice passes over the names of a drawn block's inner nodes that the extracted
+    netlist does not have.
     """
-    circuit, control_part = (re.split(r"^\.control", body, maxsplit=1, flags=re.IGNORECASE | re.MULTILINE)
-                             + [""])[:2]
-    schematic = schematic_netlist(folder)
+    circuit, temperature = split_body(body)
     path = folder / f"{name}_seed.sp"
     nodes = folder / "seed_nodes.txt"
-
-    # seed at the first point of a temperature sweep, else at the corner's temperature
-    sweep = re.search(r"^\s*dc\s+temp\s+(\S+)", control_part, re.IGNORECASE | re.MULTILINE)
-    temperatures = [f".temp {sweep.group(1)}"] if sweep else ["", ".temp 27"]
-    for temperature in temperatures:
-        control = ["", temperature, ".control", "set num_threads=1", "op", "print all > seed_nodes.txt",
-                   "quit", ".endc", ".end", ""]
-        for options in ATTEMPTS:
-            nodes.unlink(missing_ok=True)
-            path.write_text(compose(header, schematic, circuit + "\n".join(control), options))
-            result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-            output = result.stdout + result.stderr
-            (folder / f"{name}_seed.log").write_text(output)
-            if result.returncode == 0 and not FAILED.search(output) and nodes.is_file():
-                break
-        else:
-            continue
-        break
-    else:
-        raise RunError(f"{name}: the schematic circuit has no operating point to seed from")
-
-    # device-internal nodes and branch currents cannot be set
-    sets = []
+    control = ["", temperature, ".control", "set num_threads=1", "op", "print all > seed_nodes.txt",
+               "quit", ".endc", ".end", ""]
+    nodes.unlink(missing_ok=True)
+    path.write_text(compose(header, schematic_netlist(folder), circuit + "\n".join(control), ""))
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / f"{name}_seed.log").write_text(output)
+    if result.returncode != 0 or FAILED.search(output) or "gmin stepping failed" in output or not nodes.is_file():
+        raise RunError(f"{name}: no direct operating point of the schematic circuit to seed from")
+    pairs = []
     for line in nodes.read_text().splitlines():
         match = NODE.match(line)
-        if match and "#" not in match.group(1) and "branch" not in match.group(1):
-            sets.append(f"+ v({match.group(1)})={match.group(2)}")
+        if match:
+            pairs.append((match.group(1), match.group(2)))
     nodes.unlink()
-    if not sets:
-        raise RunError(f"{name}: the schematic's operating point printed no node voltages")
-    return ".nodeset\n" + "\n".join(sets) + "\n"
+    return nodeset(pairs)
+
+
+def transient_nodesets(folder, name, header, netlist, body):
+    """Nodesets from the state that the circuit itself reaches 200 us after its supply steps on.
+
+    This is the state the chip powers up into, so the operating point that follows is the live
+    one and not a false point that the alive window would also accept.
+    """
+    circuit, temperature = split_body(body)
+    path = folder / f"{name}_settle.sp"
+    raw = folder / "settle.raw"
+    control = ["", temperature, ".control", "set num_threads=1", "tran 0.5u 200u 199u uic",
+               "set filetype=ascii", "write settle.raw all", "quit", ".endc", ".end", ""]
+    raw.unlink(missing_ok=True)
+    path.write_text(compose(header, netlist, circuit + "\n".join(control), ""))
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / f"{name}_settle.log").write_text(output)
+    if result.returncode != 0 or FAILED.search(output) or not raw.is_file():
+        raise RunError(f"{name}: the settling transient failed")
+
+    # read the last point of an ASCII raw file
+    lines = raw.read_text().splitlines()
+    raw.unlink()
+    try:
+        names = [line.split()[1] for line in lines[lines.index("Variables:") + 1:lines.index("Values:")]]
+        values = []
+        for line in lines[lines.index("Values:") + 1:]:
+            if line.strip():
+                values = [line.split()[1]] if not line.startswith("\t") else values + [line.split()[0]]
+    except (ValueError, IndexError):
+        raise RunError(f"{name}: unreadable settling transient") from None
+    if len(values) != len(names):
+        raise RunError(f"{name}: settling transient has {len(values)} values for {len(names)} vectors")
+    return nodeset((node[2:-1] if node.startswith("v(") else node, value) for node, value in zip(names, values))
 
 
 def run(folder, name, header, netlist, body, check=None):
@@ -173,33 +207,42 @@ def run(folder, name, header, netlist, body, check=None):
 
     check, if given, is called on the output and raises RunError when the run
     settled somewhere other than the live state, which also calls for a retry.
+    With extracted blocks in the netlist, the runs start from nodesets: first those of the
+    schematic circuit, then those of a settling transient.
     """
     folder = pathlib.Path(folder)
-    seeds = [""]
     if extracted(netlist):
-        try:
-            seeds.insert(0, schematic_nodesets(folder, name, header, body))
-        except RunError as error:
-            print(f"{name}: {error}", file=sys.stderr)
-    attempts = [(seed, options) for seed in seeds for options in ATTEMPTS]
-    for index, (seed, options) in enumerate(attempts):
-        path = folder / f"{name}.sp"
-        path.write_text(compose(header, netlist, seed + body, options))
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-        output = result.stdout + result.stderr
-        (folder / f"{name}.log").write_text(output)
-        how = f"{options or 'configured options'}{', seeded from the schematic' if seed else ''}"
-        if result.returncode == 0 and not FAILED.search(output):
+        plans = [(schematic_nodesets, ATTEMPTS[:1]), (transient_nodesets, ATTEMPTS)]
+    else:
+        plans = [(None, ATTEMPTS)]
+    index = 0
+    for seeding, option_list in plans:
+        seed = ""
+        if seeding:
             try:
-                if check:
-                    check(output)
+                seed = seeding(folder, name, header, netlist, body)
             except RunError as error:
-                print(f"{name}: attempt {index + 1} ({how}): {error}", file=sys.stderr)
+                print(f"{name}: {error}", file=sys.stderr)
                 continue
-            if index:
-                print(f"{name}: converged with {how}", file=sys.stderr)
-            return output
-        print(f"{name}: attempt {index + 1} failed ({how})", file=sys.stderr)
+        for options in option_list:
+            index += 1
+            path = folder / f"{name}.sp"
+            path.write_text(compose(header, netlist, seed + body, options))
+            result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+            output = result.stdout + result.stderr
+            (folder / f"{name}.log").write_text(output)
+            how = f"{options or 'configured options'}" + (f", {seeding.__name__.replace('_', ' ')}" if seeding else "")
+            if result.returncode == 0 and not FAILED.search(output):
+                try:
+                    if check:
+                        check(output)
+                except RunError as error:
+                    print(f"{name}: attempt {index} ({how}): {error}", file=sys.stderr)
+                    continue
+                if index > 1:
+                    print(f"{name}: converged with {how}", file=sys.stderr)
+                return output
+            print(f"{name}: attempt {index} failed ({how})", file=sys.stderr)
     raise RunError(f"{name}: no operating point with any solver setting, see {name}.log")
 
 
