@@ -143,21 +143,24 @@ def schematic_nodesets(folder, name, header, netlist, body):
     The extracted netlists often fail the direct Newton solve and then stop, through gmin
     stepping, on points that break Kirchhoff's current law at high-impedance nodes (the
     ladders' switch gates). Seeded with the schematic's node voltages they mostly converge at
-    once. ngspice passes over the names of a drawn block's inner nodes that the extracted
-    netlist does not have.
+    once. The schematic's own operating point may need the fallback solver settings. ngspice
+    passes over the names of a drawn block's inner nodes that the extracted netlist lacks.
     """
     circuit, temperature = split_body(body)
     path = folder / f"{name}_seed.sp"
     nodes = folder / "seed_nodes.txt"
     control = ["", temperature, ".control", "set num_threads=1", "op", "print all > seed_nodes.txt",
                "quit", ".endc", ".end", ""]
-    nodes.unlink(missing_ok=True)
-    path.write_text(compose(header, schematic_netlist(folder), circuit + "\n".join(control), ""))
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (folder / f"{name}_seed.log").write_text(output)
-    if result.returncode != 0 or FAILED.search(output) or "gmin stepping failed" in output or not nodes.is_file():
-        raise RunError(f"{name}: no direct operating point of the schematic circuit to seed from")
+    for options in ATTEMPTS:
+        nodes.unlink(missing_ok=True)
+        path.write_text(compose(header, schematic_netlist(folder), circuit + "\n".join(control), options))
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+        output = result.stdout + result.stderr
+        (folder / f"{name}_seed.log").write_text(output)
+        if result.returncode == 0 and not FAILED.search(output) and nodes.is_file():
+            break
+    else:
+        raise RunError(f"{name}: no operating point of the schematic circuit to seed from")
     pairs = []
     for line in nodes.read_text().splitlines():
         match = NODE.match(line)
@@ -212,17 +215,23 @@ def run(folder, name, header, netlist, body, check=None):
     """
     folder = pathlib.Path(folder)
     if extracted(netlist):
-        plans = [(schematic_nodesets, ATTEMPTS[:1]), (transient_nodesets, ATTEMPTS)]
+        plans = [(schematic_nodesets, ATTEMPTS[:1]), (transient_nodesets, ATTEMPTS),
+                 (schematic_nodesets, ATTEMPTS[1:])]
     else:
         plans = [(None, ATTEMPTS)]
+    seeds = {}
     index = 0
     for seeding, option_list in plans:
         seed = ""
         if seeding:
-            try:
-                seed = seeding(folder, name, header, netlist, body)
-            except RunError as error:
-                print(f"{name}: {error}", file=sys.stderr)
+            if seeding not in seeds:
+                try:
+                    seeds[seeding] = seeding(folder, name, header, netlist, body)
+                except RunError as error:
+                    print(f"{name}: {error}", file=sys.stderr)
+                    seeds[seeding] = None
+            seed = seeds[seeding]
+            if seed is None:
                 continue
         for options in option_list:
             index += 1
