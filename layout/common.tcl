@@ -67,6 +67,37 @@ proc rppd {name x y l} {
     rect metal2 [expr {$x - 0.18}] [expr {$y + $l + 0.05}] [expr {$x + 0.18}] [expr {$y + $l + 0.5}]
 }
 
+# join two interleaved series chains of rppd units whose bodies start at y 0, ends alternating
+# top and bottom: chain A on Metal2 next to the pads, chain B one track further out
+proc chain_links {x_of links length} {
+    set top [expr {$length + 0.24}]
+    for {set i 0} {$i < $links} {incr i} {
+        set xa [$x_of A $i]
+        set xa2 [$x_of A [expr {$i + 1}]]
+        set xb [$x_of B $i]
+        set xb2 [$x_of B [expr {$i + 1}]]
+        if {$i % 2 == 0} {
+            set pad $top
+            set side 1
+        } else {
+            set pad -0.24
+            set side -1
+        }
+        set near [expr {$pad + $side * 0.55}]
+        set far [expr {$pad + $side * 0.95}]
+        rect metal2 [expr {$xa - 0.18}] [expr {min($pad, $far)}] [expr {$xa + 0.18}] [expr {max($pad, $far)}]
+        rect metal2 [expr {$xa2 - 0.18}] [expr {min($pad, $far)}] [expr {$xa2 + 0.18}] [expr {max($pad, $far)}]
+        rect metal2 [expr {$xa - 0.18}] [expr {min($near, $far)}] [expr {$xa2 + 0.18}] [expr {max($near, $far)}]
+        set inner [expr {$pad + $side * 1.45}]
+        set outer [expr {$pad + $side * 1.85}]
+        foreach xx [list $xb $xb2] {
+            rect metal1 [expr {$xx - 0.23}] [expr {min($pad, $outer)}] [expr {$xx + 0.23}] [expr {max($pad, $outer)}]
+            vias 2 [expr {$xx - 0.18}] [expr {min($inner, $outer)}] [expr {$xx + 0.18}] [expr {max($inner, $outer)}]
+        }
+        rect metal2 [expr {$xb - 0.18}] [expr {min($inner, $outer)}] [expr {$xb2 + 0.18}] [expr {max($inner, $outer)}]
+    }
+}
+
 # label a port on a small square of metal in the top cell
 proc pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2

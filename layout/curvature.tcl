@@ -54,36 +54,12 @@ for {set k 0} {$k < 32} {incr k} {
     }
 }
 
-# chain links: A on metal2 next to the pads, B one track further out
+# link the two chains
 proc resistor_x {branch i} {
     return [expr {32 + 1.5 * (2 * $i + ($branch eq "A" ? 1 : 2))}]
 }
 set top [expr {$length + 0.24}]
-for {set i 0} {$i < 14} {incr i} {
-    set xa [resistor_x A $i]
-    set xa2 [resistor_x A [expr {$i + 1}]]
-    set xb [resistor_x B $i]
-    set xb2 [resistor_x B [expr {$i + 1}]]
-    if {$i % 2 == 0} {
-        rect metal2 [expr {$xa - 0.18}] [expr {$top}] [expr {$xa + 0.18}] [expr {$top + 0.95}]
-        rect metal2 [expr {$xa2 - 0.18}] [expr {$top}] [expr {$xa2 + 0.18}] [expr {$top + 0.95}]
-        rect metal2 [expr {$xa - 0.18}] [expr {$top + 0.55}] [expr {$xa2 + 0.18}] [expr {$top + 0.95}]
-        foreach xx [list $xb $xb2] {
-            rect metal1 [expr {$xx - 0.23}] $top [expr {$xx + 0.23}] [expr {$top + 1.85}]
-            vias 2 [expr {$xx - 0.18}] [expr {$top + 1.45}] [expr {$xx + 0.18}] [expr {$top + 1.85}]
-        }
-        rect metal2 [expr {$xb - 0.18}] [expr {$top + 1.45}] [expr {$xb2 + 0.18}] [expr {$top + 1.85}]
-    } else {
-        rect metal2 [expr {$xa - 0.18}] [expr {-0.24 - 0.95}] [expr {$xa + 0.18}] -0.24
-        rect metal2 [expr {$xa2 - 0.18}] [expr {-0.24 - 0.95}] [expr {$xa2 + 0.18}] -0.24
-        rect metal2 [expr {$xa - 0.18}] [expr {-0.24 - 0.95}] [expr {$xa2 + 0.18}] [expr {-0.24 - 0.55}]
-        foreach xx [list $xb $xb2] {
-            rect metal1 [expr {$xx - 0.23}] [expr {-0.24 - 1.85}] [expr {$xx + 0.23}] -0.24
-            vias 2 [expr {$xx - 0.18}] [expr {-0.24 - 1.85}] [expr {$xx + 0.18}] [expr {-0.24 - 1.45}]
-        }
-        rect metal2 [expr {$xb - 0.18}] [expr {-0.24 - 1.85}] [expr {$xb2 + 0.18}] [expr {-0.24 - 1.45}]
-    }
-}
+chain_links resistor_x 14 $length
 
 # last units to the collector track
 foreach xx [list [resistor_x A 14] [resistor_x B 14]] {

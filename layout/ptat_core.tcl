@@ -179,33 +179,9 @@ rppd R1F_0 [r_x 41] 0 $r1_length
 rppd R1F_1 [r_x 42] 0 $r1_length
 rppd RRD_43 [r_x 43] 0 $r1_length
 
-# link the chains, A on metal2 next to the pads, B one track further out
+# link the two chains
 set top [expr {$r2_length + 0.24}]
-for {set i 0} {$i < 19} {incr i} {
-    set xa [resistor_x A $i]
-    set xa2 [resistor_x A [expr {$i + 1}]]
-    set xb [resistor_x B $i]
-    set xb2 [resistor_x B [expr {$i + 1}]]
-    if {$i % 2 == 0} {
-        rect metal2 [expr {$xa - 0.18}] $top [expr {$xa + 0.18}] [expr {$top + 0.95}]
-        rect metal2 [expr {$xa2 - 0.18}] $top [expr {$xa2 + 0.18}] [expr {$top + 0.95}]
-        rect metal2 [expr {$xa - 0.18}] [expr {$top + 0.55}] [expr {$xa2 + 0.18}] [expr {$top + 0.95}]
-        foreach xx [list $xb $xb2] {
-            stub $xx $top [expr {$top + 1.85}]
-            rect via1 [expr {$xx - 0.18}] [expr {$top + 1.45}] [expr {$xx + 0.18}] [expr {$top + 1.85}]
-        }
-        rect metal2 [expr {$xb - 0.18}] [expr {$top + 1.45}] [expr {$xb2 + 0.18}] [expr {$top + 1.85}]
-    } else {
-        rect metal2 [expr {$xa - 0.18}] [expr {-0.24 - 0.95}] [expr {$xa + 0.18}] -0.24
-        rect metal2 [expr {$xa2 - 0.18}] [expr {-0.24 - 0.95}] [expr {$xa2 + 0.18}] -0.24
-        rect metal2 [expr {$xa - 0.18}] [expr {-0.24 - 0.95}] [expr {$xa2 + 0.18}] [expr {-0.24 - 0.55}]
-        foreach xx [list $xb $xb2] {
-            stub $xx [expr {-0.24 - 1.85}] -0.24
-            rect via1 [expr {$xx - 0.18}] [expr {-0.24 - 1.85}] [expr {$xx + 0.18}] [expr {-0.24 - 1.45}]
-        }
-        rect metal2 [expr {$xb - 0.18}] [expr {-0.24 - 1.85}] [expr {$xb2 + 0.18}] [expr {-0.24 - 1.45}]
-    }
-}
+chain_links resistor_x 19 $r2_length
 
 # join R1's two units at the top
 set r1_top [expr {$r1_length + 0.24}]

@@ -36,35 +36,50 @@ Mid-scale (128) on both codes is the untrimmed design point. A higher slope code
 
 ## Results
 
-Every figure below is from the schematic (xschem netlists of the leaf cells, with the estimated route loads in the top level), simulated in ngspice by `signoff run signoff/dulmera.toml` on commit 8d0a6ee. No figure is from an extracted layout yet. The last column names the bench and the corner that gave the worst figure. Corners are tt (3.3 V, 27 degC), slow_cold (ss, 2.3 V, -40 degC, wcs passives) and fast_hot (ff, 3.6 V, 125 degC, bcs passives), and each short bench also runs at both supply ends and at -40 and 125 degC.
+The four core blocks (ptat_core, curvature, gain_stage and startup) are drawn and extracted, and every row below is simulated with their extracted netlists in place. The ladders and the gate rail are not drawn yet and stay schematics, with the estimated route loads in the top level. Every figure is from `signoff run signoff/dulmera.toml` on commit 5153e9d, simulated in ngspice. The last column names the bench and the corner that gave the worst figure. Corners are tt (3.3 V, 27 degC), slow_cold (ss, 2.3 V, -40 degC, wcs passives) and fast_hot (ff, 3.6 V, 125 degC, bcs passives), and each short bench also runs at both supply ends and at -40 and 125 degC.
 
-| Row | Limit | Worst figure | Where (bench, corner) |
-|---|---|---|---|
-| Trimmed box TC at 2.3, 3.3 and 3.6 V | at most 25 ppm/degC | 8.25, 8.32, 8.27 ppm/degC | trim, slow_cold |
-| Trimmed VREF error at 2.3, 3.3 and 3.6 V | within 0.3% | +0.041, +0.036, +0.040% | trim, slow_cold |
-| Trimmed VREF error, 20 mismatch samples, at 2.3, 3.3 and 3.6 V | within 0.3% | +0.068, +0.063, +0.066% | trim, tt samples 3 and 1 |
-| Trimmed box TC, 20 mismatch samples, at 2.3, 3.3 and 3.6 V | at most 35 ppm/degC | 10.2, 9.8, 10.0 ppm/degC | trim, tt sample 20 |
-| Untrimmed VREF and box TC, sigma of 20 samples | reported | 11.1 mV, 34.2 ppm/degC | trim, tt |
-| Supply current at 3.3 V, 27 degC | at most 10 uA | 4.99 uA | startup, tt |
-| VREF at mid-scale codes | 0.49 to 0.51 V | 0.4998 V | startup, tt |
-| Start-up from a 10 us ramp, within 1% | at most 100 us | 31.3 us | startup, slow_cold at 125 degC and 3.6 V |
-| Start-up over 20 mismatch samples | at most 100 us | 25.5 us | startup, tt sample 18 |
-| PSRR at 100 Hz | at least 40 dB | 51.9 dB | psrr, slow_cold at 125 degC and 2.3 V |
-| Phase margin of the gain-stage loop | at least 50 deg | 64.7 deg | loop, fast_hot at -40 degC and 3.6 V |
-| Trimmed box TC at tt (stretch) | at most 12 ppm/degC | 7.69 ppm/degC | trim, tt |
-| Output noise, 0.1 to 10 Hz (stretch) | at most 15 uVrms | 50.2 uVrms (missed) | noise, fast_hot |
-| Model against transistors | within 0.5 mV | not built | model |
+signoff's own table marks these rows "on the schematic", because three of the seven cells are still schematics. The four drawn blocks in each run are the project's own extraction (see Layout below), as each run's `cells.spice` shows.
 
-The project binds these rows of its own as well, on the same run:
+| Row | Limit | Worst figure | Netlist | Where (bench, corner) |
+|---|---|---|---|---|
+| Trimmed box TC at 2.3, 3.3 and 3.6 V | at most 25 ppm/degC | 8.30, 8.38, 8.32 ppm/degC | extracted core | trim, slow_cold |
+| Trimmed VREF error at 2.3, 3.3 and 3.6 V | within 0.3% | +0.045, +0.041, +0.044% | extracted core | trim, slow_cold |
+| Trimmed VREF error, 20 mismatch samples, at 2.3, 3.3 and 3.6 V | within 0.3% | +0.069, +0.066, +0.069% | extracted core | trim, tt sample 2 |
+| Trimmed box TC, 20 mismatch samples, at 2.3, 3.3 and 3.6 V | at most 35 ppm/degC | 10.6, 10.1, 10.3 ppm/degC | extracted core | trim, tt sample 11 |
+| Untrimmed VREF and box TC, sigma of 20 samples | reported | 11.4 mV, 45.9 ppm/degC | extracted core | trim, tt |
+| Supply current at 3.3 V, 27 degC | at most 10 uA | 4.99 uA | extracted core | startup, tt |
+| VREF at mid-scale codes | 0.49 to 0.51 V | 0.4999 V | extracted core | startup, tt |
+| Start-up from a 10 us ramp, within 1% | at most 100 us | 30.9 us | extracted core | startup, slow_cold at 125 degC and 3.6 V |
+| Start-up over 20 mismatch samples | at most 100 us | 25.0 us | extracted core | startup, tt sample 11 |
+| PSRR at 100 Hz | at least 40 dB | 51.9 dB | extracted core | psrr, slow_cold at 125 degC and 2.3 V |
+| Phase margin of the gain-stage loop | at least 50 deg | 63.3 deg | extracted core | loop, fast_hot at -40 degC and 3.6 V |
+| Trimmed box TC at tt (stretch) | at most 12 ppm/degC | 7.61 ppm/degC | extracted core | trim, tt |
+| Output noise, 0.1 to 10 Hz (stretch) | at most 15 uVrms | 50.1 uVrms (missed) | extracted core | noise, fast_hot |
+| Model against transistors | within 0.5 mV | not built | | model |
 
-| Row | Limit | Worst figure | Where (bench, corner) |
-|---|---|---|---|
-| Start-up from a static supply with the core dead | at most 100 us | 79.4 us | startup_static, slow_cold at 125 degC and 2.3 V |
-| Start-up after a 1 ms supply ramp | at most 100 us | 17.2 us | startup_ramp, slow_cold at 125 degC |
-| Start-up kick once the core runs | at most 1 nA | 0.0016 nA | startup_current, fast_hot at 125 degC and 3.6 V |
-| Start-up cell's standing current once the core runs | at most 70 nA | 64.9 nA | startup_current, fast_hot at -40 degC and 3.6 V |
-| PSRR at 100 Hz at the code pairs (0, 255) and (255, 0) | at least 40 dB | 50.6 dB | psrr_codes, slow_cold at 125 degC and 2.3 V |
-| Gain stage's share of the output noise power | at most 50% | 45.2% | noise, fast_hot |
+Each drawn block also has a configuration of its own, `signoff/NAME.toml`, which checks DRC in the kit's deck and LVS on that block and simulates one row with that block extracted and every other cell from its schematic. These runs were made on the same commit:
+
+| Block | Area | DRC | LVS | Row | Limit | Worst figure | Where |
+|---|---|---|---|---|---|---|---|
+| ptat_core | 13,732 um2 | no violation | 74 devices, 8 ports match | PSRR at 100 Hz | at least 40 dB | 51.9 dB | slow_cold at 125 degC and 2.3 V |
+| curvature | 8,077 um2 | no violation | 32 devices, 4 ports match | trimmed box TC at 3.3 V | at most 25 ppm/degC | 8.32 ppm/degC | slow_cold |
+| gain_stage | 3,497 um2 | no violation | 9 devices, 5 ports match | phase margin | at least 50 deg | 63.7 deg | fast_hot at -40 degC and 3.6 V |
+| startup | 3,584 um2 | no violation | 37 devices, 4 ports match | start-up from a 10 us ramp | at most 100 us | 31.3 us | slow_cold at 125 degC and 3.6 V |
+
+The four blocks take 28,890 um2 against the plan's 35,000 um2 for the drawn core.
+
+The project binds these rows of its own as well, on the same run of `signoff/dulmera.toml`:
+
+| Row | Limit | Worst figure | Netlist | Where (bench, corner) |
+|---|---|---|---|---|
+| Start-up from a static supply with the core dead | at most 100 us | 78.6 us | extracted core | startup_static, slow_cold at 125 degC and 2.3 V |
+| Start-up after a 1 ms supply ramp | at most 100 us | 17.0 us | extracted core | startup_ramp, slow_cold at 125 degC |
+| Start-up kick once the core runs | at most 1 nA | 0.0016 nA | extracted core | startup_current, fast_hot at 125 degC and 3.6 V |
+| Start-up cell's standing current once the core runs | at most 70 nA | 65.0 nA | extracted core | startup_current, fast_hot at -40 degC and 3.6 V |
+| PSRR at 100 Hz at the code pairs (0, 255) and (255, 0) | at least 40 dB | 50.6 dB | extracted core | psrr_codes, slow_cold at 125 degC and 2.3 V |
+| Gain stage's share of the output noise power | at most 50% | 45.0% | extracted core | noise, fast_hot |
+| LU.b, worst distance from N+ outside a well to a substrate tie | at most 20 um | 17.65 um (ptat_core) | drawn GDS | `layout/own_rules.py` |
+| Wide-metal spacing, M1.e, M2.e (closest space beside a wide line) | at least 0.22, 0.24 um | 0.25, 0.30 um (ptat_core) | drawn GDS | `layout/own_rules.py` |
 
 ![VREF against temperature at tt, trimmed at each supply and at mid-scale codes](doc/vref_temperature.png)
 
@@ -76,27 +91,49 @@ The start-up circuit pulls the mirror gate line down until a one-unit copy of Q1
 
 ### Noise
 
-The output noise from 0.1 to 10 Hz is 45.5 uVrms at tt, against the 15 uVrms stretch row. It is flicker noise of the mirror units (MB, MD and MA give 58.6% of its power at tt) and of the gain stage's input pair and load (41.4%); the rppd resistors give about 0.1%. `make noise-table` prints the contributions. Scaling W and L of the mirror units and of the gain stage's pair, load and tail by 3.2 would reach 14.4 uVrms, for about 9,300 um2 more gate area (recorded runs, noise priced in area).
+The output noise from 0.1 to 10 Hz is 45.4 uVrms at tt with the extracted core blocks (45.5 uVrms on the schematic), against the 15 uVrms stretch row. On the schematic it is flicker noise of the mirror units (MB, MD and MA give 58.6% of its power at tt) and of the gain stage's input pair and load (41.4%); the rppd resistors give about 0.1%. `make noise-table` prints the contributions. Scaling W and L of the mirror units and of the gain stage's pair, load and tail by 3.2 would reach 14.4 uVrms, for about 9,300 um2 more gate area (recorded runs, noise priced in area).
+
+## Layout
+
+The four core blocks are drawn in Magic, one Tcl script each in `layout/`, with a few shared procedures in `layout/common.tcl`. Every device is the kit's: npn13G2 units from the kit's cell, rppd units with `bar 0`, thick-oxide MOS devices and one cap_cmim. `make layout` writes `build/layout/NAME.gds` and adds the EXTBlock layer over each rppd body, which Magic leaves out.
+
+![The four drawn blocks, from their GDS](doc/layout.png)
+
+| Block | What is matched, and how |
+|---|---|
+| ptat_core | Q1's two units at the centre of a 6 x 3 common-centroid array with Q2's 16 around them, inside a ring of 22 dummy units on vss. R2A and R2B interleaved unit by unit with R1's fixed part in one row of equal 0.5 um units, dummies at both ends. The seven mirror units in one common-centroid row with a dummy at each end, their 389 um degeneration resistors drawn as four 97.25 um units each and spread over one interleaved row with end dummies |
+| curvature | Q3's two units side by side in the middle of a 4 x 3 array of npn cells whose other ten are dummies; R3A and R3B interleaved unit by unit in one row with end dummies |
+| gain_stage | M1 and M2 in halves, A B B A in one n-well tied to the tail; M3 and M4 likewise; Cc one 36.5 um cap_cmim over the tail source resistor and the small devices |
+| startup | nothing matched; the 32 leakers folded into one column, every other one mirrored so each link is a short jog |
+
+Every drawn block signs off on the project's own extraction, `build/extracted/NAME.own.spice`, which `make extracted` writes: the netlist that `signoff extract` gives (capacitance only) with `selft=0` added to every npn13G2, because the kit's self-heating network stalls ngspice at -40 degC, and with the dummies whose terminals all share one net dropped, which carry no current and no charge but stopped the operating points from converging. `layout/own_extraction.py` does both, and a unit test checks every npn13G2 line of each built extraction.
+
+`layout/own_rules.py` (run with `$PYTHON_EXE`, which has the klayout module) measures two of the kit's rules on each GDS and prints the worst figure of each: LU.b, the farthest distance from any part of an N+ area outside a well to a substrate tie, and the wide-metal spacing rules M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR. It fails on a violation, a missing file or layer, or a shape it cannot read. Its tests build small layouts from the coordinate files in `tests/cases/own_rules/`.
+
+A planted layout fault, `tests/faults/q3_dummy_wired.patch`, wires the right-hand dummy of curvature's middle row as a third Q3 unit, and LVS in `signoff/curvature.toml` catches it. The planted circuit fault, `tests/faults/miller_cap_small.patch`, draws and netlists Cc 20 um square instead of 36.5 um, so LVS still matches, and `phase_margin` in `signoff/dulmera.toml` catches it at about 29 deg.
 
 ## Using it
 
 Two commands cover a fresh machine:
 
-    make          # install the Python packages, netlist every cell, run every bench at tt and print the results
-    make check    # what CI runs: signoff run on signoff/dulmera.toml, then the unit tests
+    make          # install the Python packages, netlist every cell, draw and extract the core blocks, run every bench at tt
+    make check    # what CI runs: the five sign-off configurations, the project's own layout rules, then the unit tests
 
-`make check` takes about 11 minutes on 8 cores: 10 for `signoff run` (of which the planted fault's rerun of the loop bench takes under 2) and half a minute for the design file. Other targets:
+`make check` takes about 14 minutes on 8 cores: 8 for `signoff/dulmera.toml` (of which the planted fault's rerun of the loop bench takes under 1.5), 1 to 2 for each block's configuration, and half a minute each for the layouts, their extraction and the design file. Other targets:
 
 | Target | What it does |
 |---|---|
+| `make layout` | runs the four Magic scripts into `build/layout/` |
+| `make extracted` | writes the project's own extraction of each drawn block into `build/extracted/` |
+| `make own-rules` | measures LU.b and the wide-metal spacing rules on the four GDS files |
 | `make design` | writes the production design file from the tt schematic into `build/design/` (`make design-update` copies it over the committed one) |
 | `make noise-table` | runs the noise bench at tt and prints the largest noise contributors and each block's share of the output noise power |
 | `make records` | runs the benches at the crossing corners, the slope-code scans and the 3.6 V device-voltage run that `doc/recorded_runs.md` records (about half an hour) |
-| `make plots` | draws the plots in `doc/` from the last sign-off run |
+| `make plots` | draws the plots in `doc/` from the last sign-off run, and the layout plot from the GDS files |
 
 The project needs the `signoff` command, which judges every row of the specification against the benches. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and `SIGNOFF FAIL` means that something else failed.
 
-It also needs ngspice, xschem and the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`. The trim procedure, the measurements and the tests use Python 3 with numpy, scipy and pytest (`requirements.txt`); matplotlib draws the plots in `doc/`.
+It also needs ngspice, xschem, Magic, netgen and KLayout with its Python module (`$PYTHON_EXE`), and the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`. The trim procedure, the measurements and the tests use Python 3 with numpy, scipy and pytest (`requirements.txt`); matplotlib draws the plots in `doc/`.
 
 ### Trimming a die
 
@@ -139,10 +176,13 @@ The residual comes from three sweeps at tt from -40 to 125 degC, at slope codes 
 | spice/ | `dulmera.spice`, the hand-written top level |
 | benches/ | ngspice decks, the command benches (trim, start-up current, code-pair PSRR), the design file generator `design.py`, the ladder bench body, and `records.toml`, the configuration of the runs recorded outside CI |
 | dulmera/ | trim procedure and measurements (Python), and `design.json`, the production design file |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| layout/ | one Magic script for each drawn block, their shared procedures, the EXTBlock step, the own extraction and the own rule script |
+| signoff/ | the sign-off configuration of the macro and of each drawn block, `extraction.toml` (the blocks that `make extracted` extracts), the locked limits and the pending list |
 | tests/ | unit tests, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| doc/ | design review table, design failures, recorded runs, and the plots with `plots.py`, which draws them from the last sign-off run (`make plots`) |
+| doc/ | design review table, design failures, recorded runs, the plots with `plots.py`, which draws them from the last sign-off run, and `layout_plot.py`, which draws the layout plot from the GDS files (`make plots`) |
 
 ## Simulation notes
 
-Every simulation sets `reltol=1e-4`, `method=gear`, `gmin=1e-15` and a 10 TOhm shunt on each node (`rshunt=1e13`). The DC benches rerun an operating point that fails, or that lands in a state other than the live one, with four other gmin and rshunt settings, each of which moves VREF by less than 0.01%. They print a figure only when VREF lies between 0.4 and 0.6 V (between 0.35 and 0.71 V at the extreme code pairs) and R1's fixed part drops at least 4 mV, about a tenth of its live PTAT current. Both are node voltages (`vref`, and `e2` against `r1`), so the checks hold once the core blocks are extracted, as long as the layout labels net `e2`. No bench probes a device inside ptat_core, curvature, gain_stage or startup. Whether the core reaches that state from power-up is judged separately, by the start-up transients. Every npn13G2 sets `selft=0`, because the kit's self-heating network stalls the solver at -40 degC and heats these devices by a few mK only.
+Every simulation sets `reltol=1e-4`, `method=gear`, `gmin=1e-15` and a 10 TOhm shunt on each node (`rshunt=1e13`). The DC benches rerun an operating point that fails, or that lands in a state other than the live one, with four other gmin and rshunt settings, each of which moves VREF by less than 0.01%. They print a figure only when VREF lies between 0.4 and 0.6 V (between 0.35 and 0.71 V at the extreme code pairs) and R1's fixed part drops at least 4 mV, about a tenth of its live PTAT current. Both are node voltages (`vref`, and `e2` against `r1`), and ptat_core's layout labels net `e2`, so the checks hold on the extracted blocks. No bench probes a device inside ptat_core, curvature, gain_stage or startup.
+
+With extracted blocks in the netlist, a DC bench first solves the same circuit built from the schematics and passes its node voltages to ngspice as nodesets; started cold, the extracted netlists mostly fail Newton's method and may stop on points that break Kirchhoff's current law. When that fails, it takes the nodesets from the state that the extracted circuit itself reaches 200 us after its supply is switched on, and last tries the other solver settings from the schematic's nodesets. A temperature sweep is seeded at its first temperature. Whether the core reaches that state from power-up is judged separately, by the start-up transients. Every npn13G2 sets `selft=0`, because the kit's self-heating network stalls the solver at -40 degC and heats these devices by a few mK only.

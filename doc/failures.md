@@ -96,4 +96,4 @@ Magic's cap_cmim generator limits each side to 30 um and quietly drew a 30 um pl
 
 ### Operating points of the extracted blocks
 
-With the extracted blocks in place, most DC benches failed to find an operating point, and some of those that did had VREF 0.3 to 2.5% low with vsw about 0.12 V low. Those points broke Kirchhoff's current law at the ladders' switch gates (26 nA flowing into a node with no DC path), so they were not solutions, and a transient from the same circuit settled elsewhere. Two things caused it. Magic's netlist keeps every dummy device, with all its terminals on one net, and those 34 devices alone turned a converging circuit into one that did not converge. Without them, Newton's method still needed a good starting point. The project's own extraction now drops the devices whose terminals all share one net, which carry no current and no charge. Every DC bench on extracted blocks first solves the same circuit built from the schematics and passes its node voltages to ngspice as nodesets. Both ends of the trim readings now step from 27 to 125 degC in 7 degC steps, because one 98 degC step landed on a false point at 125 degC.
+With the extracted blocks in place, most DC benches failed to find an operating point, and some of those that did had VREF 0.3 to 2.5% low with vsw about 0.12 V low. Those points broke Kirchhoff's current law at the ladders' switch gates (26 nA flowing into a node with no DC path), so they were not solutions, and a transient from the same circuit settled elsewhere. Two things caused it. Magic's netlist keeps every dummy device, with all its terminals on one net, and those 34 devices alone turned a converging circuit into one that did not converge. Without them, Newton's method still needed a good starting point. The project's own extraction now drops the devices whose terminals all share one net, which carry no current and no charge. Every DC bench on extracted blocks first solves the same circuit built from the schematics and passes its node voltages to ngspice as nodesets. Where that fails, the nodesets come from the state that the extracted circuit reaches 200 us after its supply steps on. Both ends of the trim readings now step from 27 to 125 degC in 7 degC steps, because one 98 degC step landed on a false point at 125 degC.

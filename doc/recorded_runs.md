@@ -1,6 +1,6 @@
 # Recorded runs
 
-These runs were made once, outside CI, on the schematic netlists. Each section names the commit whose circuits and benches it ran on, says what was run and what it showed. `make records` repeats the crossing runs, the slope-code scans, the device-voltage run and the skewed start-ups; the configuration that adds their corners and benches is `benches/records.toml`.
+These runs were made once, outside CI. The sections up to the skewed start-ups ran on the schematic netlists, and the sections after them on the extracted core blocks. Each section names the commit whose circuits and benches it ran on, says what was run and what it showed. `make records` repeats the crossing runs, the slope-code scans, the device-voltage run and the skewed start-ups; the configuration that adds their corners and benches is `benches/records.toml`.
 
 ## Redrawn leaf schematics against the typed-out ones
 
@@ -146,3 +146,32 @@ The bench makes vg with its own mirror-unit fixture, so vsw here differs by some
 | +6 mV | 18.7 us, 0.4653 V | 24.9 us, 0.4634 V |
 
 The core started and regulated in every case. The kick holds until Q1 carries its share, so an offset of either sign only moves the settled VREF, which the trim takes out.
+
+## Operating points of the extracted macro
+
+The first sign-off runs on the extracted core blocks (commit 6fec4db, before the benches seeded their operating points) lost about half of the trim runs. Readings at 125 degC came out 10% low, and the alive window accepted them. The circuit of the trim bench's readings deck at slow_cold, 2.3 V, 27 degC and codes (64, 128) was solved by hand-assembled ngspice decks in several ways. Magic's own netlists still held their shorted dummies in the first two rows. The later rows drop them, as `layout/own_extraction.py` now does.
+
+| How the point was found | VREF | vsw |
+|---|---|---|
+| 200 us transient from a supply step, extracted blocks | 0.53394 V | 1.6696 V |
+| Operating point, schematic netlists | 0.53392 V | 1.6697 V |
+| Operating point, extracted blocks with their dummies | no convergence | |
+| The same, seeded with the 200 us transient's node voltages | no convergence | |
+| Operating point, extracted blocks without the dummies | 0.51934 V | 1.5558 V |
+| The same, seeded with the schematic's node voltages | 0.53394 V | 1.6697 V |
+
+The unseeded point without dummies is not a solution. At tt in the loop deck, a point of the same kind left 26.7 nA flowing from the gate driver MU0 into the slope ladder's gate0 node, while MD0 and the switch gate carried 0.1 pA, and Newton's method started from that point did not converge. With dummy-free extraction and the seeds, every row of `signoff/dulmera.toml` was met at every corner (commit e6cc596). The only fallback needed was for mismatch sample 19 at 2.3 V: its schematic seed came from gmin stepping, and the transient seed completed its sweep. The schematic seed alone failed once more, in gain_stage's configuration at slow_cold, -40 degC and 3.6 V, and that case now retries the schematic's seed with the other solver settings (commit 5153e9d).
+
+## Drawn blocks
+
+`make check` on commit 5153e9d ran the four block configurations and the project's own rule script on the GDS that `make layout` drew. No configuration has a `netlist` key. The run of `signoff/dulmera.toml` notes gate_rail, slope_ladder and value_ladder, and no other cell, as "simulated from the SPICE netlist, with no layout extracted", and each run's `cells.spice` holds the project's extraction of the four drawn blocks. The block configurations print no such note: their `cells.spice` holds the project's extraction of that block alone, and each deck includes the schematics of the other six cells after it, as its include lines show.
+
+| Block | Area | DRC, kit deck | LVS | LU.b worst (at most 20 um) | M1.e worst (at least 0.22 um) | M2.e worst (at least 0.24 um) |
+|---|---|---|---|---|---|---|
+| ptat_core | 13,732 um2 | no violation | 74 devices, 8 ports | 17.65 um | 0.250 um | 0.300 um |
+| curvature | 8,077 um2 | no violation | 32 devices, 4 ports | 10.55 um | 0.250 um | 0.430 um |
+| gain_stage | 3,497 um2 | no violation | 9 devices, 5 ports | 6.90 um | 0.830 um | 0.400 um |
+| startup | 3,584 um2 | no violation | 37 devices, 4 ports | 4.15 um | 0.775 um | 0.330 um |
+
+The other wide-metal rules found no wide line, or no space under ten times their limit: Metal3 is wide only in ptat_core (0.95 um closest), and Metal5 only under Cc. The planted layout fault of curvature was caught by LVS ("XQ3_0 is npn13g2 emitters=2 in the schematic and emitters=3 in the layout"), and the planted Cc fault by `phase_margin`, at 29.5 deg at fast_hot, -40 degC and 3.6 V, where all 18 points fell under 50 deg.
+
