@@ -10,7 +10,7 @@ CONFIG := signoff/dulmera.toml
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE ?= /opt/eda/bin/python3
 DRAWN := ptat_core curvature gain_stage startup
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 EXTRACTED := $(DRAWN:%=build/extracted/%.own.spice)
