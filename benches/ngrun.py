@@ -121,6 +121,16 @@ def extracted(netlist):
     return any((netlist.parent / path).resolve() not in schematics for path in INCLUDE.findall(text))
 
 
+def simulate(folder, name, deck):
+    """Run one deck in batch mode in its folder; returns its output, empty when ngspice failed."""
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    return output if result.returncode == 0 and not FAILED.search(output) else ""
+
+
 def split_body(body):
     """The circuit part of a deck body, and the temperature line its first analysis starts at."""
     circuit, control = (re.split(r"^\.control", body, maxsplit=1, flags=re.IGNORECASE | re.MULTILINE) + [""])[:2]
@@ -147,17 +157,13 @@ def schematic_nodesets(folder, name, header, netlist, body):
     passes over the names of a drawn block's inner nodes that the extracted netlist lacks.
     """
     circuit, temperature = split_body(body)
-    path = folder / f"{name}_seed.sp"
     nodes = folder / "seed_nodes.txt"
     control = ["", temperature, ".control", "set num_threads=1", "op", "print all > seed_nodes.txt",
                "quit", ".endc", ".end", ""]
     for options in ATTEMPTS:
         nodes.unlink(missing_ok=True)
-        path.write_text(compose(header, schematic_netlist(folder), circuit + "\n".join(control), options))
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-        output = result.stdout + result.stderr
-        (folder / f"{name}_seed.log").write_text(output)
-        if result.returncode == 0 and not FAILED.search(output) and nodes.is_file():
+        deck = compose(header, schematic_netlist(folder), circuit + "\n".join(control), options)
+        if simulate(folder, f"{name}_seed", deck) and nodes.is_file():
             break
     else:
         raise RunError(f"{name}: no operating point of the schematic circuit to seed from")
@@ -177,16 +183,12 @@ def transient_nodesets(folder, name, header, netlist, body):
     one and not a false point that the alive window would also accept.
     """
     circuit, temperature = split_body(body)
-    path = folder / f"{name}_settle.sp"
     raw = folder / "settle.raw"
     control = ["", temperature, ".control", "set num_threads=1", "tran 0.5u 200u 199u uic",
                "set filetype=ascii", "write settle.raw all", "quit", ".endc", ".end", ""]
     raw.unlink(missing_ok=True)
-    path.write_text(compose(header, netlist, circuit + "\n".join(control), ""))
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (folder / f"{name}_settle.log").write_text(output)
-    if result.returncode != 0 or FAILED.search(output) or not raw.is_file():
+    if not simulate(folder, f"{name}_settle", compose(header, netlist, circuit + "\n".join(control), "")) \
+            or not raw.is_file():
         raise RunError(f"{name}: the settling transient failed")
 
     # read the last point of an ASCII raw file
@@ -235,13 +237,9 @@ def run(folder, name, header, netlist, body, check=None):
                 continue
         for options in option_list:
             index += 1
-            path = folder / f"{name}.sp"
-            path.write_text(compose(header, netlist, seed + body, options))
-            result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-            output = result.stdout + result.stderr
-            (folder / f"{name}.log").write_text(output)
+            output = simulate(folder, name, compose(header, netlist, seed + body, options))
             how = f"{options or 'configured options'}" + (f", {seeding.__name__.replace('_', ' ')}" if seeding else "")
-            if result.returncode == 0 and not FAILED.search(output):
+            if output:
                 try:
                     if check:
                         check(output)
