@@ -49,7 +49,7 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl layout/finish_gds.py
 	@test -s $@ || { echo "Magic wrote no $@, see build/layout/$*.log"; exit 1; }
 	$(PYTHON_EXE) layout/finish_gds.py $@
 
-# own extraction: the command's Magic netlist with selft=0 on every npn13G2
+# own extraction: the command's Magic netlist, selft=0 on every npn13G2, shorted dummies dropped
 extracted: $(EXTRACTED)
 
 build/extracted/%.own.spice: build/layout/%.gds build/netlist/%.spice layout/own_extraction.py
@@ -61,7 +61,7 @@ own-rules: layout
 	$(PYTHON_EXE) layout/own_rules.py $(LAYOUTS)
 
 # every bench at the typical corner, then the table of results
-benches: python netlists
+benches: python netlists extracted
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench at tt"; \
 	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \

@@ -55,14 +55,26 @@ SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 INCLUDE = re.compile(r"^\.include\s+\"?([^\"\s]+)\"?", re.IGNORECASE | re.MULTILINE)
 
 
+def included(netlist):
+    """The files that a netlist file includes, as resolved paths."""
+    netlist = pathlib.Path(netlist)
+    return [(netlist.parent / path).resolve() for path in INCLUDE.findall(netlist.read_text())]
+
+
 def defined_cells(netlist):
     """Subcircuit names that a netlist file and the files it includes define."""
-    netlist = pathlib.Path(netlist)
-    text = netlist.read_text()
-    names = {name.lower() for name in SUBCKT.findall(text)}
-    for path in INCLUDE.findall(text):
-        names |= {name.lower() for name in SUBCKT.findall((netlist.parent / path).read_text())}
+    names = set()
+    for path in [pathlib.Path(netlist), *included(netlist)]:
+        names |= {name.lower() for name in SUBCKT.findall(path.read_text())}
     return names
+
+
+def schematic(cell):
+    """The schematic netlist of a cell, which must have been built."""
+    path = ROOT / "build" / "netlist" / f"{cell}.spice"
+    if not path.is_file():
+        raise RunError(f"no schematic netlist of {cell}, run make netlists")
+    return path
 
 
 def schematic_includes(netlist):
@@ -72,15 +84,7 @@ def schematic_includes(netlist):
     from their schematics.
     """
     defined = defined_cells(netlist)
-    lines = []
-    for cell in CELLS:
-        if cell in defined:
-            continue
-        path = ROOT / "build" / "netlist" / f"{cell}.spice"
-        if not path.is_file():
-            raise RunError(f"no schematic netlist of {cell}, run make netlists")
-        lines.append(f".include {path}")
-    return lines
+    return [f".include {schematic(cell)}" for cell in CELLS if cell not in defined]
 
 
 def compose(header, netlist, body, options):
@@ -101,24 +105,15 @@ def compose(header, netlist, body, options):
 def schematic_netlist(folder):
     """A netlist file that includes the schematic of every cell."""
     path = pathlib.Path(folder) / "schematic_cells.spice"
-    lines = []
-    for cell in CELLS:
-        schematic = ROOT / "build" / "netlist" / f"{cell}.spice"
-        if not schematic.is_file():
-            raise RunError(f"no schematic netlist of {cell}, run make netlists")
-        lines.append(f".include {schematic}")
-    path.write_text("\n".join(lines) + "\n")
+    path.write_text("".join(f".include {schematic(cell)}\n" for cell in CELLS))
     return path
 
 
 def extracted(netlist):
     """Whether the configured netlist holds a cell other than its schematic."""
-    netlist = pathlib.Path(netlist)
     schematics = {(ROOT / "build" / "netlist" / f"{cell}.spice").resolve() for cell in CELLS}
-    text = netlist.read_text()
-    if SUBCKT.search(text):
-        return True
-    return any((netlist.parent / path).resolve() not in schematics for path in INCLUDE.findall(text))
+    return bool(SUBCKT.search(pathlib.Path(netlist).read_text())) or \
+        any(path not in schematics for path in included(netlist))
 
 
 def simulate(folder, name, deck):

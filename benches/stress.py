@@ -32,7 +32,7 @@ def subcircuits(netlist_paths):
                 cells[current] = {"ports": fields[2:], "mos": []}
             elif fields[0].lower() == ".ends":
                 current = None
-            elif current and fields[0].upper().startswith("XM") and "sg13_hv_" in line:
+            elif current and fields[0].upper().startswith("X") and "sg13_hv_" in line:
                 cells[current]["mos"].append((fields[0], fields[1], fields[2], fields[3]))
     return cells
 
@@ -65,9 +65,9 @@ def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    includes = [line.split(None, 1)[1].strip().strip('"') for line in
-                pathlib.Path(netlist).read_text().splitlines() if line.startswith(".include")]
-    cells = subcircuits(includes)
+    defined = ngrun.defined_cells(netlist)
+    cells = subcircuits([netlist, *ngrun.included(netlist)] +
+                        [ngrun.schematic(cell) for cell in ngrun.CELLS if cell not in defined])
 
     worst = []
     for slope, value in ((0, 0), (255, 255)):

@@ -25,6 +25,7 @@ SUPPLIES = (2.3, 3.3, 3.6)
 DESIGN = ROOT / "dulmera" / "design.json"
 
 # sweep grids from 27 degC outward; the stops sit just past the ends so rounding keeps them
+HOT_SWEEP = "dc temp 27 125.001 7"
 HOT_POINTS = 15
 COLD_POINTS = 11
 
@@ -89,7 +90,7 @@ VR1F = "let vr1f = v(xdut.xcore.e2) - v(xdut.r1)"
 def sweeps(tag):
     """Control lines for two temperature sweeps from 27 degC outward."""
     return [
-        "dc temp 27 125.001 7",
+        HOT_SWEEP,
         VR1F,
         f"wrdata {tag}_hot.txt v(vref) vr1f",
         "dc temp 27 -40.001 -6.7",
@@ -162,14 +163,14 @@ def main():
     control = [SAVE]
     for tag, (slope, value) in (("a", PAIR_A), ("b", PAIR_B)):
         control += alter_codes(vdd, slope, value)
-        control += ["dc temp 27 125 7", VR1F, f"wrdata read_{tag}.txt v(vref) vr1f"]
+        control += [HOT_SWEEP, VR1F, f"wrdata read_{tag}.txt v(vref) vr1f"]
     run_deck(folder, "readings", header, netlist, fixture(vdd, *PAIR_A), control, readings_check(folder))
 
     readings = []
     for tag, (slope, value) in (("a", PAIR_A), ("b", PAIR_B)):
         data = measure.read_wrdata(folder / f"read_{tag}.txt")
         temps = next(iter(data.values()))
-        if len(temps) != 15:
+        if len(temps) != HOT_POINTS:
             raise BenchError(f"reading run {tag} incomplete")
         for temp in trim.TEMPS_C:
             vref = vref_at(temps, data["v(vref)"], temp)
