@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CELLS := ptat_core curvature gain_stage startup gate_rail slope_ladder value_ladder
-BENCHES := startup startup_static psrr loop noise trim
+BENCHES := startup startup_static psrr loop noise trim model
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM := xschem --rcfile xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 CONFIG := signoff/dulmera.toml
@@ -18,9 +18,10 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 
 .DELETE_ON_ERROR:
 
-.PHONY: all python sch netlists layout extracted own-rules benches check test plots clean noise-table records
+.PHONY: all python sch netlists layout extracted own-rules model model-cards model-records benches check test plots \
+  clean noise-table records
 
-all: python netlists extracted benches
+all: python netlists extracted model benches
 
 # Python packages of the trim procedure, benches and tests
 python:
@@ -60,8 +61,32 @@ build/extracted/%.own.spice: build/layout/%.gds build/netlist/%.spice layout/own
 own-rules: layout
 	$(PYTHON_EXE) layout/own_rules.py $(LAYOUTS)
 
+# Verilog-A model, compiled for ngspice
+model: build/model/dulmera.osdi
+
+build/model/dulmera.osdi: model/dulmera.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+# fitted model cards of the three corners, for simulating the model on its own
+MODEL_CORNERS := tt slow_cold fast_hot
+
+model-cards: python netlists extracted design model
+	@for corner in $(MODEL_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner --samples 0 | grep -v '^Not a' || exit 1; \
+	  cp build/signoff/dulmera.sim.model/spec/model/$$corner/dulmera_fit.mod build/model/dulmera_$$corner.mod || exit 1; \
+	done
+	@ls build/model/*.mod
+
+# code map and trim yield through the model; the yield's spread comes from the last make check
+model-records: python netlists extracted design model
+	@test -f build/signoff/dulmera/spec/values.csv || { echo "no sign-off run to take the mismatch spread from, run make check"; exit 1; }
+	signoff sim $(CONFIG) model --corner tt --samples 0 | grep -v '^Not a'
+	$(PYTHON) benches/model_records.py build/signoff/dulmera.sim.model/spec/model/tt/dulmera_fit.mod \
+	  build/signoff/dulmera/spec/values.csv build/records/model | tee build/model_records.log
+
 # every bench at the typical corner, then the table of results
-benches: python netlists extracted
+benches: python netlists extracted model
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench at tt"; \
 	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
@@ -85,7 +110,7 @@ design-update: design
 	cp $(DESIGN_BUILT) $(DESIGN)
 
 # what CI runs
-check: python netlists extracted design
+check: python netlists extracted design model
 	@status=0; \
 	for config in $(CONFIG) $(DRAWN:%=signoff/%.toml); do signoff run $$config || status=1; done; \
 	$(PYTHON_EXE) layout/own_rules.py $(LAYOUTS) || status=1; \

@@ -37,6 +37,8 @@ Cwire vref 0 2p
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 op
 let vr1f = v(xdut.xcore.e2) - v(xdut.r1)
 if (v(vref) < 0.4) | (v(vref) > 0.6) | (vr1f < 4m)
@@ -49,6 +51,8 @@ setplot noise2
 let vn = onoise_total * 1e6
 echo "vn_uvrms = $&vn"
 print all > noise_summary.txt
+setplot noise1
+wrdata noise_spectrum.txt onoise_spectrum
 quit
 .endc
 .end

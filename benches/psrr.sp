@@ -37,6 +37,8 @@ Cwire vref 0 2p
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 op
 let vr1f = v(xdut.xcore.e2) - v(xdut.r1)
 if (v(vref) < 0.4) | (v(vref) > 0.6) | (vr1f < 4m)
@@ -44,6 +46,7 @@ if (v(vref) < 0.4) | (v(vref) > 0.6) | (vr1f < 4m)
   quit 1
 end
 ac dec 20 1 1meg
+wrdata psrr_ac.txt vdb(vref)
 meas ac gain100 find vdb(vref) at=100
 let psrr = -gain100
 echo "psrr_100hz_db = $&psrr"

@@ -4,9 +4,9 @@ Design review
 Each row is a fault found by reading the plan against the specification, with its
 severity, what the design does about it and the run that covers it. Rows R1 to R12
 come from the first review of the plan, rows C1 and C2 from the second, and rows
-R13 to R22 from the review of the layout plan and of the first circuit, and rows
-L1 to L4 were found while the core blocks were drawn and extracted. A row that
-names the model is covered only once the model is built.
+R13 to R22 from the review of the layout plan and of the first circuit, rows
+L1 to L4 were found while the core blocks were drawn and extracted, and row M1
+was found by the model's first fit.
 
 .. list-table::
    :header-rows: 1
@@ -30,9 +30,13 @@ names the model is covered only once the model is built.
    * - R2
      - Model without NF and TNF reads several mV low at 125 degC.
      - serious
-     - The model is not built yet. The trim procedure already uses the kit's
-       ratio p(125)/p(27) = 1.346 with TNF.
-     - ``model_agreement`` (pending, with the model).
+     - The model fits NF and TNF to delta VBE (v(e2)) at each corner, computes
+       VBE1 and VBE3 from the currents that Q1 and Q3 carry, uses the ladders'
+       simulated resistance against code and temperature, and is compared at
+       the codes that the procedure gave the transistors. The trim procedure
+       uses the design file's ratio p(125)/p(27) = 1.332 with TNF.
+     - ``model.error_mv`` (row ``model_agreement``) at every corner and
+       supply; the planted fault ``slope_bits_swapped``.
    * - R3
      - Switch on-resistance budget taken at the wrong corner.
      - serious
@@ -57,7 +61,8 @@ names the model is covered only once the model is built.
      - A temperature swap inside one code pair is accepted and returns a wrong
        slope code.
      - serious
-     - The procedure rejects p(125)/p(27) outside 1.5% of 1.346.
+     - The procedure rejects p(125)/p(27) outside 1.5% of the design file's
+       ratio (1.332 at tt).
      - ``tests/test_trim.py``: full swap and four single-pair swaps, slopes of
        both signs.
    * - R6
@@ -280,4 +285,15 @@ names the model is covered only once the model is built.
        contacted by the block's own poly strip; Cc is generated with a 40 um
        limit and checked at 36.5 um.
      - DRC of startup and gain_stage in their configurations.
-
+   * - M1
+     - Found by the model's first fit: above about 100 degC the collector-
+       substrate leakage of the npn units draws current from va and vb, eight
+       times as much from Q2's 16 collectors as from Q1's 2. VREF rises 0.12%
+       above R4 times the current of the core's resistors at 125 degC, and a
+       model without the leakage missed the transistors by 0.48 mV there.
+     - serious (model)
+     - The model carries the leakage per unit with a silicon junction's
+       temperature law, the extra current of Q1 and the branch, and fits it
+       with the core's other parameters. The circuit is unchanged: the
+       leakage is part of the trimmed curve that the trim rows hold.
+     - ``model.error_mv`` at every corner; recorded in the design failures.

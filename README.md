@@ -126,6 +126,9 @@ Two commands cover a fresh machine:
 | `make layout` | runs the four Magic scripts into `build/layout/` |
 | `make extracted` | writes the project's own extraction of each drawn block into `build/extracted/` |
 | `make own-rules` | measures LU.b and the wide-metal spacing rules on the four GDS files |
+| `make model` | compiles the Verilog-A model `model/dulmera.va` with OpenVAF into `build/model/dulmera.osdi` |
+| `make model-cards` | runs the model bench at tt, slow_cold and fast_hot and copies each fitted card to `build/model/dulmera_CORNER.mod` (about 3 minutes) |
+| `make model-records` | fits the model at tt, then draws the whole 256 x 256 code map at 27 and 125 degC and the trim yield of 2,000 model dies (about a minute after the fit); needs a `make check` run before it for the mismatch spread |
 | `make design` | writes the production design file from the tt schematic into `build/design/` (`make design-update` copies it over the committed one) |
 | `make noise-table` | runs the noise bench at tt and prints the largest noise contributors and each block's share of the output noise power |
 | `make records` | runs the benches at the crossing corners, the slope-code scans and the 3.6 V device-voltage run that `doc/recorded_runs.md` records (about half an hour) |
@@ -133,7 +136,31 @@ Two commands cover a fresh machine:
 
 The project needs the `signoff` command, which judges every row of the specification against the benches. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and `SIGNOFF FAIL` means that something else failed.
 
-It also needs ngspice, xschem, Magic, netgen and KLayout with its Python module (`$PYTHON_EXE`), and the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`. The trim procedure, the measurements and the tests use Python 3 with numpy, scipy and pytest (`requirements.txt`); matplotlib draws the plots in `doc/`.
+It also needs ngspice, xschem, Magic, netgen, OpenVAF and KLayout with its Python module (`$PYTHON_EXE`), and the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`. The trim procedure, the measurements and the tests use Python 3 with numpy, scipy and pytest (`requirements.txt`); matplotlib draws the plots in `doc/`.
+
+### Simulating the model
+
+`model/dulmera.va` is a behavioural model of the whole macro for system simulation: VREF against temperature, supply and both codes, the output's source resistance (R4) and the supply current. Its equations are the circuit's. Delta VBE carries NF and TNF, VBE1 and VBE3 follow from the currents that Q1 and Q3 carry, R1 and R4 are the ladders' fitted resistance against code and temperature, and a collector-substrate leakage of the npn units takes over above about 100 degC. Each code pin is read as a bit against vdd/2. The model is DC and continuous-time only; it has no start-up, noise or frequency response, and VREF falls to zero below about 1.6 V of supply.
+
+Compile it and fit a card for each corner:
+
+    make model model-cards
+
+Then load the OSDI file before the netlist and instantiate the model with an `N` line, its pins in the macro's order:
+
+    * Dulmera model in a system deck
+    .include build/model/dulmera_tt.mod
+    Vdd vdd 0 3.3
+    Vhi hi 0 3.3
+    Nref vdd 0 vref 0 0 0 0 0 0 0 hi  0 0 hi 0 0 0 0 hi  dulmera_fit
+    .control
+    pre_osdi build/model/dulmera.osdi
+    dc temp -40 125 5
+    plot v(vref)
+    .endc
+    .end
+
+The pins after vdd, vss and vref are slope0 to slope7, then value0 to value7, so the line above sets slope code 128 and value code 132. The card's parameters come from the fit at that corner (`build/model/dulmera_tt.mod`, `dulmera_slow_cold.mod` or `dulmera_fast_hot.mod`). The module's own defaults are the plan's values and are only a starting point.
 
 ### Trimming a die
 

@@ -97,3 +97,13 @@ Magic's cap_cmim generator limits each side to 30 um and quietly drew a 30 um pl
 ### Operating points of the extracted blocks
 
 With the extracted blocks in place, most DC benches failed to find an operating point, and some of those that did had VREF 0.3 to 2.5% low with vsw about 0.12 V low. Those points broke Kirchhoff's current law at the ladders' switch gates (26 nA flowing into a node with no DC path), so they were not solutions, and a transient from the same circuit settled elsewhere. Two things caused it. Magic's netlist keeps every dummy device, with all its terminals on one net, and those 34 devices alone turned a converging circuit into one that did not converge. Without them, Newton's method still needed a good starting point. The project's own extraction now drops the devices whose terminals all share one net, which carry no current and no charge. Every DC bench on extracted blocks first solves the same circuit built from the schematics and passes its node voltages to ngspice as nodesets. Where that fails, the nodesets come from the state that the extracted circuit reaches 200 us after its supply steps on. Both ends of the trim readings now step from 27 to 125 degC in 7 degC steps, because one 98 degC step landed on a false point at 125 degC.
+
+## Model
+
+### A code change after the cold end of a sweep
+
+The first model bench swept all three fit code pairs in one deck, changing the codes after each pair's sweep down to -40 degC. The next sweep's first point at 27 degC then failed with "timestep too small" in an npn13G2, and gmin and source stepping ran for five minutes before they gave up, so the bench hit its ten-minute limit at tt. Each fit pair now has its own deck, which starts from the seeded operating point like every other DC run.
+
+### Model 0.48 mV off at 125 degC
+
+The first fit had no leakage term. At tt the model ran 0.13 mV high at -40 degC, 0.09 mV low near 20 degC, 0.2 mV high near 97 degC and 0.48 mV low at 125 degC, against a 0.5 mV limit, at the fit pairs as well as at the trimmed codes (first version of `benches/model.py`, run at tt with `signoff sim`, not committed). The transistors showed the cause. VREF divided by R4 and by the branch current that the core's resistors and Q2 carry was flat within 0.01% up to 97 degC and then rose by 0.12% at 125 degC, doubling about every 7 degC. That is the collector-substrate leakage of the npn units. Q2's 16 collectors on vb leak 8 times as much as Q1's 2 on va, so the mirrors must supply the leakage on top of the resistor currents, and Q1 runs above the PTAT current. The model now carries a leakage per unit with the temperature law of a silicon junction (T cubed times exp(-1.12 V / VT)), the 14 extra units' worth of current in Q1, and the 16 units' worth in the branch, and all of the core's parameters are fitted together. The same bench then agreed within 0.023 mV at all three corners.

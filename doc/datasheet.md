@@ -1,0 +1,181 @@
+# Dulmera datasheet
+
+Dulmera is a curvature-corrected, current-mode bandgap reference for IHP SG13G2, delivered as a hard macro. It gives 0.500 V at its vref pin from a 2.3 to 3.6 V supply over -40 to 125 degC and draws under 10 uA. Two 8-bit codes trim it in production, one for the temperature slope and one for the value, and the trim procedure in this datasheet sets both from four tester readings.
+
+Three currents are summed in every branch of the core and mirrored into the output resistor R4. A PTAT current comes from the VBE difference of Q1 (2 units) and Q2 (16 units) across R1, a CTAT current is VBE1 across R2, and a T·ln(T) correction current is the difference of VBE1 and VBE3 across R3, where Q3 runs on a copy of the whole branch current. The correction cancels the bow of VBE, so the temperature coefficient after trim is set by the second-order residue only. The slope code trims R1 and the value code trims R4.
+
+## Block diagram
+
+```
+ vdd o-----+------------+-----------+-----------+-----------+-------------+
+           |            |           |           |           |             |
+        startup        MA          MC          MB          MD         gate_rail
+       (senses Q1,      |           |           |           |             |
+        kicks vg)       |           |           |           |             +--> vsw to the
+           |            |           |           |           |                  ladder switches
+           |            va --R3A--- vc ---R3B-- vb         vref ---------+------o vref
+           |            |           |           |           |            |
+           |          Q1 x2 | R2A  Q3 x2      Q2 x16 | R2B  R4 =        Cout
+           |            |   |       |           |    |    value        5 pF
+           |            |   |       |        R1 fixed|    ladder         |
+           |            |   |       |        + slope |    (8 bit)        |
+           |            |   |       |        ladder  |      |            |
+           |            |   |       |        (8 bit) |      |            |
+ vss o-----+------------+---+-------+-----------+----+------+------------+
+
+ MA, MB, MC and MD share the gate line vg. gain_stage, a PMOS-input OTA,
+ senses va against vb and drives vg through the level shift M6, M7, with
+ the Miller capacitor Cc. startup pulls vg down until Q1 conducts.
+```
+
+The loop through branch B (vb, the larger resistance) is negative, and the gain stage holds va equal to vb. The start-up cell senses a one-unit copy of Q1 and holds vg down until Q1 carries about 10% of its branch current. The start-up rows check it from a 10 us and a 1 ms supply ramp and from a supply that is already up. The gate rail makes vsw, about one PMOS gate-source voltage below vdd, which drives the ladder switches and the code input stages.
+
+## Pins
+
+| Pin | Direction | Level | Meaning |
+|---|---|---|---|
+| vdd | supply | 2.3 to 3.6 V | supply |
+| vss | supply | 0 V | ground and substrate |
+| vref | output | 0.500 V after trim | reference voltage, a high-impedance output (see Output) |
+| slope0 to slope7 | input | static CMOS, vss or vdd | slope code, slope0 is the LSB. A bit at 1 puts its segment of R1 in circuit |
+| value0 to value7 | input | static CMOS, vss or vdd | value code, value0 is the LSB. A bit at 1 puts its segment of R4 in circuit |
+
+A higher slope code gives a larger R1 and a lower PTAT share, and a higher value code gives a larger R4 and a higher VREF. Mid-scale (128) on both codes is the untrimmed design point. Each code pin enters through an NMOS pass device gated by vsw, which keeps the pin's full supply off the half-latch behind it. Drive every code pin to vss or vdd, because the input stage has no defined level of its own. Dulmera stores no code, so the SoC must hold both codes on the pins from fuses or registers whenever the macro is powered.
+
+Dulmera has no logic. The codes are static pins into transistor input stages, so there is no RTL, no OpenROAD flow and no logic fault to test.
+
+## Operating conditions and absolute limits
+
+| Quantity | Operating range | Absolute limit |
+|---|---|---|
+| Supply, vdd to vss | 2.3 to 3.6 V | 3.6 V |
+| Voltage between any two terminals of any device inside the macro | | 3.3 V |
+| Temperature | -40 to 125 degC | |
+| Code pins | vss or vdd, static | |
+| Load on vref | MOS gates, at most 10 pF, under 100 pA DC | |
+
+The 3.3 V device limit holds at a 3.6 V supply because the switch gates and code input stages run from vsw and diodes take their share of the supply in the start-up cell. The evidence is a stress run made with `make records` on commit c6a0849 with the schematic netlists (Recorded runs, Device voltages at 3.6 V on the final sizes). It solved the operating point of the whole macro at 3.6 V with every code bit at 0 and then at 1, with the tt, slow_cold and fast_hot models at 27, -40 and 125 degC, and took the largest |VGS|, |VGD| and |VDS| of every MOS device. The largest was 3.276 V, the VGS of the first leaker device in the start-up cell with the fast_hot models at 125 degC, so the margin is 24 mV. The same run gave 3.055 V at tt and 2.986 V at slow_cold. The run covers operating points only. Before the core starts, vsw follows vdd, so at 3.6 V the code input latches carry the full supply until the core has started (about 30 us), and that case has no fix yet (Design review, row R6).
+
+## Output
+
+vref is the top of R4, fed by the output mirror MD, so its source resistance is about R4 (Dulmera architecture, Cells and ports). The production design file `dulmera/design.json`, which `make design` generates from the tt schematic, gives R4 as 412.5 kOhm at value code 0, 458.0 kOhm at code 128 and 503.1 kOhm at code 255. The value ladder is a fixed part of 409.5 kOhm above eight binary segments with a 356 Ohm LSB (value_ladder schematic), so one value step moves VREF by about 0.08%. A 5 pF cap_cmim (Cout) inside the macro sits on vref and puts the output pole R4·Cout near 70 kHz.
+
+Load vref with MOS gates only, at most 10 pF and under 100 pA DC. Any DC current drawn from vref flows through R4 and moves VREF, and that includes a tester's meter. Every bench behind the electrical table loads vref with the gates of a PMOS input pair (two sg13_hv_pmos devices of 10/2 um) and 2 pF of wire.
+
+## Electrical characteristics
+
+The table below is generated from a sign-off report by `doc/datasheet_tables.py`, which names the run above the table. Each row is a row of the sign-off configuration `signoff/dulmera.toml`. The worst figure is taken over the corners, supplies, temperatures and mismatch samples given in its condition.
+
+<!-- electrical table: generated by doc/datasheet_tables.py -->
+<!-- end of electrical table -->
+
+### Untrimmed spread and start-up current
+
+The spread before trim is reported and bound by no limit. Rows `vref_untrimmed_sigma` and `tc_untrimmed_sigma` give the sigma of VREF at 27 degC and of the box temperature coefficient over the 20 mismatch samples at tt, with both codes at 128. Row `startup_standing` gives the current that the start-up cell keeps drawing once the core runs, which is part of the supply current. It is the kick's release threshold by construction, so it can only be lowered by releasing the kick earlier, at the cost of start-up margin against the gain stage's offset.
+
+## Plots
+
+`make plots` draws the plots from the sign-off run in `build/signoff/dulmera/`, and the layout plot from the GDS files. The title of each simulated plot names its corners and the netlist.
+
+![VREF against temperature at tt](vref_temperature.png)
+
+VREF against temperature at tt, after trim at each supply and untrimmed at mid-scale codes.
+
+![VREF against temperature at the corners](vref_corners.png)
+
+VREF against temperature after trim at tt, slow_cold and fast_hot, each trimmed and swept at its own supply.
+
+![VREF against temperature with mismatch](vref_mismatch.png)
+
+VREF against temperature after trim for the 20 mismatch samples at tt, with the die without mismatch.
+
+![PSRR against frequency](psrr.png)
+
+Supply rejection against frequency at tt, slow_cold and fast_hot, each at its own temperature, at 2.3 and 3.6 V.
+
+![Start-up from a 10 us supply ramp](startup.png)
+
+VREF during start-up from a 10 us supply ramp to 3.3 V at tt.
+
+![Output noise density](noise.png)
+
+Output noise density from 0.1 to 10 Hz at tt and fast_hot, with the rms noise of each.
+
+![The four drawn blocks](layout.png)
+
+The four drawn blocks (ptat_core, curvature, gain_stage and startup), from their GDS.
+
+## Trimming a die
+
+The procedure takes four readings of VREF, at 27 degC and at 125 degC at each of the code pairs (slope 64, value 128) and (slope 192, value 128), all at one supply in the operating range. The trimmed rows of the electrical table took their readings at the corner's supply (3.3 V at tt, 2.3 V at slow_cold and 3.6 V at fast_hot). Let VREF settle after the supply comes up and after each code change before you read it, and remember that the meter is a load on vref.
+
+Write the four readings to a CSV file whose first line is exactly `temp_c,slope_code,value_code,vref_v`, one reading a line, in any order:
+
+| Column | Contents |
+|---|---|
+| temp_c | 27 or 125 |
+| slope_code | slope code of the reading, 0 to 255 |
+| value_code | value code of the reading, 0 to 255 |
+| vref_v | VREF in volts. An empty field is a missing reading |
+
+The readings of the tt corner at 3.3 V are in `doc/readings_example.csv`:
+
+    temp_c,slope_code,value_code,vref_v
+    27,64,128,0.531375
+    125,64,128,0.542421
+    27,192,128,0.475121
+    125,192,128,0.467478
+
+Then run the procedure with the production design file, which holds the ladder tables and the design constants. The same file serves every die, because the tester knows neither the corner nor the die.
+
+    python3 -m dulmera trim --design dulmera/design.json --readings doc/readings_example.csv
+
+For these readings it prints the two codes on stdout:
+
+    slope_code = 131
+    value_code = 132
+
+Program these codes on the slope and value pins. The exit code tells the tester whether to use them:
+
+| Exit code | Meaning |
+|---|---|
+| 0 | the codes are printed on stdout |
+| 2 | the readings or the design file were rejected, and one line beginning with `error:` on stderr says why. No code is printed. A command line without `--design` or `--readings` also exits with 2, after a usage message |
+
+The procedure rejects the following readings, and you must not trim such a die from them:
+
+| Case | Message on stderr |
+|---|---|
+| A reading with an empty value, or a code pair read at one temperature only | `error: missing reading: ...` |
+| A reading outside 0.35 to 0.65 V (the design file's plausible range) | `error: implausible reading: ...` |
+| Readings swapped between 27 and 125 degC, found because p(125)/p(27) lies more than 1.5% from the design file's 1.332 | `error: p(125)/p(27) = ... is outside ...: readings swapped between 27 and 125 degC, or not from this design` |
+| A temperature other than 27 or 125 | `error: reading at ...: temperature must be 27 or 125 degC` |
+| A code outside 0 to 255 | `error: reading at ...: slope code must be an integer 0..255` (or value code) |
+| The same reading twice | `error: duplicate reading: ...` |
+| Readings at other than two code pairs, or two pairs with the same slope code | `error: need readings at exactly two code pairs, ...` or `error: the two code pairs need different R1, ...` |
+| A wrong first line, or a line that is not four numbers | `error: FILE: first line must be ...` or `error: FILE:LINE: garbled row, ...` |
+| A die whose codes would fall off either ladder | `error: slope trim out of range: ...` or `error: value trim out of range: ...` |
+| A missing or damaged design file | `error: cannot read design file ...` or another `error: design ...` message |
+
+The procedure models VREF as R4(value) times the sum of p(T)/R1(slope) and c(T), solves p and c at both temperatures from the four readings, picks the slope code whose 27 to 125 degC slope is nearest the design's residual slope, and then the value code that puts VREF at 27 degC nearest 0.500 V. The ratio check also catches a swap within one code pair, except on a pair whose reading hardly changes between 27 and 125 degC, where the swap hardly moves the codes either.
+
+## Behavioural model
+
+This section is written once the Verilog-A model is built and compared with the transistors.
+
+## What was not verified
+
+No silicon has been made, so every electrical figure in this datasheet is simulated in ngspice with the kit's models. The four core blocks are drawn, checked in DRC and LVS, and simulated as extracted netlists. The top level, the gate rail, both ladders and Cout are not drawn, so they are simulated as schematics with estimated route loads, and the macro's outline and area are not known yet.
+
+These items are open on the pending list of the sign-off:
+
+| Item | Reason |
+|---|---|
+| Model agreement row (`model_agreement`) | the Verilog-A model and its bench are not built, so the row has no figure |
+| Behavioural model (`model`) | the Verilog-A model and its fit from the block simulations are not built |
+| Planted model fault (`model_fault`) | the planted circuit fault that must move a figure of the model waits for the model |
+| Datasheet (`datasheet`) | the datasheet is listed as not yet written, and this version still lacks its behavioural model section |
+| Output noise stretch row (`noise_stretch`) | the 15 uVrms stretch row is missed. About 9,300 um2 more gate area in the mirrors and the gain stage would reach it (Recorded runs, Noise priced in area) |
+| False DC operating points (`dc_false_state`) | a DC bench can stop on a false operating point that its check of a live core accepts, so a DC figure could come from a state that the circuit does not hold. With the slow_cold models at 27 degC and 2.3 V and codes (160, 128), such a point gave 0.4777 V where a transient settles at 0.4894 V (Design review, row D1). No check yet proves that every DC point is the state that a transient reaches. The start-up transients are not affected |
+
+Some conditions were not simulated at all. VREF's settling after a code change on a running macro has no bench, because the start-up benches apply the codes at the end of the supply ramp. The device voltages at 3.6 V were checked at operating points only, on the schematic netlists, and the start-up transient at 3.6 V is the open case described under the absolute limits.
