@@ -314,6 +314,15 @@ def fit_ladder(tables, which, name, offset, fixed_tc2, bit_tc2):
     return params, worst
 
 
+def bounded(residual):
+    """Residuals with a large finite stand-in where a trial point leaves the equations' domain.
+
+    A circuit that the equations do not describe (a planted fault, say) drives the fit towards
+    negative currents, and the fit must still end on a model whose error the bench can print.
+    """
+    return np.nan_to_num(residual, nan=1e9, posinf=1e9, neginf=-1e9)
+
+
 def fit(tables, resistors, runs, supply_runs, vdd):
     params = {"area_ratio": AREA_RATIO, "vdd_nom": 3.3, "q1_units": 2, "q2_units": 16, "q3_units": 2,
               "leak": 0.0, "leak_eg": LEAK_EG}
@@ -362,8 +371,9 @@ def fit(tables, resistors, runs, supply_runs, vdd):
     # VBE3 at the MC copy plus the correction current: IS3 and MC's ratio
     def vbe3_error(x):
         trial = params | {"is3": np.exp(x[0]) * params["is1"], "mirror_c": x[1]}
-        return (core(trial, temps, r1)[2] - vbe3) * 1e3
-    solution = optimize.least_squares(vbe3_error, [0.0, 0.5])
+        return bounded((core(trial, temps, r1)[2] - vbe3) * 1e3)
+    with np.errstate(invalid="ignore", over="ignore", divide="ignore"):
+        solution = optimize.least_squares(vbe3_error, [0.0, 0.5])
     params.update(is3=float(np.exp(solution.x[0]) * params["is1"]), mirror_c=float(solution.x[1]))
     quality["vbe3_uv"] = float(np.max(abs(vbe3_error(solution.x)))) * 1e3
 
@@ -388,7 +398,8 @@ def fit(tables, resistors, runs, supply_runs, vdd):
     # MD against MA: the rest of VREF at the fit pairs
     branch = core(params, temps, r1)[3]
     raw = column["v(vref)"] / (r4 * branch * line_factor(params, dt, vdd))
-    tc2, tc1, at_nom = np.polyfit(dt, raw, 2)
+    usable = np.isfinite(raw)
+    tc2, tc1, at_nom = np.polyfit(dt[usable], raw[usable], 2) if usable.sum() > 3 else (0.0, 0.0, 1.0)
     params.update(mirror_d=float(at_nom), mirror_tc1=float(tc1 / at_nom), mirror_tc2=float(tc2 / at_nom))
 
     # all of the core's parameters together, with the collector-substrate leakage that shows above 100 degC
@@ -408,11 +419,12 @@ def fit(tables, resistors, runs, supply_runs, vdd):
         iptat, model_vbe1, model_vbe3, model_branch = core(trial, temps, r1)
         mirror = trial["mirror_d"] * (1 + trial["mirror_tc1"] * dt + trial["mirror_tc2"] * dt ** 2)
         model_vref = r4 * mirror * model_branch * line_factor(trial, dt, vdd)
-        return np.concatenate([iptat * r1 - dvbe, model_vbe1 - vbe1, model_vbe3 - vbe3,
-                               VREF_WEIGHT * (model_vref - column["v(vref)"])]) * 1e6
-    with np.errstate(invalid="ignore"):
+        return bounded(np.concatenate([iptat * r1 - dvbe, model_vbe1 - vbe1, model_vbe3 - vbe3,
+                                       VREF_WEIGHT * (model_vref - column["v(vref)"])]) * 1e6)
+    with np.errstate(invalid="ignore", over="ignore", divide="ignore"):
         solution = optimize.least_squares(joint_error, np.zeros(len(names)))
-    params.update(unpack(solution.x))
+    if all(np.isfinite(value) for value in unpack(solution.x).values()):
+        params.update(unpack(solution.x))
     quality["joint_uv"] = float(np.max(abs(joint_error(solution.x))))
 
     # supply current
@@ -512,7 +524,7 @@ def main():
         worst = max(worst, float(abs(difference).max()))
 
     for name, value in quality.items():
-        print(f"fit_{name} = {value:.4g}")
+        print(f"fit_{name} = {value:.4g}" if np.isfinite(value) else f"fit_{name}: not finite")
     for name in ("nf", "tnf", "dvbe_offset", "xis", "ea", "mirror_c", "mirror_d", "line1", "rtc1"):
         print(f"model_{name} = {params[name]:.6g}")
     print(f"model_is1_aa = {params['is1'] * 1e18:.6g}")

@@ -4,6 +4,8 @@ Dulmera is a curvature-corrected, current-mode bandgap reference for IHP SG13G2.
 
 Three currents are summed in every branch of the core and mirrored into an output resistor R4: a PTAT current from the VBE difference of Q1 (2 units) and Q2 (16 units) across R1, a CTAT current VBE1/R2, and a T·ln(T) correction (VBE1 − VBE3)/R3, where Q3 runs on a copy of the whole branch current. The correction cancels the bow of VBE, so the trimmed box TC is limited by the second-order residue only.
 
+Dulmera has no logic. The code pins are static inputs into transistor input stages, so there is no RTL, no OpenROAD flow and no logic fault. The datasheet for an SoC integrator is `doc/datasheet.md`.
+
 ## Block diagram
 
 ```
@@ -110,7 +112,7 @@ Every drawn block signs off on the project's own extraction, `build/extracted/NA
 
 `layout/own_rules.py` (run with `$PYTHON_EXE`, which has the klayout module) measures two of the kit's rules on each GDS and prints the worst figure of each: LU.b, the farthest distance from any part of an N+ area outside a well to a substrate tie, and the wide-metal spacing rules M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR. It fails on a violation, a missing file or layer, or a shape it cannot read. Its tests build small layouts from the coordinate files in `tests/cases/own_rules/`.
 
-A planted layout fault, `tests/faults/q3_dummy_wired.patch`, wires the right-hand dummy of curvature's middle row as a third Q3 unit, and LVS in `signoff/curvature.toml` catches it. The planted circuit fault, `tests/faults/miller_cap_small.patch`, draws and netlists Cc 20 um square instead of 36.5 um, so LVS still matches, and `phase_margin` in `signoff/dulmera.toml` catches it at about 29 deg.
+A planted layout fault, `tests/faults/q3_dummy_wired.patch`, wires the right-hand dummy of curvature's middle row as a third Q3 unit, and LVS in `signoff/curvature.toml` catches it. The planted circuit fault, `tests/faults/miller_cap_small.patch`, draws and netlists Cc 20 um square instead of 36.5 um, so LVS still matches, and `phase_margin` in `signoff/dulmera.toml` catches it at about 29 deg. The second circuit fault, `tests/faults/slope_bits_swapped.patch`, connects slope6 and slope7 to the slope ladder in the wrong order at the top level. Every cell is right on its own, so the ladder runs that feed the model see the right order while the macro's transistors do not, and `model_agreement` catches it.
 
 ## Using it
 
@@ -201,12 +203,13 @@ The residual comes from three sweeps at tt from -40 to 125 degC, at slope codes 
 |---|---|
 | xschem/ | leaf schematics, the project's device symbols, and `ladders.py`, which writes the two trim ladder schematics (`make sch`) |
 | spice/ | `dulmera.spice`, the hand-written top level |
-| benches/ | ngspice decks, the command benches (trim, start-up current, code-pair PSRR), the design file generator `design.py`, the ladder bench body, and `records.toml`, the configuration of the runs recorded outside CI |
+| model/ | `dulmera.va`, the Verilog-A model of the macro |
+| benches/ | ngspice decks, the command benches (trim, model, start-up current, code-pair PSRR), the model records `model_records.py`, the design file generator `design.py`, the ladder bench body, and `records.toml`, the configuration of the runs recorded outside CI |
 | dulmera/ | trim procedure and measurements (Python), and `design.json`, the production design file |
 | layout/ | one Magic script for each drawn block, their shared procedures, the EXTBlock step, the own extraction and the own rule script |
 | signoff/ | the sign-off configuration of the macro and of each drawn block, `extraction.toml` (the blocks that `make extracted` extracts), the locked limits and the pending list |
 | tests/ | unit tests, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| doc/ | design review table, design failures, recorded runs, the plots with `plots.py`, which draws them from the last sign-off run, and `layout_plot.py`, which draws the layout plot from the GDS files (`make plots`) |
+| doc/ | the datasheet with `datasheet_tables.py`, which writes its electrical table from a sign-off report, design review table, design failures, recorded runs, the plots with `plots.py`, which draws them from the last sign-off run, and `layout_plot.py`, which draws the layout plot from the GDS files (`make plots`) |
 
 ## Simulation notes
 

@@ -161,7 +161,27 @@ The procedure models VREF as R4(value) times the sum of p(T)/R1(slope) and c(T),
 
 ## Behavioural model
 
-This section is written once the Verilog-A model is built and compared with the transistors.
+`model/dulmera.va` models the whole macro for system simulation: VREF against temperature, supply and both codes, the output's source resistance and the supply current. It has the macro's pins in the same order, and reads each code pin as a bit against vdd/2. Its equations are those of the circuit:
+
+| Quantity | Equation |
+|---|---|
+| Delta VBE of Q1 (2 units) against Q2 (16) | NF·(1 + TNF·(T − T0))·VT·ln(8) + offset, plus NF(T)·VT·ln(I_Q1/I_PTAT) |
+| Q1's current | I_PTAT plus the leakage of the 14 units by which Q2 outnumbers Q1 |
+| PTAT current | delta VBE / R1(slope, T) |
+| VBE1 | NF(T)·VT·ln(I_Q1 / IS1(T)), with IS(T) = IS·(T/T0)^(XIS/NF)·exp(−EA·(1 − T/T0)/(NF·VT)) |
+| VBE3 | NF(T)·VT·ln(I_Q3 / IS3(T)), with I_Q3 = MC's copy of the branch current plus 2·(VBE1 − VBE3)/R3, less Q3's leakage |
+| Branch current | I_PTAT + VBE1/R2 + (VBE1 − VBE3)/R3 + the collector-substrate leakage of Q2's 16 units |
+| VREF | R4(value, T) · MD's ratio(T) · branch current · (1 + line terms in vdd) |
+
+R1 and R4 are each a fixed part plus eight bit weights, with quadratic temperature laws. The leakage per npn unit follows a silicon junction's law (T³·exp(−1.12 V/VT)). It is negligible below about 90 degC and sets the last 0.1% of VREF at 125 degC, so a model without it is 0.5 mV off there.
+
+The parameters are fitted at each corner by the model bench (`benches/model.py`) from runs of the blocks: both ladders against every code at 27 and 125 degC, replicas of the fixed rppd resistors and a ladder segment at -40, 27 and 125 degC, and the core's node voltages (delta VBE at Q2's emitter, VBE1 at va, VBE3 at vc) and VREF over -40 to 125 degC at slope codes 64, 128 and 192, at the corner's supply and, at mid-scale, at all three supplies. The bench then runs the trim procedure on the transistors, sweeps the trimmed transistors and the compiled model at the same codes from -40 to 125 degC at 2.3, 3.3 and 3.6 V, and prints the largest difference as `error_mv`, which the electrical table holds to 0.5 mV at every corner.
+
+![Model minus transistors](model.png)
+
+The model minus the transistors, trimmed VREF at each corner and supply, from the model bench of the sign-off run. The black lines are the 0.5 mV limit.
+
+To simulate it, compile it and fit the cards with `make model model-cards`, then load `build/model/dulmera.osdi` with `pre_osdi` and instantiate the model with an `N` line and a card from `build/model/` (the README shows a deck). The model is DC and continuous-time only. It has no start-up, noise or frequency response, and VREF falls to zero below about 1.6 V of supply.
 
 ## What was not verified
 
@@ -171,11 +191,7 @@ These items are open on the pending list of the sign-off:
 
 | Item | Reason |
 |---|---|
-| Model agreement row (`model_agreement`) | the Verilog-A model and its bench are not built, so the row has no figure |
-| Behavioural model (`model`) | the Verilog-A model and its fit from the block simulations are not built |
-| Planted model fault (`model_fault`) | the planted circuit fault that must move a figure of the model waits for the model |
-| Datasheet (`datasheet`) | the datasheet is listed as not yet written, and this version still lacks its behavioural model section |
-| Output noise stretch row (`noise_stretch`) | the 15 uVrms stretch row is missed. About 9,300 um2 more gate area in the mirrors and the gain stage would reach it (Recorded runs, Noise priced in area) |
+| Output noise stretch row (`noise_stretch`) | the 15 uVrms stretch row is missed. About 9,300 um2 more gate area in the mirrors and the gain stage would reach it, which takes the drawn core past its 35,000 um2 budget (Recorded runs, Noise priced in area) |
 | False DC operating points (`dc_false_state`) | a DC bench can stop on a false operating point that its check of a live core accepts, so a DC figure could come from a state that the circuit does not hold. With the slow_cold models at 27 degC and 2.3 V and codes (160, 128), such a point gave 0.4777 V where a transient settles at 0.4894 V (Design review, row D1). No check yet proves that every DC point is the state that a transient reaches. The start-up transients are not affected |
 
-Some conditions were not simulated at all. VREF's settling after a code change on a running macro has no bench, because the start-up benches apply the codes at the end of the supply ramp. The device voltages at 3.6 V were checked at operating points only, on the schematic netlists, and the start-up transient at 3.6 V is the open case described under the absolute limits.
+Some conditions were not simulated at all. VREF's settling after a code change on a running macro has no bench, because the start-up benches apply the codes at the end of the supply ramp. The device voltages at 3.6 V were checked at operating points only, on the schematic netlists, and the start-up transient at 3.6 V is the open case described under the absolute limits. The model is compared with the transistors at the trimmed codes of the three corners, without mismatch, and the code map and trim yield in the recorded runs are drawn through its fit at tt.
