@@ -359,14 +359,16 @@ def fit(tables, resistors, runs, supply_runs, vdd):
     quality["dvbe_uv"] = float(np.max(abs(dvbe_error(solution.x)))) * 1e6
 
     # VBE1 at the PTAT current of the model: IS1, XIS, EA
-    iptat = core(params | {"is1": 1.0, "is3": 1.0, "xis": 0.0, "ea": 0.0, "mirror_c": 0.5}, temps, r1)[0]
+    placeholders = {"is1": 1e-17, "is3": 1e-17, "xis": 0.0, "ea": 0.0, "mirror_c": 0.5}
+    iptat = core(params | placeholders, temps, r1)[0]
     nft = params["nf"] * (1 + params["tnf"] * dt)
     target = np.log(iptat) - vbe1 / (nft * vt)
     matrix = np.column_stack([np.ones_like(dt), np.log(temp_k / (TNOM + KELVIN)) / params["nf"],
                               -(1 - temp_k / (TNOM + KELVIN)) / (params["nf"] * vt)])
     (log_is1, xis, ea), *_ = np.linalg.lstsq(matrix, target, rcond=None)
     params.update(is1=float(np.exp(log_is1)), xis=float(xis), ea=float(ea))
-    quality["vbe1_uv"] = float(np.max(abs(core(params | {"is3": 1.0, "mirror_c": 0.5}, temps, r1)[1] - vbe1))) * 1e6
+    quality["vbe1_uv"] = float(np.max(abs(core(params | {"is3": params["is1"], "mirror_c": 0.5}, temps, r1)[1]
+                                          - vbe1))) * 1e6
 
     # VBE3 at the MC copy plus the correction current: IS3 and MC's ratio
     def vbe3_error(x):

@@ -38,7 +38,7 @@ Mid-scale (128) on both codes is the untrimmed design point. A higher slope code
 
 ## Results
 
-The four core blocks (ptat_core, curvature, gain_stage and startup) are drawn and extracted, and every row below is simulated with their extracted netlists in place. The ladders and the gate rail are not drawn yet and stay schematics, with the estimated route loads in the top level. Every figure is from `signoff run signoff/dulmera.toml` in `make check` on commit 5153e9d, simulated in ngspice. The later commits change no circuit or layout shape (the GDS files of commit 3855569 equal those of 5153e9d on every layer), and their bench changes are refactors that gave the same trim figures at tt. The last column names the bench and the corner that gave the worst figure. Corners are tt (3.3 V, 27 degC), slow_cold (ss, 2.3 V, -40 degC, wcs passives) and fast_hot (ff, 3.6 V, 125 degC, bcs passives), and each short bench also runs at both supply ends and at -40 and 125 degC.
+The four core blocks (ptat_core, curvature, gain_stage and startup) are drawn and extracted, and every row below is simulated with their extracted netlists in place. The ladders and the gate rail are not drawn yet and stay schematics, with the estimated route loads in the top level. Every figure is from `signoff run signoff/dulmera.toml` in `make check`, run by `.ci/run` in a clean clone of commit aae793f, simulated in ngspice; the run ended SIGNOFF PASS. The transistor figures equal those of the earlier run on commit 5153e9d, whose circuits and layouts are the same. The last column names the bench and the corner that gave the worst figure. Corners are tt (3.3 V, 27 degC), slow_cold (ss, 2.3 V, -40 degC, wcs passives) and fast_hot (ff, 3.6 V, 125 degC, bcs passives), and each short bench also runs at both supply ends and at -40 and 125 degC.
 
 signoff's own table marks these rows "on the schematic", because three of the seven cells are still schematics. The four drawn blocks in each run are the project's own extraction (see Layout below), as each run's `cells.spice` shows.
 
@@ -57,9 +57,9 @@ signoff's own table marks these rows "on the schematic", because three of the se
 | Phase margin of the gain-stage loop | at least 50 deg | 63.3 deg | extracted core | loop, fast_hot at -40 degC and 3.6 V |
 | Trimmed box TC at tt (stretch) | at most 12 ppm/degC | 7.61 ppm/degC | extracted core | trim, tt |
 | Output noise, 0.1 to 10 Hz (stretch) | at most 15 uVrms | 50.1 uVrms (missed) | extracted core | noise, fast_hot |
-| Model against transistors | within 0.5 mV | not built | | model |
+| Model against transistors, trimmed VREF over -40 to 125 degC at 2.3, 3.3 and 3.6 V | within 0.5 mV | 0.0225 mV | Verilog-A model against the extracted core | model, tt |
 
-Each drawn block also has a configuration of its own, `signoff/NAME.toml`, which checks DRC in the kit's deck and LVS on that block and simulates one row with that block extracted and every other cell from its schematic. These runs were made on the same commit:
+Each drawn block also has a configuration of its own, `signoff/NAME.toml`, which checks DRC in the kit's deck and LVS on that block and simulates one row with that block extracted and every other cell from its schematic. These runs were made in the same `make check`:
 
 | Block | Area | DRC | LVS | Row | Limit | Worst figure | Where |
 |---|---|---|---|---|---|---|---|
@@ -85,7 +85,7 @@ The project binds these rows of its own as well, on the same run of `signoff/dul
 
 ![VREF against temperature at tt, trimmed at each supply and at mid-scale codes](doc/vref_temperature.png)
 
-The trimmed figures come from the production procedure run on four simulated readings at the corner's supply, with the one design file that a tester uses. The model row is open because the Verilog-A model is not built yet. `signoff/pending` lists every open item with its reason.
+The trimmed figures come from the production procedure run on four simulated readings at the corner's supply, with the one design file that a tester uses. The model row compares the compiled Verilog-A model, fitted at each corner from that corner's block runs, with the transistors at the codes that the procedure gave them (0.0163 mV at slow_cold, 0.0222 mV at fast_hot). `signoff/pending` lists every open item with its reason.
 
 ### Start-up current
 
@@ -112,7 +112,7 @@ Every drawn block signs off on the project's own extraction, `build/extracted/NA
 
 `layout/own_rules.py` (run with `$PYTHON_EXE`, which has the klayout module) measures two of the kit's rules on each GDS and prints the worst figure of each: LU.b, the farthest distance from any part of an N+ area outside a well to a substrate tie, and the wide-metal spacing rules M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR. It fails on a violation, a missing file or layer, or a shape it cannot read. Its tests build small layouts from the coordinate files in `tests/cases/own_rules/`.
 
-A planted layout fault, `tests/faults/q3_dummy_wired.patch`, wires the right-hand dummy of curvature's middle row as a third Q3 unit, and LVS in `signoff/curvature.toml` catches it. The planted circuit fault, `tests/faults/miller_cap_small.patch`, draws and netlists Cc 20 um square instead of 36.5 um, so LVS still matches, and `phase_margin` in `signoff/dulmera.toml` catches it at about 29 deg. The second circuit fault, `tests/faults/slope_bits_swapped.patch`, connects slope6 and slope7 to the slope ladder in the wrong order at the top level. Every cell is right on its own, so the ladder runs that feed the model see the right order while the macro's transistors do not, and `model_agreement` catches it.
+A planted layout fault, `tests/faults/q3_dummy_wired.patch`, wires the right-hand dummy of curvature's middle row as a third Q3 unit, and LVS in `signoff/curvature.toml` catches it. The planted circuit fault, `tests/faults/miller_cap_small.patch`, draws and netlists Cc 20 um square instead of 36.5 um, so LVS still matches, and `phase_margin` in `signoff/dulmera.toml` catches it at 29.5 deg. The second circuit fault, `tests/faults/slope_bits_swapped.patch`, connects slope6 and slope7 to the slope ladder in the wrong order at the top level. Every cell is right on its own, so the ladder runs that feed the model see the right order while the macro's transistors do not, and `model_agreement` catches it at 28.6 to 29.7 mV at the three corners, where the fit of the model also fails to describe the transistors.
 
 ## Using it
 
@@ -121,7 +121,7 @@ Two commands cover a fresh machine:
     make          # install the Python packages, netlist every cell, draw and extract the core blocks, run every bench at tt
     make check    # what CI runs: the five sign-off configurations, the project's own layout rules, then the unit tests
 
-`make check` takes about 14 minutes on 8 cores: 8 for `signoff/dulmera.toml` (of which the planted fault's rerun of the loop bench takes under 1.5), 1 to 2 for each block's configuration, and half a minute each for the layouts, their extraction and the design file. Other targets:
+`make check` takes about 15 minutes on 8 cores: 7 for the rows of `signoff/dulmera.toml`, 1.5 for its two planted faults (the loop bench again, and the model bench at three corners), 1 to 2 for each block's configuration, and half a minute each for the layouts, their extraction and the design file. Other targets:
 
 | Target | What it does |
 |---|---|

@@ -1,6 +1,6 @@
 # Recorded runs
 
-These runs were made once, outside CI. The sections up to the skewed start-ups ran on the schematic netlists, and the sections after them on the extracted core blocks. Each section names the commit whose circuits and benches it ran on, says what was run and what it showed. `make records` repeats the crossing runs, the slope-code scans, the device-voltage run and the skewed start-ups; the configuration that adds their corners and benches is `benches/records.toml`.
+These runs were made once, outside CI. The sections up to the skewed start-ups ran on the schematic netlists, and the sections after them on the extracted core blocks. Each section names the commit whose circuits and benches it ran on, says what was run and what it showed. `make records` repeats the crossing runs, the slope-code scans, the device-voltage run and the skewed start-ups; the configuration that adds their corners and benches is `benches/records.toml`. `make model-records` repeats the code map and the trim yield through the model.
 
 ## Redrawn leaf schematics against the typed-out ones
 
@@ -175,3 +175,51 @@ The unseeded point without dummies is not a solution. At tt in the loop deck, a 
 
 The other wide-metal rules found no wide line, or no space under ten times their limit: Metal3 is wide only in ptat_core (0.95 um closest), and Metal5 only under Cc. The planted layout fault of curvature was caught by LVS ("XQ3_0 is npn13g2 emitters=2 in the schematic and emitters=3 in the layout"), and the planted Cc fault by `phase_margin`, at 29.5 deg at fast_hot, -40 degC and 3.6 V, where all 18 points fell under 50 deg.
 
+
+## Model fit at the three corners
+
+The model bench of `make check` in a clean clone of commit aae793f fitted the Verilog-A model at each corner and compared it with the extracted core at the codes that the procedure gave the transistors. The fit's own quality figures are the largest residuals over the three fit code pairs (slope 64, 128 and 192 at value 128, 26 temperatures each), and the fitted ladder forms against every code of the ladder tables at 27 and 125 degC.
+
+| | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Codes from the procedure (slope, value) | 131, 132 | 135, 130 | 128, 133 |
+| Model minus transistors, worst over 2.3, 3.3 and 3.6 V (`error_mv`) | 0.0225 mV | 0.0163 mV | 0.0222 mV |
+| Model minus transistors at the fit pairs | 0.032 mV | 0.034 mV | 0.046 mV |
+| NF, TNF | 1.0258, 1.47e-4 /K | 1.0263, 1.38e-4 /K | 1.0252, 1.58e-4 /K |
+| Delta VBE offset | -0.21 mV | -0.27 mV | -0.17 mV |
+| XIS, EA | 2.55, 1.052 V | 2.67, 1.047 V | 2.42, 1.057 V |
+| IS1, IS3 | 25.8, 24.8 aA | 19.3, 18.5 aA | 31.9, 30.7 aA |
+| MC's ratio, MD's ratio at 27 degC | 0.4844, 1.0001 | 0.4808, 1.0001 | 0.4822, 1.0001 |
+| Leakage per npn unit at 125 degC | 89 pA | 86 pA | 96 pA |
+| Line sensitivity at 27 degC | 54.5 ppm/V | 62.4 ppm/V | 52.6 ppm/V |
+| Slope ladder form against its table | 0.0054% | 0.0016% | 0.024% |
+| Value ladder form against its table | 0.0013% | 0.0009% | 0.0043% |
+
+The fitted NF and TNF lie near the kit's 1.018 and 1.5e-4 /K. They differ from it because the fit shares delta VBE with the offset and the leakage, and weights VREF three times as much as the node voltages. The planted fault `slope_bits_swapped` (slope6 and slope7 swapped at the top level) gave 28.9, 29.7 and 28.6 mV at tt, slow_cold and fast_hot in the same run. Under it the fit no longer describes the transistors: NF came out near 0.05.
+
+## Code map and trim yield through the model
+
+`make model-records` ran in the same clean clone of commit aae793f after its `make check`. It fitted the model at tt again (the same card, `error_mv` 0.0225 mV) and simulated the compiled model in ngspice, 4,096 instances a deck.
+
+The whole 256 x 256 code map at 3.3 V, 27 and 125 degC, spans 0.4103 to 0.6296 V at 27 degC, and slopes (VREF(125 degC) / VREF(27 degC) − 1) from −3.10% to +4.37%. The procedure's choice from the four readings lands on the best code of the map:
+
+| Choice | Slope | Value | VREF at 27 degC | Slope 27 to 125 degC | Box TC |
+|---|---|---|---|---|---|
+| The procedure, from four readings | 131 | 132 | 0.500125 V | +2.845e-4 | 7.60 ppm/degC |
+| The map, slope nearest the residual 2.5e-4, then VREF nearest 0.500 V | 131 | 132 | 0.500125 V | +2.845e-4 | 7.60 ppm/degC |
+| The map, least box TC within 4 slope codes, each at its best value code | 131 | 132 | 0.500125 V | +2.845e-4 | 7.60 ppm/degC |
+
+At slope code 131 the value steps lie between 0.382 and 0.406 mV, so no step is missing or doubled.
+
+The trim yield was drawn over 2,000 model dies (seed 1) with the spread that the 20-sample mismatch run of the same `make check` measured at mid-scale: 11.40 mV untrimmed VREF sigma and 45.9 ppm/degC box TC sigma. The kit's IS error of each npn13G2 instance scales delta VBE, so the dies were drawn with an error of Q1 to Q2's saturation current ratio, whose sigma was solved to 10.97% to give the TC sigma. That error alone already gives 11.56 mV of VREF sigma, so MD's ratio got no spread. Each die was read at the two tester code pairs at 27 and 125 degC, trimmed by the procedure with the production design file, and swept from -40 to 125 degC at its codes at 3.3 V.
+
+| Result | Dies | Share |
+|---|---|---|
+| Trimmed within ±0.3% and 25 ppm/degC | 2,000 | 100% |
+| Trimmed, outside those limits | 0 | 0% |
+| Rejected, outside the trim ranges | 0 | 0% |
+| Rejected for another reason | 0 | 0% |
+
+The trimmed dies' VREF error at 27 degC lay between −0.054% and +0.079%, and their box TC had a median of 7.76, a 99th percentile of 8.85 and a worst case of 9.83 ppm/degC. This is the model at tt alone, with only the IS ratio varying; the corners' own trimmed figures are the rows of the sign-off.
+
+Two development runs of the records failed before the version above (uncommitted versions of `benches/model_records.py`, on the tt card of the working tree). The first check of the least box TC put the procedure's pick twice in one deck, and ngspice refused the duplicate instance. The first spread calibration drew the dies with an offset of delta VBE, which found no solution: an offset of 3 mV sigma gave 10.8 mV of VREF sigma but only 2.3 ppm/degC of TC sigma, because a constant offset adds a current that is nearly flat in temperature. The spread now scales delta VBE, as the kit's IS mismatch does.
