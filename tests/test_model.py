@@ -102,7 +102,7 @@ def test_read_card_refuses_other_text(tmp_path):
 
 
 def test_read_raw_operating_point():
-    data = model_records.read_raw(CASES / "op.raw")
+    data = model_records.read_raw(CASES / "operating_point_ascii.txt")
     assert model_records.output(data, "0_64_128")[0] == pytest.approx(0.531375)
     assert model_records.output(data, "0_192_128")[0] == pytest.approx(0.475121)
     with pytest.raises(model_records.RecordError):
@@ -111,4 +111,4 @@ def test_read_raw_operating_point():
 
 def test_read_raw_refuses_a_short_table():
     with pytest.raises(model_records.RecordError):
-        model_records.read_raw(CASES / "short.raw")
+        model_records.read_raw(CASES / "short_table_ascii.txt")
