@@ -56,10 +56,6 @@ class BenchError(Exception):
     pass
 
 
-def tag_of(supply):
-    return bench.tag_of(supply)
-
-
 def pair_tag(pair):
     return f"s{pair[0]}v{pair[1]}"
 
@@ -144,14 +140,14 @@ def law(points):
 
 def sweep_lines(tag, vectors):
     lines = []
-    for half, sweep in (("hot", bench.HOT_SWEEP), ("cold", "dc temp 27 -40.001 -6.7")):
+    for half, sweep in (("hot", bench.HOT_SWEEP), ("cold", bench.COLD_SWEEP)):
         lets = [line for line in LETS if line.split()[1] in vectors]
         lines += [sweep, *lets, f"wrdata {tag}_{half}.txt {' '.join(vectors)}"]
     return lines
 
 
-def read_probes(folder, tag, vectors):
-    """One run's two sweeps joined, sorted by temperature, each point checked live."""
+def read_probes(folder, tag, vectors, alive=True):
+    """One run's two sweeps joined and sorted by temperature, each point of a transistor run checked live."""
     parts = []
     for half, points in (("hot", bench.HOT_POINTS), ("cold", bench.COLD_POINTS)):
         data = measure.read_wrdata(folder / f"{tag}_{half}.txt")
@@ -159,7 +155,8 @@ def read_probes(folder, tag, vectors):
         end = 125.0 if half == "hot" else -40.0
         if len(scale) != points or abs(scale[-1] - end) > 1e-6:
             raise BenchError(f"{tag} {half} sweep stopped after {len(scale)} of {points} points")
-        check_alive(data["v(vref)"], data["vr1f"], f"{tag} {half} sweep")
+        if alive:
+            check_alive(data["v(vref)"], data["vr1f"], f"{tag} {half} sweep")
         parts.append((scale, data))
     temps = np.concatenate([scale for scale, _ in parts])
     order = np.argsort(temps, kind="stable")
@@ -192,7 +189,7 @@ def fit_runs(folder, header, netlist, vdd):
     for supply in bench.SUPPLIES:
         if abs(supply - vdd) < 1e-9:
             continue
-        tag = f"mid_{tag_of(supply)}"
+        tag = f"mid_{bench.tag_of(supply)}"
         bench.run_deck(folder, tag, header, netlist, bench.fixture(supply, *bench.MID),
                        [SAVE] + sweep_lines(tag, PROBES), probes_check(folder, [tag], PROBES))
         supply_runs[supply] = read_probes(folder, tag, PROBES)
@@ -213,7 +210,7 @@ def readings(runs):
 def trimmed_runs(folder, header, netlist, codes):
     sweeps = {}
     for supply in bench.SUPPLIES:
-        tag = f"trimmed_{tag_of(supply)}"
+        tag = f"trimmed_{bench.tag_of(supply)}"
         bench.run_deck(folder, tag, header, netlist, bench.fixture(supply, *codes),
                        [bench.SAVE] + sweep_lines(tag, ["v(vref)", "vr1f"]),
                        probes_check(folder, [tag], ["v(vref)", "vr1f"]))
@@ -466,25 +463,17 @@ def model_runs(folder, header, params, codes):
     (folder / f"{CARD}.mod").write_text(card(params))
     sweeps = {}
     for supply in bench.SUPPLIES:
-        tag = f"model_{tag_of(supply)}"
+        tag = f"model_{bench.tag_of(supply)}"
         control = [".control", f"pre_osdi {OSDI}", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-        for half, sweep in (("hot", bench.HOT_SWEEP), ("cold", "dc temp 27 -40.001 -6.7")):
+        for half, sweep in (("hot", bench.HOT_SWEEP), ("cold", bench.COLD_SWEEP)):
             control += [sweep, f"wrdata {tag}_{half}.txt v(vref)"]
         control += ["quit", ".endc", ".end", ""]
         deck = "\n".join(["* Dulmera model bench", f".include {header}", f".include {CARD}.mod",
                           model_fixture(supply, codes), "", *control])
         if not ngrun.simulate(folder, tag, deck):
             raise BenchError(f"{tag}: the model run failed, see {tag}.log")
-        parts = []
-        for half, points in (("hot", bench.HOT_POINTS), ("cold", bench.COLD_POINTS)):
-            data = measure.read_wrdata(folder / f"{tag}_{half}.txt")
-            scale = next(iter(data.values()))
-            if len(scale) != points:
-                raise BenchError(f"{tag} {half} sweep has {len(scale)} of {points} points")
-            parts.append((scale, data["v(vref)"]))
-        temps = np.concatenate([scale for scale, _ in parts])
-        order = np.argsort(temps, kind="stable")
-        sweeps[supply] = (temps[order], np.concatenate([vref for _, vref in parts])[order])
+        temps, columns = read_probes(folder, tag, ["v(vref)"], alive=False)
+        sweeps[supply] = (temps, columns["v(vref)"])
     return sweeps
 
 
@@ -519,7 +508,7 @@ def main():
             raise BenchError("the model and the transistors ran at different temperatures")
         difference = (model_vref - vref) * 1e3
         twin = (vref_model(params, temps, supply, *codes) - model_vref) * 1e3
-        print(f"{tag_of(supply)}: model minus transistors {difference.min():+.4f} to {difference.max():+.4f} mV, "
+        print(f"{bench.tag_of(supply)}: model minus transistors {difference.min():+.4f} to {difference.max():+.4f} mV, "
               f"Python equations minus model {abs(twin).max():.2e} mV", flush=True)
         if abs(twin).max() > 1e-2:
             raise BenchError("the Python form of the equations departs from the compiled model")

@@ -114,7 +114,7 @@ def box_tc(folder, params, codes):
     """Box TC at 3.3 V of each code pair, from the model's temperature sweeps."""
     codes = list(dict.fromkeys(codes))
     run(folder, "box", [card(model.CARD, params)], [(f"{s}_{v}", (s, v), model.CARD) for s, v in codes],
-        ["dc temp 27 125.001 7", "write box_hot.raw", "dc temp 27 -40.001 -6.7", "write box_cold.raw"])
+        [bench.HOT_SWEEP, "write box_hot.raw", bench.COLD_SWEEP, "write box_cold.raw"])
     hot, cold = read_raw(folder / "box_hot.raw"), read_raw(folder / "box_cold.raw")
     temps = np.concatenate([hot["temp-sweep"], cold["temp-sweep"]])
     return {(s, v): measure.box_tc_ppm(temps, np.concatenate([output(hot, f"{s}_{v}"), output(cold, f"{s}_{v}")]))
@@ -242,7 +242,7 @@ def yield_record(folder, params, design, values_csv, lines):
         name = f"trimmed_{start // batch}"
         run(folder, name, [card(f"die{index}", dies[index]) for index in group],
             [(f"{index}", codes[index], f"die{index}") for index in group],
-            ["dc temp 27 125.001 7", f"write {name}_hot.raw", "dc temp 27 -40.001 -6.7", f"write {name}_cold.raw"])
+            [bench.HOT_SWEEP, f"write {name}_hot.raw", bench.COLD_SWEEP, f"write {name}_cold.raw"])
         hot, cold = read_raw(folder / f"{name}_hot.raw"), read_raw(folder / f"{name}_cold.raw")
         temps = np.concatenate([hot["temp-sweep"], cold["temp-sweep"]])
         for index in group:

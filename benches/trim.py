@@ -26,6 +26,7 @@ DESIGN = ROOT / "dulmera" / "design.json"
 
 # sweep grids from 27 degC outward; the stops sit just past the ends so rounding keeps them
 HOT_SWEEP = "dc temp 27 125.001 7"
+COLD_SWEEP = "dc temp 27 -40.001 -6.7"
 HOT_POINTS = 15
 COLD_POINTS = 11
 
@@ -93,7 +94,7 @@ def sweeps(tag):
         HOT_SWEEP,
         VR1F,
         f"wrdata {tag}_hot.txt v(vref) vr1f",
-        "dc temp 27 -40.001 -6.7",
+        COLD_SWEEP,
         VR1F,
         f"wrdata {tag}_cold.txt v(vref) vr1f",
     ]
