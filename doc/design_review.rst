@@ -202,6 +202,9 @@ was found by the model's first fit.
      - VREF turns up by about 0.6 mV between 100 and 125 degC.
      - minor
      - Deferred: the trimmed box TC already meets the 12 ppm/degC stretch row.
+       The model's fit traced the rise to the collector-substrate leakage of
+       the npn units (row M1), so a fix would balance the leakage between va
+       and vb rather than change the curvature correction.
      - ``tc_trimmed_typical_stretch``; taken up once the specification stands.
    * - R20
      - No production design file, and a trim bench that builds its design from
