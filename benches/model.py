@@ -16,7 +16,6 @@ from dulmera import measure, trim  # noqa: E402
 
 import ngrun  # noqa: E402
 import trim as bench  # noqa: E402
-from post import check_alive  # noqa: E402
 
 OSDI = ROOT / "build" / "model" / "dulmera.osdi"
 MODULE = "dulmera_va"
@@ -39,7 +38,7 @@ LEAK_EG = 1.12
 # vectors of the fit sweeps
 PROBES = ["v(vref)", "vr1f", "v(xdut.va)", "v(xdut.vc)", "v(xdut.xcore.e2)", "idd"]
 SAVE = "save v(vref) v(xdut.va) v(xdut.vc) v(xdut.xcore.e2) v(xdut.r1) i(vsup)"
-LETS = [bench.VR1F, "let idd = -i(vsup)"]
+LETS = (bench.VR1F, "let idd = -i(vsup)")
 
 # rppd replicas of the fixed resistors, by the unit names of the schematics
 REPLICAS = {"r1f": "XR1F_", "r2": "XR2A_", "r3": "XR3A_", "r4f": "XRF", "segment": "XR0_1 "}
@@ -138,51 +137,15 @@ def law(points):
 
 # block runs: the macro's nodes over temperature
 
-def sweep_lines(tag, vectors):
-    lines = []
-    for half, sweep in (("hot", bench.HOT_SWEEP), ("cold", bench.COLD_SWEEP)):
-        lets = [line for line in LETS if line.split()[1] in vectors]
-        lines += [sweep, *lets, f"wrdata {tag}_{half}.txt {' '.join(vectors)}"]
-    return lines
-
-
-def read_probes(folder, tag, vectors, alive=True):
-    """One run's two sweeps joined and sorted by temperature, each point of a transistor run checked live."""
-    parts = []
-    for half, points in (("hot", bench.HOT_POINTS), ("cold", bench.COLD_POINTS)):
-        data = measure.read_wrdata(folder / f"{tag}_{half}.txt")
-        scale = next(iter(data.values()))
-        end = 125.0 if half == "hot" else -40.0
-        if len(scale) != points or abs(scale[-1] - end) > 1e-6:
-            raise BenchError(f"{tag} {half} sweep stopped after {len(scale)} of {points} points")
-        if alive:
-            check_alive(data["v(vref)"], data["vr1f"], f"{tag} {half} sweep")
-        parts.append((scale, data))
-    temps = np.concatenate([scale for scale, _ in parts])
-    order = np.argsort(temps, kind="stable")
-    columns = {name: np.concatenate([data[name] for _, data in parts])[order] for name in vectors}
-    return temps[order], columns
-
-
-def probes_check(folder, tags, vectors):
-    def check(output):
-        for tag in tags:
-            try:
-                read_probes(folder, tag, vectors)
-            except (BenchError, measure.MeasureError) as error:
-                raise ngrun.RunError(str(error)) from None
-    return check
-
-
 def fit_runs(folder, header, netlist, vdd):
     """The core's nodes at the fit code pairs at the corner's supply, and mid-scale at every supply."""
     # One deck a pair: a code change after the cold sweep's last point at -40 degC fails to converge.
     runs = {}
     for pair in FIT_PAIRS:
         tag = pair_tag(pair)
-        bench.run_deck(folder, tag, header, netlist, bench.fixture(vdd, *pair), [SAVE] + sweep_lines(tag, PROBES),
-                       probes_check(folder, [tag], PROBES))
-        runs[pair] = read_probes(folder, tag, PROBES)
+        bench.run_deck(folder, tag, header, netlist, bench.fixture(vdd, *pair), [SAVE] + bench.sweeps(tag, PROBES, LETS),
+                       bench.sweep_check(folder, tag, PROBES))
+        runs[pair] = bench.read_columns(folder, tag, PROBES)
 
     # mid-scale at the other supplies gives the line sensitivity
     supply_runs = {vdd: runs[bench.MID]}
@@ -191,8 +154,8 @@ def fit_runs(folder, header, netlist, vdd):
             continue
         tag = f"mid_{bench.tag_of(supply)}"
         bench.run_deck(folder, tag, header, netlist, bench.fixture(supply, *bench.MID),
-                       [SAVE] + sweep_lines(tag, PROBES), probes_check(folder, [tag], PROBES))
-        supply_runs[supply] = read_probes(folder, tag, PROBES)
+                       [SAVE] + bench.sweeps(tag, PROBES, LETS), bench.sweep_check(folder, tag, PROBES))
+        supply_runs[supply] = bench.read_columns(folder, tag, PROBES)
     return runs, supply_runs
 
 
@@ -211,11 +174,9 @@ def trimmed_runs(folder, header, netlist, codes):
     sweeps = {}
     for supply in bench.SUPPLIES:
         tag = f"trimmed_{bench.tag_of(supply)}"
-        bench.run_deck(folder, tag, header, netlist, bench.fixture(supply, *codes),
-                       [bench.SAVE] + sweep_lines(tag, ["v(vref)", "vr1f"]),
-                       probes_check(folder, [tag], ["v(vref)", "vr1f"]))
-        temps, columns = read_probes(folder, tag, ["v(vref)", "vr1f"])
-        sweeps[supply] = (temps, columns["v(vref)"])
+        bench.run_deck(folder, tag, header, netlist, bench.fixture(supply, *codes), [bench.SAVE] + bench.sweeps(tag),
+                       bench.sweep_check(folder, tag))
+        sweeps[supply] = bench.read_sweep(folder, tag)
     return sweeps
 
 
@@ -464,15 +425,13 @@ def model_runs(folder, header, params, codes):
     sweeps = {}
     for supply in bench.SUPPLIES:
         tag = f"model_{bench.tag_of(supply)}"
-        control = [".control", f"pre_osdi {OSDI}", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-        for half, sweep in (("hot", bench.HOT_SWEEP), ("cold", bench.COLD_SWEEP)):
-            control += [sweep, f"wrdata {tag}_{half}.txt v(vref)"]
-        control += ["quit", ".endc", ".end", ""]
+        control = [".control", f"pre_osdi {OSDI}", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                   *bench.sweeps(tag, ["v(vref)"], ()), "quit", ".endc", ".end", ""]
         deck = "\n".join(["* Dulmera model bench", f".include {header}", f".include {CARD}.mod",
                           model_fixture(supply, codes), "", *control])
         if not ngrun.simulate(folder, tag, deck):
             raise BenchError(f"{tag}: the model run failed, see {tag}.log")
-        temps, columns = read_probes(folder, tag, ["v(vref)"], alive=False)
+        temps, columns = bench.read_columns(folder, tag, ["v(vref)"], alive=False)
         sweeps[supply] = (temps, columns["v(vref)"])
     return sweeps
 

@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from dulmera import measure, trim  # noqa: E402
 
 import model  # noqa: E402
+import ngrun  # noqa: E402
 import trim as bench  # noqa: E402
 
 SUPPLY = 3.3
@@ -62,22 +63,10 @@ def run(folder, name, cards, instances, control):
 
 
 def read_raw(path):
-    """Vectors of an ASCII raw file by name, one array each."""
-    lines = pathlib.Path(path).read_text().splitlines()
     try:
-        names = [line.split()[1] for line in lines[lines.index("Variables:") + 1:lines.index("Values:")]]
-    except ValueError:
-        raise RecordError(f"{path} is not an ASCII raw file") from None
-    values = []
-    for line in lines[lines.index("Values:") + 1:]:
-        if not line.strip():
-            continue
-        fields = line.split()
-        values.append(float(fields[1] if not line.startswith("\t") else fields[0]))
-    if len(values) % len(names):
-        raise RecordError(f"{path} holds {len(values)} values for {len(names)} vectors")
-    table = np.array(values).reshape(-1, len(names))
-    return {name: table[:, index] for index, name in enumerate(names)}
+        return ngrun.ascii_raw(path)
+    except ngrun.RunError as error:
+        raise RecordError(str(error)) from None
 
 
 def output(data, label):

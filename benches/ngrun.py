@@ -7,6 +7,8 @@ import re
 import subprocess
 import sys
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # Solver settings tried in turn when the operating point fails or lands off the
@@ -171,6 +173,21 @@ def schematic_nodesets(folder, name, header, netlist, body):
     return nodeset(pairs)
 
 
+def ascii_raw(path):
+    """The vectors of an ASCII raw file by name, one array each."""
+    lines = pathlib.Path(path).read_text().splitlines()
+    try:
+        names = [line.split()[1] for line in lines[lines.index("Variables:") + 1:lines.index("Values:")]]
+        values = [float(line.split()[1] if not line.startswith("\t") else line.split()[0])
+                  for line in lines[lines.index("Values:") + 1:] if line.strip()]
+    except (ValueError, IndexError):
+        raise RunError(f"{path} is not an ASCII raw file of real vectors") from None
+    if not names or not values or len(values) % len(names):
+        raise RunError(f"{path} holds {len(values)} values for {len(names)} vectors")
+    table = [values[index::len(names)] for index in range(len(names))]
+    return {name: np.array(column) for name, column in zip(names, table)}
+
+
 def transient_nodesets(folder, name, header, netlist, body):
     """Nodesets from the state that the circuit itself reaches 200 us after its supply steps on.
 
@@ -186,20 +203,10 @@ def transient_nodesets(folder, name, header, netlist, body):
             or not raw.is_file():
         raise RunError(f"{name}: the settling transient failed")
 
-    # read the last point of an ASCII raw file
-    lines = raw.read_text().splitlines()
+    vectors = ascii_raw(raw)
     raw.unlink()
-    try:
-        names = [line.split()[1] for line in lines[lines.index("Variables:") + 1:lines.index("Values:")]]
-        values = []
-        for line in lines[lines.index("Values:") + 1:]:
-            if line.strip():
-                values = [line.split()[1]] if not line.startswith("\t") else values + [line.split()[0]]
-    except (ValueError, IndexError):
-        raise RunError(f"{name}: unreadable settling transient") from None
-    if len(values) != len(names):
-        raise RunError(f"{name}: settling transient has {len(values)} values for {len(names)} vectors")
-    return nodeset((node[2:-1] if node.startswith("v(") else node, value) for node, value in zip(names, values))
+    return nodeset((node[2:-1] if node.startswith("v(") else node, f"{values[-1]:.15e}")
+                   for node, values in vectors.items())
 
 
 def run(folder, name, header, netlist, body, check=None):

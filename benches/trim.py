@@ -88,16 +88,12 @@ SAVE = "save v(vref) v(xdut.xcore.e2) v(xdut.r1)"
 VR1F = "let vr1f = v(xdut.xcore.e2) - v(xdut.r1)"
 
 
-def sweeps(tag):
+def sweeps(tag, vectors=("v(vref)", "vr1f"), lets=(VR1F,)):
     """Control lines for two temperature sweeps from 27 degC outward."""
-    return [
-        HOT_SWEEP,
-        VR1F,
-        f"wrdata {tag}_hot.txt v(vref) vr1f",
-        COLD_SWEEP,
-        VR1F,
-        f"wrdata {tag}_cold.txt v(vref) vr1f",
-    ]
+    lines = []
+    for half, sweep in (("hot", HOT_SWEEP), ("cold", COLD_SWEEP)):
+        lines += [sweep, *lets, f"wrdata {tag}_{half}.txt {' '.join(vectors)}"]
+    return lines
 
 
 def run_deck(folder, name, header, netlist, body, control, check=None):
@@ -110,27 +106,33 @@ def run_deck(folder, name, header, netlist, body, control, check=None):
         raise BenchError(str(error)) from None
 
 
-def read_sweep(folder, tag):
-    """Join the two sweeps of one run, checking every point and the alive window."""
-    temps, vrefs = [], []
+def read_columns(folder, tag, vectors=("v(vref)", "vr1f"), alive=True):
+    """Join the two sweeps of one run, checking every point and, on transistors, the alive window."""
+    temps, columns = [], {name: [] for name in vectors}
     for half, points in (("hot", HOT_POINTS), ("cold", COLD_POINTS)):
         data = measure.read_wrdata(folder / f"{tag}_{half}.txt")
         scale = next(iter(data.values()))
         end = 125.0 if half == "hot" else -40.0
         if len(scale) != points or abs(scale[-1] - end) > 1e-6:
             raise BenchError(f"{tag} {half} sweep stopped after {len(scale)} of {points} points")
-        vref = data["v(vref)"]
-        check_alive(vref, data["vr1f"], f"{tag} {half} sweep")
+        if alive:
+            check_alive(data["v(vref)"], data["vr1f"], f"{tag} {half} sweep")
         temps.append(scale)
-        vrefs.append(vref)
-    return np.concatenate(temps), np.concatenate(vrefs)
+        for name in vectors:
+            columns[name].append(data[name])
+    return np.concatenate(temps), {name: np.concatenate(parts) for name, parts in columns.items()}
 
 
-def sweep_check(folder, tag):
+def read_sweep(folder, tag):
+    temps, columns = read_columns(folder, tag)
+    return temps, columns["v(vref)"]
+
+
+def sweep_check(folder, tag, vectors=("v(vref)", "vr1f")):
     """A retry test: the sweep must hold the live state at every point."""
     def check(output):
         try:
-            read_sweep(folder, tag)
+            read_columns(folder, tag, vectors)
         except (BenchError, measure.MeasureError) as error:
             raise ngrun.RunError(str(error)) from None
     return check
