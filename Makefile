@@ -123,7 +123,7 @@ noise-table: python netlists
 	signoff sim $(CONFIG) noise --corner tt >/dev/null
 	@cat build/signoff/dulmera.sim.noise/spec/noise/tt/command.log
 
-# runs recorded outside CI: crossings, slope scans and device voltages
+# runs recorded outside CI: crossings, slope scans and skewed start-ups
 RECORDS := benches/records.toml
 CROSSINGS := ss_bcs ff_wcs slow_cold fast_hot_2v3
 CROSSING_BENCHES := startup startup_static startup_current psrr loop trim
@@ -136,9 +136,6 @@ records: python netlists design
 	  for corner in slow_cold fast_hot; do \
 	    echo "== slope_scan at $$corner"; signoff sim $(RECORDS) slope_scan --corner $$corner --samples 0 | grep -v '^Not a'; \
 	    cat build/signoff/records.sim.slope_scan/spec/slope_scan/$$corner/command.log; \
-	  done; \
-	  for corner in tt slow_cold fast_hot; do \
-	    echo "== stress at $$corner, 3.6 V"; signoff sim $(RECORDS) stress --corner $$corner --at vdd=3.6 | grep -v '^Not a'; \
 	  done; \
 	  for corner in slow_cold fast_hot; do \
 	    echo "== startup_skew at $$corner"; \

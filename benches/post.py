@@ -11,11 +11,18 @@ sys.path.insert(0, str(ROOT))
 
 from dulmera import measure  # noqa: E402
 
+import ngrun  # noqa: E402
+
 # alive window of the core
 VREF_MIN = 0.4
 VREF_MAX = 0.6
 # least drop across R1's fixed part, about 10% of the live PTAT current
 VR1F_MIN = 4e-3
+
+# PTAT share of the branch current at mid codes (0.41 of 1.1 uA), and the room
+# left for temperature, corners and mismatch around the codes' nominal VREF
+PTAT_SHARE = 0.37
+TRIM_MARGIN = 0.15
 
 # instances of the top level, for the noise table
 BLOCKS = {"xcore": "ptat_core", "xcurv": "curvature", "xgain": "gain_stage", "xstart": "startup",
@@ -52,6 +59,27 @@ def check_alive(vref, vr1f, where, window=(VREF_MIN, VREF_MAX)):
                                    f"{vr1f.min() * 1e3:.2f} mV")
 
 
+def printed_alive(window=(VREF_MIN, VREF_MAX), where="operating point"):
+    """A retry test for ngrun.run: the printed vref and vr1f must lie in the live window."""
+    def check(output):
+        found = ngrun.printed(output, ("vref", "vr1f"))
+        try:
+            check_alive(found["vref"], found["vr1f"], where, window)
+        except measure.MeasureError as error:
+            raise ngrun.RunError(str(error)) from None
+    return check
+
+
+def trim_range(design):
+    """VREF at the lowest and highest code pairs, widened for temperature and corners."""
+    r1, r4 = design.r1_ohm, design.r4_ohm
+
+    def vref(slope, value):
+        return design.target_v * r4[value] / r4[128] * (PTAT_SHARE * r1[128] / r1[slope] + 1 - PTAT_SHARE)
+
+    return vref(255, 0) * (1 - TRIM_MARGIN), vref(0, 255) * (1 + TRIM_MARGIN)
+
+
 def transient(folder, name, where, stop=TRAN_STOP):
     """A finished start-up transient that ends with a live core."""
     data = measure.read_wrdata(folder / name)
@@ -67,6 +95,7 @@ def startup(folder):
     idd = measure.average(time, data["isup"], time[-1] - 50e-6, time[-1])
     settle = measure.settle_time(time, vref, 0.0, band=0.01)
     print(f"settle_us = {settle * 1e6:.4g}")
+    print(f"overshoot_pct = {measure.overshoot_pct(time, vref):.4g}")
     print(f"idd_ua = {idd * 1e6:.5g}")
     print(f"vref_v = {vref[-1]:.6g}")
 
@@ -74,22 +103,14 @@ def startup(folder):
 def static(folder):
     time, vref, _ = transient(folder, "static.txt", "end of the static start-up run")
     print(f"settle_static_us = {measure.settle_time(time, vref, time[0], band=0.01) * 1e6:.4g}")
+    print(f"overshoot_pct = {measure.overshoot_pct(time, vref):.4g}")
 
 
 def ramp(folder):
     time, vref, _ = transient(folder, "ramp.txt", "end of the 1 ms ramp run", SLOW_STOP)
     settle = measure.settle_time(time, vref, SLOW_RAMP, band=0.01)
     print(f"settle_after_ramp_us = {settle * 1e6:.4g}")
-
-
-def loop(folder):
-    data = measure.read_wrdata(folder / "loop.txt")
-    check_alive(float(np.real(data["vref"][0])), float(np.real(data["vr1f"][0])), "loop operating point")
-    frequency = np.real(data["frequency"])
-    gain = data["loopgain"]
-    print(f"pm_deg = {measure.phase_margin_deg(frequency, gain):.4g}")
-    print(f"ugf_khz = {measure.unity_gain_hz(frequency, gain) / 1e3:.4g}")
-    print(f"dc_gain_db = {20 * np.log10(abs(gain[0])):.4g}")
+    print(f"overshoot_pct = {measure.overshoot_pct(time, vref):.4g}")
 
 
 def noise(folder):
@@ -113,7 +134,7 @@ def noise(folder):
 
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    kinds = {"startup": startup, "static": static, "loop": loop, "noise": noise, "ramp": ramp}
+    kinds = {"startup": startup, "static": static, "noise": noise, "ramp": ramp}
     try:
         kinds[sys.argv[1]](folder)
     except (measure.MeasureError, KeyError, IndexError, OSError) as error:

@@ -5,8 +5,10 @@
 Vsup vsup 0 pwl(0 0 10u {vdd})
 Rsup vsup vdd 1
 
-* mid-scale codes, loaded with 1 ns edges once the supply is up
-Vhi hi 0 pwl(0 0 10u 0 10.001u {vdd})
+* mid-scale codes, held as the supply rises
+* Bits at 1 follow the supply through their 1 kOhm drive, as from a register
+* on the same supply. A code written once the macro runs is the code-write bench's.
+Vhi hi 0 pwl(0 0 10u {vdd})
 Vlo lo 0 0
 Rs0 lo slope0 1k
 Rs1 lo slope1 1k

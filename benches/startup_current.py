@@ -19,7 +19,7 @@ MACRO = """
 set num_threads=1
 op
 let vr1f = v(xdut.xcore.e2) - v(xdut.r1)
-print v(vref) vr1f v(vdd) v(xdut.vg) v(xdut.va)
+print v(vref) vr1f v(vdd) v(xdut.vg) v(xdut.va) v(xdut.vb)
 quit
 .endc
 .end
@@ -31,12 +31,13 @@ CELL = """
 Vdd vdd 0 {vdd}
 Vvg vg 0 {vg}
 Vva va 0 {va}
-xstart vdd 0 vg va startup
+Vvb vb 0 {vb}
+xstart vdd 0 vg va vb startup
 
 .control
 set num_threads=1
 op
-let kick = -i(Vvg) * 1e9
+let kick = (abs(i(Vvg)) + abs(i(Vvb))) * 1e9
 let standing = -i(Vdd) * 1e9
 let base = -i(Vva) * 1e9
 print kick standing base
@@ -50,7 +51,7 @@ def main():
     folder, header, netlist, vdd = environment()
 
     # settle the macro at mid codes
-    names = ["v(vref)", "vr1f", "v(vdd)", "v(xdut.vg)", "v(xdut.va)"]
+    names = ["v(vref)", "vr1f", "v(vdd)", "v(xdut.vg)", "v(xdut.va)", "v(xdut.vb)"]
 
     def alive(output):
         node = ngrun.printed(output, names)
@@ -66,7 +67,8 @@ def main():
 
     # the cell alone at those voltages
     print("running the start-up cell alone", flush=True)
-    deck = CELL.format(vdd=repr(node["v(vdd)"]), vg=repr(node["v(xdut.vg)"]), va=repr(node["v(xdut.va)"]))
+    deck = CELL.format(vdd=repr(node["v(vdd)"]), vg=repr(node["v(xdut.vg)"]), va=repr(node["v(xdut.va)"]),
+                      vb=repr(node["v(xdut.vb)"]))
     cell = ngrun.printed(ngrun.run(folder, "cell", header, netlist, deck), ["kick", "standing", "base"])
     print(f"kick_na = {cell['kick']:.4g}")
     print(f"standing_na = {cell['standing']:.4g}")

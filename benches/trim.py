@@ -48,23 +48,31 @@ def code_bits(prefix, code):
     return [(f"V{prefix}{bit}", (code >> bit) & 1) for bit in range(8)]
 
 
-def fixture(vdd, slope, value):
+def fixture(vdd, slope, value, cell="dulmera", nodes=(), ripple=False):
+    """The macro with its supply, code pins and load.
+
+    cell and nodes name a rewired top level and its added ports. With ripple, the supply
+    carries an ac stimulus and every code pin at 1 is driven from it.
+    """
     lines = [
         "* supply through 1 ohm",
-        f"Vsup vsup 0 {vdd}",
+        f"Vsup vsup 0 dc {vdd} ac 1" if ripple else f"Vsup vsup 0 {vdd}",
         "Rsup vsup vdd 1",
         "",
         "* code pins through 1 kOhm",
     ]
     for prefix, pin, code in (("s", "slope", slope), ("v", "value", value)):
         for bit in range(8):
-            level = vdd if (code >> bit) & 1 else 0
-            lines.append(f"V{prefix}{bit} d{prefix}{bit} 0 {level}")
+            high = (code >> bit) & 1
+            if ripple:
+                lines.append(f"V{prefix}{bit} d{prefix}{bit} {'vsup' if high else '0'} 0")
+            else:
+                lines.append(f"V{prefix}{bit} d{prefix}{bit} 0 {vdd if high else 0}")
             lines.append(f"R{prefix}{bit} d{prefix}{bit} {pin}{bit} 1k")
     pins = " ".join(f"slope{bit}" for bit in range(8)) + " " + " ".join(f"value{bit}" for bit in range(8))
     lines += [
         "",
-        f"Xdut vdd 0 vref {pins} dulmera",
+        f"Xdut vdd 0 vref {' '.join([pins, *nodes])} {cell}",
         "",
         "* next stage: a PMOS pair's gates and 2 pF of wire",
         f"Vload vload 0 {vdd}",

@@ -5,8 +5,9 @@ Each row is a fault found by reading the plan against the specification, with it
 severity, what the design does about it and the run that covers it. Rows R1 to R12
 come from the first review of the plan, rows C1 and C2 from the second, and rows
 R13 to R22 from the review of the layout plan and of the first circuit, rows
-L1 to L4 were found while the core blocks were drawn and extracted, and row M1
-was found by the model's first fit.
+L1 to L4 were found while the core blocks were drawn and extracted, row M1
+was found by the model's first fit, and rows R24 to R31 come from the review of
+the drawn core, the model and the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +77,7 @@ was found by the model's first fit.
        case has no fix yet.
      - A whole-macro run of the largest VGS, VGD and VDS at 3.6 V with the
        codes at 0 and at 255, at three corners (at most 3.28 V), recorded in
-       the recorded runs.
+       the recorded runs. The transients are now covered by row R24.
    * - R7
      - HBT self-heating stall at -40 degC from zero current.
      - serious
@@ -300,3 +301,92 @@ was found by the model's first fit.
        with the core's other parameters. The circuit is unchanged: the
        leakage is part of the trimmed curve that the trim rows hold.
      - ``model.error_mv`` at every corner; recorded in the design failures.
+   * - R24
+     - At 3.6 V a static start holds vg at vdd with the drains low for up to
+       79 us, about 3.6 V from gate to drain on the mirrors, and vsw reaches
+       3.15 to 3.23 V at 125 degC where the gate rail's comment said under
+       3.1 V. Only operating points on the schematic had been checked.
+     - serious
+     - ``benches/device_stress.py`` takes, on the extracted blocks at 3.6 V,
+       the largest voltage between every pair of terminals of every MOS and
+       every npn13G2 over the 10 us ramp, the 1 ms ramp, the static start and
+       the operating points with all code bits at 0 and at 1. The operating
+       points and both ramps stay within 3.3 V from gate to source or drain.
+       The static start does not: its dead state puts vdd from gate to drain
+       on every mirror device, and the node between MS1 and MSD dips below
+       ground as vg is released (5.13 V from gate to source on MSD at tt).
+       Three attempts are recorded (longer switches, the ramp follower with
+       the vb kick, a clamp on the sense node that was not kept). The gate
+       rail's comment now gives vsw as the bench reads it.
+     - Rows ``device_vmax``, ``device_vmax_mismatch`` and ``device_vterminal``
+       (open, on the pending list); recorded runs, device voltages over the
+       start-up.
+   * - R25
+     - A code written to a running macro was never simulated, and with the
+       core running at slow_cold, -40 degC and 2.3 V, vsw is only 0.11 V above
+       the level at which a latch once stuck.
+     - moderate
+     - ``benches/code_write.py`` settles the macro at codes (0, 0), then
+       writes (128, 128), (0, 0), (255, 255) and (0, 0) through 1 kOhm with
+       1 ns edges, at the corner's own conditions and at -40 degC, 2.3 V. It
+       reads every switch gate against its rail after each write. Every latch
+       flipped. VREF settles within one value LSB in at most 24.7 us, and
+       writing all sixteen bits at once glitches VREF by up to 61 mV (about
+       12%, as R4 steps at once while the PTAT current follows the loop).
+     - Rows ``write_settle`` and ``code_latches``.
+   * - R26
+     - The loop bench ran at mid codes only; at fast_hot, -40 degC and 3.6 V
+       the margin at slope code 255 is 3 degrees under mid code.
+     - minor
+     - ``benches/loop.py`` runs at (128, 128), (0, 0), (0, 255), (255, 0) and
+       (255, 255) and prints the worst. The value code does not move the
+       margin, and slope code 255 is the worst at every point (57.6 deg at
+       fast_hot, -40 degC, 3.6 V, with the ramp follower in place).
+     - Row ``phase_margin``; the planted Miller fault.
+   * - R29
+     - The code-pair PSRR bench held the code pins at DC, so a pin at 1
+       carried no ripple, and the loop and skew decks retyped the top level's
+       wiring.
+     - minor
+     - ``dulmera/top_level.py`` takes ``spice/dulmera.spice`` itself and
+       moves one pin of the gain stage's instance onto a new node, failing
+       unless it finds that instance exactly once. The loop bench breaks the
+       loop there and the skew bench adds its offset there. The code-pair
+       PSRR bench drives every pin at 1 from the rippled supply through its
+       1 kOhm (the figures did not move: the pin ripple does not reach VREF at
+       100 Hz).
+     - ``tests/test_top_level.py``; rows ``phase_margin`` and
+       ``psrr_code_pairs``.
+   * - R30
+     - VREF rose to 0.945 V (+90%) during a start-up from a 10 us ramp at
+       fast_hot, 125 degC, 3.6 V, and 5 to 15% above its final value after a
+       1 ms ramp.
+     - serious
+     - During a fast ramp the Miller capacitor pushed Cc times dVdd/dt into
+       the OTA output, more than the OTA's tail could take, so M6 held vg down
+       while vdd rose. A supply-ramp follower in the gain stage (CN between
+       the diodes MP1 and MC1, mirrored out of x by MC2 and into vg by MP2)
+       cancels that current, and MK2 in the start-up cell pulls vb down with
+       the kick so the start does not wait on the OTA. The 1 ms figure came
+       from the bench, which held the codes at 0 until the ramp had ended; the
+       start-up benches now hold the code as the supply rises, and code
+       writes are row R25's. Worst overshoot 0.08% from a 10 us ramp, 0.002%
+       from a static supply and 6.9% from a 1 ms ramp (the core starts near
+       1.3 V there). See the design failures.
+     - Rows ``startup_overshoot``, ``startup_overshoot_mismatch``,
+       ``startup_static_overshoot`` and ``startup_ramp_overshoot``.
+   * - R31
+     - 44 hv NMOS of the ladders and code inputs were 0.45 um long, under the
+       0.6 um for which the kit rates 3.3 V of gate voltage, and QS's
+       collector-emitter voltage was never checked against BVCEO.
+     - serious
+     - Every hv NMOS is at least 0.6 um long: the six lower switches of each
+       ladder are 1340 and 480 um wide, and the pass and pull-down devices
+       1.33/0.6 and 2.67/0.6 um, for the same on-resistance and trip point.
+       The device-stress bench reads every npn13G2's VCE while its base is
+       driven and its VCB. QS, whose collector is the sense node, reaches
+       3.52 V from collector to emitter as the core wakes from a static start
+       at fast_hot, over BVCEO (1.4 V); VCB stays under BVCBO (3.8 V), at
+       3.53 V.
+     - ``tests/test_device_lengths.py`` on every built and extracted netlist;
+       rows ``hbt_vce`` (open) and ``hbt_vcb``.

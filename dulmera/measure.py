@@ -112,6 +112,20 @@ def settle_time(t, v, t_start, band=0.01, final=None) -> float:
     return float(max(crossing - t_start, 0.0))
 
 
+def overshoot_pct(t, v, t_from=None) -> float:
+    """Largest excess of v over its final (last) value from t_from on, in percent of that value."""
+    t, v = _arrays(2, ("t", t, float), ("v", v, float))
+    _time_grid("t", t)
+    final = v[-1]
+    if not final > 0:
+        raise MeasureError(f"final value {final:g} is not positive")
+    start = t[0] if t_from is None else _number("t_from", t_from)
+    if not t[0] <= start < t[-1]:
+        raise MeasureError(f"t_from {start:g} s lies outside the record {t[0]:g} to {t[-1]:g} s")
+    peak = v[t >= start].max()
+    return float((peak / final - 1.0) * 100.0)
+
+
 def average(t, y, t_from, t_to) -> float:
     """Time-weighted mean of y over [t_from, t_to] on a non-uniform grid (trapezoid)."""
     t, y = _arrays(2, ("t", t, float), ("y", y, float))

@@ -3,6 +3,8 @@
 # M1 and M2 are split into two w=15 halves each and cross-coupled in one row (A B B A) inside one n-well
 # tied to tail.  M3 and M4 are split into two w=2 halves each and stacked A B B A.  Cc is one cap_cmim with
 # x on its top plate, and RST, MT, M6 and M7 sit under it.
+# The supply-ramp follower (CN, MC1 to MC3, MP1 to MP3) is a column of its own on the right, CN above
+# its devices.
 
 source [file join [file dirname [info script]] common.tcl]
 load gain_stage
@@ -201,6 +203,130 @@ via via1 [expr {$mtx + 11.4}] [expr {$mty + 2.1}]
 rect metal2 [expr {$mtx + 11.22}] [expr {$mty + 1.92}] 34.4 [expr {$mty + 2.28}]
 via via1 [expr {$mtx + 11.4}] [expr {$m7y + 1.09}]
 rect metal2 [expr {$mtx + 11.22}] [expr {$m7y + 0.91}] 34.4 [expr {$m7y + 1.27}]
+
+# place the ramp follower's devices right of the load stack
+set fy 1.0
+foreach name {MC1 MC2} fx {62.0 75.0} {
+    mos sg13_hv_nmos $name $fx $fy w 4 l 10 nf 1 guard 1
+}
+mos sg13_hv_nmos MC3 49.0 9.0 w 1 l 30 nf 1 guard 1
+mos sg13_hv_pmos MP1 62.0 13.5 w 2 l 10 nf 1 guard 1
+mos sg13_hv_pmos MP2 76.0 13.5 w 2 l 10 nf 1 guard 1
+rect nwell 74.0 12.73 75.4 17.45
+set ncy 3.59
+set mc3y 10.09
+set mpy 15.09
+
+# tie sources to their rings: MC2 on the left, MC1, MC3, MP1 and MP2 on the right
+foreach cx {80.7} {
+    rect metal1 [expr {$cx - 5.78}] [expr {$ncy - 0.9}] [expr {$cx - 5.06}] [expr {$ncy - 0.1}]
+}
+rect metal1 [expr {67.7 + 5.06}] [expr {$ncy - 0.9}] [expr {67.7 + 5.78}] [expr {$ncy - 0.1}]
+rect metal1 [expr {64.7 + 15.06}] [expr {$mc3y - 0.4}] [expr {64.7 + 15.78}] [expr {$mc3y + 0.4}]
+foreach cx {67.7 81.7} {
+    rect metal1 [expr {$cx + 5.06}] [expr {$mpy - 0.9}] [expr {$cx + 5.78}] [expr {$mpy - 0.1}]
+}
+
+# join the NMOS rings to the load ring on vss
+rect metal1 42.9 3.4 62.0 3.8
+rect metal1 73.4 3.4 75.0 3.8
+rect metal1 48.92 3.4 49.22 9.08
+
+# gather nc on metal2: MC1 drain, MC3 drain and both gates
+rect metal2 49.33 7.32 80.88 7.68
+foreach cx {67.7 80.7} {
+    gate_via $cx [expr {$ncy + 2.22}]
+    rect metal2 [expr {$cx - 0.18}] [expr {$ncy + 2.0}] [expr {$cx + 0.18}] 7.68
+}
+via via1 62.51 $ncy
+rect metal2 62.33 $ncy 62.69 7.68
+via via1 49.51 $mc3y
+rect metal2 49.33 7.32 49.69 [expr {$mc3y + 0.18}]
+
+# lift nc to the bottom plate of CN on metal4
+via via2 70.0 7.5
+via via3 70.0 7.5
+rect metal4 69.82 7.32 70.18 21.18
+via via4 70.0 21.0
+
+# gate MC3 from n1
+rect metal3 45.5 [expr {$yn1 - 0.18}] 56.18 [expr {$yn1 + 0.18}]
+via via2 56.0 $yn1
+gate_via 56.0 [expr {$mc3y + 0.72}]
+rect metal2 55.82 [expr {$mc3y + 0.6}] 56.18 [expr {$yn1 + 0.18}]
+
+# gather pd on metal3: MP1 drain, both PMOS gates and CN's top plate
+rect metal3 62.33 18.32 81.88 18.68
+via via1 62.51 $mpy
+via via2 62.51 $mpy
+rect metal3 62.33 $mpy 62.69 18.68
+foreach cx {67.7 81.7} {
+    gate_via $cx [expr {$mpy + 1.22}]
+    rect metal2 [expr {$cx - 0.18}] [expr {$mpy + 1.1}] [expr {$cx + 0.18}] 18.68
+    via via2 $cx 18.5
+}
+
+# take x from MC2 drain on metal3 to the x stack under Cc
+via via1 85.89 $ncy
+via via2 85.89 $ncy
+rect metal3 85.71 [expr {$ncy - 0.18}] 86.07 34.58
+rect metal3 $xx 34.22 86.07 34.58
+
+# feed vg from MP2 drain on metal4 to the vg line
+via via1 76.51 $mpy
+via via2 76.51 $mpy
+via via3 76.51 $mpy
+rect metal4 76.33 [expr {$mpy - 0.18}] 76.69 45.18
+rect metal4 [expr {$xg - 0.18}] 44.82 76.69 45.18
+via via3 $xg 45.0
+
+# place CN above the follower's devices
+box values 50um 19um 50um 19um
+magic::gencell sg13g2::cap_cmim CN w 36.5 l 36.5 wmax 40 lmax 40
+
+# bring CN's top plate down to pd
+rect metal6 68.0 55.5 69.64 58.6
+via via5 68.82 57.8 0.31
+via via4 68.82 57.8
+via via3 68.82 57.8
+via via2 68.82 57.8
+rect metal3 68.64 57.5 69.0 58.1
+rect metal4 68.64 57.5 69.0 58.1
+rect metal2 68.64 18.32 69.0 57.98
+via via2 68.82 18.5
+
+# strap vdd to the PMOS rings
+rect metal2 34.4 73.6 87.28 74.4
+foreach xr {73.0 87.1} {
+    rect metal1 [expr {$xr - 0.2}] [expr {$mpy + 1.51}] [expr {$xr + 0.2}] 17.6
+    via via1 $xr 17.4
+    rect metal2 [expr {$xr - 0.18}] 17.22 [expr {$xr + 0.18}] 73.6
+}
+
+# place MP3 under CN, holding pd at vdd from vg
+mos sg13_hv_pmos MP3 49.5 24.0 w 0.5 l 25 nf 1 guard 1
+set m3x 62.7
+set m3y 24.84
+rect metal1 [expr {$m3x + 12.56}] [expr {$m3y - 0.15}] [expr {$m3x + 13.28}] [expr {$m3y + 0.15}]
+rect metal1 72.8 [expr {$m3y + 0.76}] 73.2 26.4
+via via1 73.0 26.2
+via via1 [expr {$m3x - 12.69}] $m3y
+rect metal2 [expr {$m3x - 12.87}] [expr {$m3y - 0.18}] [expr {$m3x - 12.51}] 26.16
+rect metal2 [expr {$m3x - 12.87}] 25.8 69.0 26.16
+gate_via 62.0 [expr {$m3y + 0.47}]
+via via2 62.0 [expr {$m3y + 0.47}]
+via via3 62.0 [expr {$m3y + 0.47}]
+rect metal4 61.82 [expr {$m3y + 0.29}] 76.69 [expr {$m3y + 0.65}]
+
+# widen the via stacks' landing pads to the minimum metal areas
+foreach point {{85.89 3.59} {62.51 15.09} {76.51 15.09} {70.0 7.5} {62.0 25.31}} {
+    lassign $point xp yp
+    via metal2 $xp $yp 0.22
+}
+foreach point {{70.0 7.5} {76.51 15.09} {62.0 25.31}} {
+    lassign $point xp yp
+    via metal3 $xp $yp 0.22
+}
 
 # label ports
 pin vdd metal2 0.2 73.6 1.0 74.4

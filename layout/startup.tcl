@@ -2,7 +2,7 @@
 #
 # Nothing here is matched.  The 32 leakers ML0 to ML31 are folded into one column in the shared n-well, every
 # second one mirrored so that each link between neighbours is a short jog at alternate ends.  QS and the kick
-# device MK sit in the substrate below, inside a ring of substrate ties.
+# devices MK and MK2 sit in the substrate below, inside a ring of substrate ties.
 
 source [file join [file dirname [info script]] common.tcl]
 npn_library
@@ -118,6 +118,17 @@ end_pads 10 35.0 -10.0
 rect metal2 34.8 -9.5 35.2 -7.6
 rect metal1 [expr {35.0 + [pad 10]}] -10.105 58.5 -9.895
 
+# MK2 below MK, gates joined: drain on vb, source on vss
+mos sg13_hv_nmos MK2 0.3 10 35.0 -12.4
+end_pads 10 35.0 -12.4
+rect metal2 34.8 -11.9 35.2 -10.5
+rect metal1 [expr {35.0 + [pad 10]}] -12.505 58.5 -12.295
+
+# vb from MK2 drain to the left edge on Metal3
+set vb_x [expr {35.0 - [pad 10] - 0.5}]
+rect via2 [expr {$vb_x + 0.05}] -12.55 [expr {$vb_x + 0.35}] -12.25
+rect metal3 0.0 -12.6 [expr {$vb_x + 0.4}] -12.2
+
 # vg from MK drain up to MS1 gate on Metal3
 set vg_x 28.6
 rect metal2 $vg_x -10.16 [expr {35.0 - [pad 10]}] -9.84
@@ -133,6 +144,7 @@ pin vdd metal1 57.1 [expr {$ring_top - 0.5}] 57.6 $ring_top
 pin vss metal1 57.5 -14.5 58.5 -14.0
 pin vg metal3 $vg_x -6.0 [expr {$vg_x + 0.4}] -5.5
 pin va metal2 0.0 -10.85 0.5 -10.45
+pin vb metal3 0.0 -12.6 0.5 -12.2
 
 select top cell
 save startup

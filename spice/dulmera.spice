@@ -7,7 +7,7 @@
 xcore vdd vss vg va vb vc r1 vref ptat_core
 xcurv vss va vb vc curvature
 xgain vdd vss va vb vg gain_stage
-xstart vdd vss vg va startup
+xstart vdd vss vg va vb startup
 
 * trim
 xrail vdd vss vg vsw gate_rail

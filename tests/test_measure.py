@@ -16,8 +16,8 @@ if str(ROOT) not in sys.path:
 
 from dulmera.__main__ import main  # noqa: E402
 from dulmera.measure import (MeasureError, average, box_tc_ppm, gain_db_at,  # noqa: E402
-                             noise_contributions, noise_rms, phase_margin_deg, read_wrdata,
-                             settle_time, unity_gain_hz)
+                             noise_contributions, noise_rms, overshoot_pct, phase_margin_deg,
+                             read_wrdata, settle_time, unity_gain_hz)
 
 TEMPS = np.arange(-40.0, 126.0, 1.0)
 
@@ -115,6 +115,40 @@ def test_settle_time_rejects_a_record_that_has_not_settled():
 def test_settle_time_rejects_bad_input(t, v, t_start, message):
     with pytest.raises(MeasureError, match=message):
         settle_time(t, v, t_start)
+
+
+# Overshoot ------------------------------------------------------------------
+
+def test_overshoot_of_a_damped_step():
+    t = np.linspace(0, 10e-6, 2001)
+    v = 0.5 * (1 - np.exp(-t / 1e-6) * np.cos(2 * np.pi * t / 4e-6))
+    peak = v.max()
+    assert overshoot_pct(t, v) == pytest.approx((peak / v[-1] - 1) * 100, rel=1e-9)
+    assert 10 < overshoot_pct(t, v) < 30
+
+
+@pytest.mark.parametrize("v, expected", [([0.2, 0.6, 0.5], 20.0), ([0.2, 0.4, 0.5], 0.0), ([0.7, 0.4, 0.5], 40.0)])
+def test_overshoot_is_the_peak_over_the_final_value(v, expected):
+    assert overshoot_pct([0.0, 1.0, 2.0], v) == pytest.approx(expected, abs=1e-9)
+
+
+def test_overshoot_from_a_later_time_leaves_the_earlier_peak_out():
+    t, v = [0.0, 1.0, 2.0, 3.0], [0.9, 0.2, 0.55, 0.5]
+    assert overshoot_pct(t, v) == pytest.approx(80.0, abs=1e-9)
+    assert overshoot_pct(t, v, t_from=1.5) == pytest.approx(10.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("t, v, t_from, message", [
+    ([], [], None, "t is empty"),
+    ([0.0, 1.0], [1.0], None, "lengths differ"),
+    ([0.0, 1.0, 2.0], [1.0, math.nan, 1.0], None, "NaN"),
+    ([0.0, 2.0, 1.0], [1.0, 1.0, 1.0], None, "must not decrease"),
+    ([0.0, 1.0, 2.0], [1.0, 1.0, 0.0], None, "not positive"),
+    ([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], 2.5, "lies outside"),
+])
+def test_overshoot_rejects_bad_input(t, v, t_from, message):
+    with pytest.raises(MeasureError, match=message):
+        overshoot_pct(t, v, t_from)
 
 
 # Average --------------------------------------------------------------------

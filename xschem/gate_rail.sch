@@ -40,7 +40,7 @@ N 380 -120 560 -120 {lab=nb}
 N 600 -120 640 -120 {lab=vss}
 N 640 -120 640 0 {lab=vss}
 N 600 -90 600 0 {lab=vss}
-T {1:1 sink, vsw under 3.1 V at 3.6 V. A weak-inversion
+T {1:1 sink, vsw 3.23 V at 3.6 V and 125 degC. A weak-inversion
 follower left vsw too soft for the operating point
 to converge, so the sink is mirrored} 680 -140 0 0 0.2 0.2 {}
 C {hv_pmos.sym} 580 -320 0 0 {name=MP1 model=sg13_hv_pmos spiceprefix=X w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
@@ -53,5 +53,6 @@ N 520 -220 600 -220 {lab=vsw}
 N 600 -290 600 -220 {lab=vsw}
 N 600 -220 600 -150 {lab=vsw}
 N 600 -220 760 -220 {lab=vsw}
-T {vsw about 0.6 V below vdd, high enough for
-the code latches at 2.3 V, under 3.3 V at 3.6 V} 680 -350 0 0 0.2 0.2 {}
+T {vsw 0.37 to 0.73 V below vdd, high enough for the
+code latches at 2.3 V and under the kit's 3.3 V gate rating
+(SG13G2 Process Specification, Rev. 1.2, section 2.4)} 680 -350 0 0 0.2 0.2 {}

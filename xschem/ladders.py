@@ -22,15 +22,16 @@ PITCH_X = 520
 PITCH_Y = 200
 
 # bit switches as (width, length, reason), 10 um fingers
-# The two upper bits get longer, narrower switches because their off leakage
+# Every switch is 0.6 um long, the shortest hv NMOS that the kit rates for 3.3 V
+# of gate voltage. The two upper bits are narrower, because their off leakage
 # at ff and 125 degC, across the largest segments, is what breaks monotonicity.
-SLOPE_SWITCHES = [(1000, 0.45, "about 4 Ohm at ss, 125 degC, 2.3 V")] * 6 + [
-    (700, 0.6, "about 8 Ohm, L 0.6 um cuts leakage across 16.5 kOhm threefold"),
+SLOPE_SWITCHES = [(1340, 0.6, "about 4 Ohm at ss, 125 degC, 2.3 V")] * 6 + [
+    (700, 0.6, "about 8 Ohm, half width keeps its leakage across 16.5 kOhm low"),
     (350, 0.6, "about 16 Ohm, narrow so its leakage across 33 kOhm stays near 0.3 LSB"),
 ]
-VALUE_SWITCHES = [(360, 0.45, "about 11 Ohm at ss, 125 degC, 2.3 V")] * 6 + [
-    (200, 0.6, "about 28 Ohm, L 0.6 um for low leakage across 22.8 kOhm"),
-    (100, 0.6, "about 56 Ohm, L 0.6 um for low leakage across 45.6 kOhm"),
+VALUE_SWITCHES = [(480, 0.6, "about 11 Ohm at ss, 125 degC, 2.3 V")] * 6 + [
+    (200, 0.6, "about 28 Ohm, narrow for low leakage across 22.8 kOhm"),
+    (100, 0.6, "about 56 Ohm, narrow for low leakage across 45.6 kOhm"),
 ]
 
 
@@ -112,9 +113,9 @@ class Sheet:
 def code_input(sheet, bit, pin, gate):
     # add the pass device and the half-latch, output between vss and vsw
     node = f"in{bit}"
-    sheet.nmos(f"MI{bit}", node, "vsw", pin, "vss", 1, 0.45,
+    sheet.nmos(f"MI{bit}", node, "vsw", pin, "vss", 1.33, 0.6,
                "gate at vsw holds the pin's 3.6 V off the latch")
-    sheet.nmos(f"MD{bit}", gate, node, "vss", "vss", 2, 0.45,
+    sheet.nmos(f"MD{bit}", gate, node, "vss", "vss", 2.67, 0.6,
                "strong pull-down sets a low trip for the passed high")
     sheet.pmos(f"MU{bit}", gate, node, "vsw", "vsw", 0.45, 2,
                "weak pull-up, charges the switch gate in a few us")

@@ -4,11 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {startup: kick on vg until Q1 carries its share} 0 -680 0 0 0.5 0.5 {}
+T {startup: kick on vg and vb until Q1 carries its share} 0 -680 0 0 0.5 0.5 {}
 C {iopin.sym} 0 -560 0 1 {name=p0 lab=vdd}
 C {iopin.sym} 0 -60 0 1 {name=p1 lab=vss}
 C {iopin.sym} 960 -220 0 0 {name=p2 lab=vg}
 C {ipin.sym} 100 -200 0 0 {name=p3 lab=va}
+C {iopin.sym} 1240 -220 0 0 {name=p4 lab=vb}
 N 0 -560 300 -560 {lab=vdd}
 N 300 -560 340 -560 {lab=vdd}
 N 340 -560 560 -560 {lab=vdd}
@@ -17,6 +18,8 @@ N 0 -60 300 -60 {lab=vss}
 N 300 -60 340 -60 {lab=vss}
 N 340 -60 860 -60 {lab=vss}
 N 860 -60 900 -60 {lab=vss}
+N 900 -60 1060 -60 {lab=vss}
+N 1060 -60 1100 -60 {lab=vss}
 C {hv_pmos.sym} 280 -480 0 0 {name=MS1 model=sg13_hv_pmos spiceprefix=X w=0.15u l=30u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 N 300 -560 300 -510 {lab=vdd}
 N 300 -480 340 -480 {lab=vdd}
@@ -70,6 +73,7 @@ from lk0 down to s, each 50 um long,
 about 15 nA} 640 -380 0 0 0.2 0.2 {}
 C {hv_nmos.sym} 840 -160 0 0 {name=MK model=sg13_hv_nmos spiceprefix=X w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 N 300 -250 780 -250 {lab=s}
+N 780 -250 1000 -250 {lab=s}
 C {lab_wire.sym} 420 -250 0 0 {name=l7 lab=s}
 N 780 -250 780 -160 {lab=s}
 N 780 -160 820 -160 {lab=s}
@@ -80,3 +84,14 @@ N 860 -190 860 -220 {lab=vg}
 N 860 -220 960 -220 {lab=vg}
 T {under 1 uA of kick, gentle enough
 for the HBT model at -40 degC} 920 -180 0 0 0.2 0.2 {}
+C {hv_nmos.sym} 1040 -160 0 0 {name=MK2 model=sg13_hv_nmos spiceprefix=X w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+N 1000 -250 1000 -160 {lab=s}
+N 1000 -160 1020 -160 {lab=s}
+N 1060 -190 1060 -220 {lab=vb}
+N 1060 -220 1240 -220 {lab=vb}
+N 1060 -130 1060 -60 {lab=vss}
+N 1060 -160 1100 -160 {lab=vss}
+N 1100 -160 1100 -60 {lab=vss}
+T {sized as MK: while the kick holds it pulls
+vb down too, so the OTA steers its whole tail
+into x and the start does not wait on the OTA} 1080 -320 0 0 0.2 0.2 {}

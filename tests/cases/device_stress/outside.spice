@@ -1,0 +1,2 @@
+* a device outside any subcircuit
+XM1 in in vss vss sg13_hv_nmos w=1u l=1u

@@ -1,0 +1,3 @@
+.subckt bad vdd vss in
+xz in vss nothing
+.ends

@@ -22,7 +22,7 @@ Dulmera has no logic. The code pins are static inputs into transistor input stag
    +-----------+----------+-------+--------+---- vss
 ```
 
-The OTA compares va with vb and drives the mirror gate line vg through M6 and the diode M7, so the loop through branch B (the larger resistance) is negative. The start-up cell pulls vg down until a one-unit copy of Q1 sinks more than about 10% of a branch current, so it works from a static supply as well as from a ramp.
+The OTA compares va with vb and drives the mirror gate line vg through M6 and the diode M7, so the loop through branch B (the larger resistance) is negative. The start-up cell pulls vg and vb down until a one-unit copy of Q1 sinks more than about 10% of a branch current, so it works from a static supply as well as from a ramp. While the supply rises, a ramp follower in the gain stage takes the current that Cc would push into the OTA output and feeds it into vg instead. It is a capacitor equal to Cc from vdd into a diode, mirrored into both nodes, so vg follows vdd and VREF does not overshoot. It carries no current once the supply is still.
 
 ## Pins
 
@@ -133,7 +133,7 @@ Two commands cover a fresh machine:
 | `make model-records` | fits the model at tt, then draws the whole 256 x 256 code map at 27 and 125 degC and the trim yield of 2,000 model dies (about a minute after the fit); needs a `make check` run before it for the mismatch spread |
 | `make design` | writes the production design file from the tt schematic into `build/design/` (`make design-update` copies it over the committed one) |
 | `make noise-table` | runs the noise bench at tt and prints the largest noise contributors and each block's share of the output noise power |
-| `make records` | runs the benches at the crossing corners, the slope-code scans and the 3.6 V device-voltage run that `doc/recorded_runs.md` records (about half an hour) |
+| `make records` | runs the benches at the crossing corners, the slope-code scans and the start-ups with the gain stage's input skewed that `doc/recorded_runs.md` records (about half an hour) |
 | `make plots` | draws the plots in `doc/` from the last sign-off run, and the layout plot from the GDS files |
 
 The project needs the `signoff` command, which judges every row of the specification against the benches. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and `SIGNOFF FAIL` means that something else failed.
@@ -204,8 +204,8 @@ The residual comes from three sweeps at tt from -40 to 125 degC, at slope codes 
 | xschem/ | leaf schematics, the project's device symbols, and `ladders.py`, which writes the two trim ladder schematics (`make sch`) |
 | spice/ | `dulmera.spice`, the hand-written top level |
 | model/ | `dulmera.va`, the Verilog-A model of the macro |
-| benches/ | ngspice decks, the command benches (trim, model, start-up current, code-pair PSRR), the model records `model_records.py`, the design file generator `design.py`, the ladder bench body, and `records.toml`, the configuration of the runs recorded outside CI |
-| dulmera/ | trim procedure and measurements (Python), and `design.json`, the production design file |
+| benches/ | ngspice decks, the command benches (trim, model, loop at five code pairs, start-up current, code-pair PSRR, code writes, device stress), the model records `model_records.py`, the design file generator `design.py`, the ladder bench body, and `records.toml`, the configuration of the runs recorded outside CI |
+| dulmera/ | trim procedure and measurements (Python), the rewiring of the top level that the loop and skew benches use (`top_level.py`), and `design.json`, the production design file |
 | layout/ | one Magic script for each drawn block, their shared procedures, the EXTBlock step, the own extraction and the own rule script |
 | signoff/ | the sign-off configuration of the macro and of each drawn block, `extraction.toml` (the blocks that `make extracted` extracts), the locked limits and the pending list |
 | tests/ | unit tests, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |

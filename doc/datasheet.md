@@ -11,7 +11,7 @@ Three currents are summed in every branch of the core and mirrored into the outp
            |            |           |           |           |             |
         startup        MA          MC          MB          MD         gate_rail
        (senses Q1,      |           |           |           |             |
-        kicks vg)       |           |           |           |             +--> vsw to the
+     kicks vg, vb)      |           |           |           |             +--> vsw to the
            |            |           |           |           |                  ladder switches
            |            va --R3A--- vc ---R3B-- vb         vref ---------+------o vref
            |            |           |           |           |            |
@@ -25,10 +25,10 @@ Three currents are summed in every branch of the core and mirrored into the outp
 
  MA, MB, MC and MD share the gate line vg. gain_stage, a PMOS-input OTA,
  senses va against vb and drives vg through the level shift M6, M7, with
- the Miller capacitor Cc. startup pulls vg down until Q1 conducts.
+ the Miller capacitor Cc. startup pulls vg and vb down until Q1 conducts.
 ```
 
-The loop through branch B (vb, the larger resistance) is negative, and the gain stage holds va equal to vb. The start-up cell senses a one-unit copy of Q1 and holds vg down until Q1 carries about 10% of its branch current. The start-up rows check it from a 10 us and a 1 ms supply ramp and from a supply that is already up. The gate rail makes vsw, about one PMOS gate-source voltage below vdd, which drives the ladder switches and the code input stages.
+The loop through branch B (vb, the larger resistance) is negative, and the gain stage holds va equal to vb. The start-up cell senses a one-unit copy of Q1 and holds vg and vb down until Q1 carries about 10% of its branch current. While the supply rises, a ramp follower in the gain stage (a capacitor equal to Cc from vdd into a diode, mirrored into the OTA output and into vg) keeps VREF from overshooting, and it carries no current once the supply is still. The start-up rows check it from a 10 us and a 1 ms supply ramp and from a supply that is already up. The gate rail makes vsw, about one PMOS gate-source voltage below vdd, which drives the ladder switches and the code input stages.
 
 ## Pins
 

@@ -107,3 +107,28 @@ The first model bench swept all three fit code pairs in one deck, changing the c
 ### Model 0.48 mV off at 125 degC
 
 The first fit had no leakage term. At tt the model ran 0.13 mV high at -40 degC, 0.09 mV low near 20 degC, 0.2 mV high near 97 degC and 0.48 mV low at 125 degC, against a 0.5 mV limit, at the fit pairs as well as at the trimmed codes (first version of `benches/model.py`, run at tt with `signoff sim`, not committed). The transistors showed the cause. VREF divided by R4 and by the branch current that the core's resistors and Q2 carry was flat within 0.01% up to 97 degC and then rose by 0.12% at 125 degC, doubling about every 7 degC. That is the collector-substrate leakage of the npn units. Q2's 16 collectors on vb leak 8 times as much as Q1's 2 on va, so the mirrors must supply the leakage on top of the resistor currents, and Q1 runs above the PTAT current. The model now carries a leakage per unit with the temperature law of a silicon junction (T cubed times exp(-1.12 V / VT)), the 14 extra units' worth of current in Q1, and the 16 units' worth in the branch, and all of the core's parameters are fitted together. The same bench then agreed within 0.023 mV at all three corners.
+
+## Start-up and code writes
+
+### VREF overshoot during the start-up
+
+After a 10 us supply ramp to 3.6 V at fast_hot and 125 degC, VREF rose to 0.945 V before it settled at 0.498 V. The waveforms of the extracted macro (codes at mid-scale from the start, commit a4706c8 with the lengthened ladder switches) showed why. During the ramp vg must rise with vdd, so the Miller capacitor Cc pushes Cc times dVdd/dt, 0.72 uA, into the OTA output x. That is more than the OTA's tail can take, so x stayed at 0.67 to 0.79 V against 0.65 V settled and M6 held vg down while vdd kept rising. At the end of the ramp vdd - vg was 1.61 V against 1.19 V settled, the mirrors carried about four times their current (28 uA of supply current) and VREF reached 0.875 V. The OTA saw vb 105 to 133 mV above va the whole time, so the loop was slewing, not ringing. At slow_cold, where M6 was off, vg still lagged by 0.3 V, because M7 alone had to supply Cc's charge and the mirror gates'.
+
+The 5 to 15% seen after a 1 ms ramp was not the loop. The bench held every code pin at 0 until the ramp had ended, so VREF sat at its value for codes (0, 0), 9.6% high at fast_hot and 125 degC, and the write of both MSBs at the end of the ramp added a glitch to 0.569 V.
+
+The gain stage now has a supply-ramp follower. CN, a cap_cmim equal to Cc, sits between two diodes, MP1 from vdd and MC1 to vss, so while vdd rises both carry about Cc times dVdd/dt. MC2 mirrors that current out of x and MP2 mirrors it into vg, so x stays still and vg follows vdd. MC3, a quarter-size copy of M3, bleeds nc, and MP3, a weak copy of the mirror units, holds pd at vdd, so slow ramps and supply ripple leave the follower off and it turns off within a few us once vdd is still. A first version fed vg through an NMOS mirror from nc, and its drain sat at vdd, 3.3 V from its gate. Its cascode and the pd node, which then had no DC path but leakage, made the operating points of the extracted macro fail at slope code 255 until a settling transient seeded them (four minutes for one loop run instead of 40 s). The diode pair and MP3 removed both. With the follower alone the start took up to 105 us at slow_cold and 125 degC, because x then starts the ramp near 0.1 V and the OTA, whose tail follows the starved core, charged Cc with about 20 nA. MK2 in the start-up cell, sized like MK, now pulls vb down while the kick holds, so the OTA steers its whole tail into x. The start-up benches now hold the code at its value as the supply rises, and the code-write bench covers a code written to a running macro.
+
+These variants were tried on the extracted core with a development harness that is not committed:
+
+| Variant | Worst overshoot | Worst settling | What went wrong |
+|---|---|---|---|
+| CN from vdd into the OTA's mirror diode n1 | 3% | 55 us | phase margin fell from 64.7 to 44.2 deg |
+| 4 pF from vdd to vg | 61% | 33 us | vg still lagged, since Cc pushed x up |
+| vg feed without the x sink | 51% | 30 us | x still rose with vg |
+| x sink without the vg feed | 13.5% at slow_cold | 84 us | vg lagged behind M7 |
+| x sink and vg feed, no MK2 | 0% | 105 us | the OTA slewed x with 20 nA |
+| MK2 of 1/10 um instead of 0.3/10 um | 3.1% | 81 us | the harder vb kick overshot and then stalled |
+
+### Start-up devices over their rating at 3.6 V
+
+The device-stress bench found, on the extracted macro at 3.6 V, that the static start puts up to 5.1 V from gate to source on the start-up's MSD and MS1 (tt and slow_cold), because the node between them floats and follows MS1's gate down when vg is released from vdd. It also found QS's collector at up to 3.3 V with its base just forward biased, and 3.6 V from gate to drain on every mirror device in the dead state itself, where vg is at vdd and the drains at 0 V. A clamp of two diode-connected NMOS devices on the sense node s held s near 1.3 V, but it weakened the kick so much that the static start took 100 us at fast_hot, 125 degC and 2.3 V, so it was not kept. The row stays open with its best figure (see the recorded runs).

@@ -92,7 +92,7 @@ The least box TC lies at code 134 to 136 at slow_cold and at code 128 at fast_ho
 
 ## Device voltages at 3.6 V on the final sizes
 
-`benches/stress.py` solved the operating point of the whole macro at 3.6 V with every code bit at 0 and then at 1, and took the largest |VGS|, |VGD| and |VDS| of every MOS. It ran through `make records` on commit c6a0849 with the tt, slow_cold and fast_hot models at 27, -40 and 125 degC.
+This operating-point run has since been replaced by the device-stress bench in CI, which covers the start-up transients as well (see Device voltages over the start-up below). `benches/stress.py` solved the operating point of the whole macro at 3.6 V with every code bit at 0 and then at 1, and took the largest |VGS|, |VGD| and |VDS| of every MOS. It ran through `make records` on commit c6a0849 with the tt, slow_cold and fast_hot models at 27, -40 and 125 degC.
 
 | Models, temperature | Largest voltage | Device |
 |---|---|---|
@@ -104,7 +104,7 @@ At fast_hot the next largest are 3.251 V from drain to source on MN2 of the gate
 
 ## Loop check against a closed-loop step
 
-`benches/loop_step.sp` puts a 1 mV step, with a 1 ns edge, in series between the gain stage's output and the mirror gate line, at the point where the loop bench injects. It was run at tt, 3.3 V and 27 degC through `benches/ngrun.py` with the corner's header, on the first gain stage (commit bb96058, input pair 10/5 um), and has not been repeated since the resize.
+`benches/loop_step.sp` (now `benches/loop_step.py`, which takes the top level from `spice/dulmera.spice`) puts a 1 mV step, with a 1 ns edge, in series between the gain stage's output and the mirror gate line, at the point where the loop bench injects. It was run at tt, 3.3 V and 27 degC through `benches/ngrun.py` with the corner's header, on the first gain stage (commit bb96058, input pair 10/5 um), and has not been repeated since the resize.
 
 | Quantity | Closed-loop step | Predicted from the loop bench |
 |---|---|---|
@@ -136,7 +136,7 @@ The bench makes vg with its own mirror-unit fixture, so vsw here differs by some
 
 ## Start-up with the gain stage's input skewed
 
-`benches/startup_skew.sp` is the start-up bench with a DC source in series with the OTA's vb input, which adds an input offset of either sign. The plan puts the offset's sigma near 0.8 mV, so 3.2 mV is 4 sigma, and 6 mV was run as well; the resized pair's offset sigma is smaller still. Each run ramps vdd in 10 us, once at slow_cold (-40 degC, 2.3 V) and once at fast_hot (125 degC, 3.6 V). These runs used the resized gain stage (commit c6a0849, through `make records`).
+`benches/startup_skew.sp` (now `benches/startup_skew.py`, which takes the start-up deck and the top level as they stand) is the start-up bench with a DC source in series with the OTA's vb input, which adds an input offset of either sign. The plan puts the offset's sigma near 0.8 mV, so 3.2 mV is 4 sigma, and 6 mV was run as well; the resized pair's offset sigma is smaller still. Each run ramps vdd in 10 us, once at slow_cold (-40 degC, 2.3 V) and once at fast_hot (125 degC, 3.6 V). These runs used the resized gain stage (commit c6a0849, through `make records`).
 
 | Added offset | slow_cold: settle, VREF | fast_hot: settle, VREF |
 |---|---|---|
@@ -146,6 +146,8 @@ The bench makes vg with its own mirror-unit fixture, so vsw here differs by some
 | +6 mV | 18.7 us, 0.4653 V | 24.9 us, 0.4634 V |
 
 The core started and regulated in every case. The kick holds until Q1 carries its share, so an offset of either sign only moves the settled VREF, which the trim takes out.
+
+These runs predate the ramp follower in the gain stage and the kick on vb (design failures, Start-up and code writes). A run of the new bench on the old circuit gave the same figures; `make records` repeats them on the current one.
 
 ## Operating points of the extracted macro
 
