@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Gain-stage loop at the trim code corners, double injection."""
+import argparse
 import pathlib
 import sys
 
@@ -91,7 +92,15 @@ def remove_data(folder, name):
         (folder / f"{name}_{side}.txt").unlink(missing_ok=True)
 
 
+def code_pairs(argv):
+    """The code pairs to run: every pair, or the mid-scale pair alone with --mid."""
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--mid", action="store_true", help="run the mid-scale codes (128, 128) alone")
+    return PAIRS[:1] if parser.parse_args(argv).mid else PAIRS
+
+
 def main():
+    pairs = code_pairs(sys.argv[1:])
     folder, header, netlist, vdd = environment()
 
     # break the top level as it stands at the gain stage's output
@@ -99,7 +108,7 @@ def main():
     window = trim_range(trim.TrimDesign.from_json(DESIGN))
 
     worst = None
-    for slope, value in PAIRS:
+    for slope, value in pairs:
         name = f"loop_{slope}_{value}"
         print(f"codes ({slope}, {value})", flush=True)
         remove_data(folder, name)

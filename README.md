@@ -38,58 +38,68 @@ Mid-scale (128) on both codes is the untrimmed design point. A higher slope code
 
 ## Results
 
-The four core blocks (ptat_core, curvature, gain_stage and startup) are drawn and extracted, and every row below is simulated with their extracted netlists in place. The ladders and the gate rail are not drawn yet and stay schematics, with the estimated route loads in the top level. Every figure is from `signoff run signoff/dulmera.toml` in `make check`, run by `.ci/run` in a clean clone of commit aae793f, simulated in ngspice; the run ended SIGNOFF PASS. The transistor figures equal those of the earlier run on commit 5153e9d, whose circuits and layouts are the same. The last column names the bench and the corner that gave the worst figure. Corners are tt (3.3 V, 27 degC), slow_cold (ss, 2.3 V, -40 degC, wcs passives) and fast_hot (ff, 3.6 V, 125 degC, bcs passives), and each short bench also runs at both supply ends and at -40 and 125 degC.
+The four core blocks (ptat_core, curvature, gain_stage and startup) are drawn and extracted, and every row below is simulated with their extracted netlists in place. The ladders and the gate rail are not drawn yet and stay schematics, with the estimated route loads in the top level. Every figure is from `signoff run signoff/dulmera.toml` in `make check`, run by `.ci/run` in a clean clone of commit RUNCOMMIT, simulated in ngspice; the run ended SIGNOFF OPEN, with every failed row on the pending list. The last column names the bench and the corner that gave the worst figure. Corners are tt (3.3 V, 27 degC), slow_cold (ss, 2.3 V, -40 degC, wcs passives) and fast_hot (ff, 3.6 V, 125 degC, bcs passives), and each short bench also runs at both supply ends and at -40 and 125 degC.
 
 signoff's own table marks these rows "on the schematic", because three of the seven cells are still schematics. The four drawn blocks in each run are the project's own extraction (see Layout below), as each run's `cells.spice` shows.
 
 | Row | Limit | Worst figure | Netlist | Where (bench, corner) |
 |---|---|---|---|---|
-| Trimmed box TC at 2.3, 3.3 and 3.6 V | at most 25 ppm/degC | 8.30, 8.38, 8.32 ppm/degC | extracted core | trim, slow_cold |
-| Trimmed VREF error at 2.3, 3.3 and 3.6 V | within 0.3% | +0.045, +0.041, +0.044% | extracted core | trim, slow_cold |
-| Trimmed VREF error, 20 mismatch samples, at 2.3, 3.3 and 3.6 V | within 0.3% | +0.069, +0.066, +0.069% | extracted core | trim, tt sample 2 |
-| Trimmed box TC, 20 mismatch samples, at 2.3, 3.3 and 3.6 V | at most 35 ppm/degC | 10.6, 10.1, 10.3 ppm/degC | extracted core | trim, tt sample 11 |
-| Untrimmed VREF and box TC, sigma of 20 samples | reported | 11.4 mV, 45.9 ppm/degC | extracted core | trim, tt |
+| Trimmed box TC at 2.3, 3.3 and 3.6 V | at most 25 ppm/degC | 8.24, 8.31, 8.26 ppm/degC | extracted core | trim, slow_cold |
+| Trimmed VREF error at 2.3, 3.3 and 3.6 V | within 0.3% | +0.046, +0.041, +0.044% | extracted core | trim, slow_cold |
+| Trimmed VREF error, 20 mismatch samples, at 2.3, 3.3 and 3.6 V | within 0.3% | +0.085, +0.080, +0.083% | extracted core | trim, tt sample 20 |
+| Trimmed box TC, 20 mismatch samples, at 2.3, 3.3 and 3.6 V | at most 35 ppm/degC | 10.8, 10.3, 10.6 ppm/degC | extracted core | trim, tt sample 4 |
+| Untrimmed VREF and box TC, sigma of 20 samples | reported | 11.0 mV, 45.7 ppm/degC | extracted core | trim, tt |
 | Supply current at 3.3 V, 27 degC | at most 10 uA | 4.99 uA | extracted core | startup, tt |
 | VREF at mid-scale codes | 0.49 to 0.51 V | 0.4999 V | extracted core | startup, tt |
-| Start-up from a 10 us ramp, within 1% | at most 100 us | 30.9 us | extracted core | startup, slow_cold at 125 degC and 3.6 V |
-| Start-up over 20 mismatch samples | at most 100 us | 25.0 us | extracted core | startup, tt sample 11 |
+| Start-up from a 10 us ramp, within 1% | at most 100 us | 74.6 us | extracted core | startup, slow_cold at 125 degC and 3.6 V |
+| Start-up over 20 mismatch samples | at most 100 us | 46.3 us | extracted core | startup, tt sample 4 |
 | PSRR at 100 Hz | at least 40 dB | 51.9 dB | extracted core | psrr, slow_cold at 125 degC and 2.3 V |
-| Phase margin of the gain-stage loop | at least 50 deg | 63.3 deg | extracted core | loop, fast_hot at -40 degC and 3.6 V |
-| Trimmed box TC at tt (stretch) | at most 12 ppm/degC | 7.61 ppm/degC | extracted core | trim, tt |
+| Phase margin of the gain-stage loop, worst of the code pairs (128, 128), (0, 0), (0, 255), (255, 0) and (255, 255) | at least 50 deg | 57.6 deg | extracted core | loop, fast_hot at -40 degC and 3.6 V, slope code 255 |
+| Trimmed box TC at tt (stretch) | at most 12 ppm/degC | 7.58 ppm/degC | extracted core | trim, tt |
 | Output noise, 0.1 to 10 Hz (stretch) | at most 15 uVrms | 50.1 uVrms (missed) | extracted core | noise, fast_hot |
-| Model against transistors, trimmed VREF over -40 to 125 degC at 2.3, 3.3 and 3.6 V | within 0.5 mV | 0.0225 mV | Verilog-A model against the extracted core | model, tt |
+| Model against transistors, trimmed VREF over -40 to 125 degC at 2.3, 3.3 and 3.6 V | within 0.5 mV | 0.0217 mV | Verilog-A model against the extracted core | model, tt |
 
 Each drawn block also has a configuration of its own, `signoff/NAME.toml`, which checks DRC in the kit's deck and LVS on that block and simulates one row with that block extracted and every other cell from its schematic. These runs were made in the same `make check`:
 
 | Block | Area | DRC | LVS | Row | Limit | Worst figure | Where |
 |---|---|---|---|---|---|---|---|
 | ptat_core | 13,732 um2 | no violation | 74 devices, 8 ports match | PSRR at 100 Hz | at least 40 dB | 51.9 dB | slow_cold at 125 degC and 2.3 V |
-| curvature | 8,077 um2 | no violation | 32 devices, 4 ports match | trimmed box TC at 3.3 V | at most 25 ppm/degC | 8.32 ppm/degC | slow_cold |
-| gain_stage | 3,497 um2 | no violation | 9 devices, 5 ports match | phase margin | at least 50 deg | 63.7 deg | fast_hot at -40 degC and 3.6 V |
-| startup | 3,584 um2 | no violation | 37 devices, 4 ports match | start-up from a 10 us ramp | at most 100 us | 31.3 us | slow_cold at 125 degC and 3.6 V |
+| curvature | 8,077 um2 | no violation | 32 devices, 4 ports match | trimmed box TC at 3.3 V | at most 25 ppm/degC | 8.26 ppm/degC | slow_cold |
+| gain_stage | 6,539 um2 | no violation | 16 devices, 5 ports match | phase margin | at least 50 deg | GAINPM deg | GAINWHERE |
+| startup | 3,584 um2 | no violation | 38 devices, 5 ports match | start-up from a 10 us ramp | at most 100 us | 74.9 us | slow_cold at 125 degC and 3.6 V |
 
-The four blocks take 28,890 um2 against the plan's 35,000 um2 for the drawn core.
+The gain stage's own row runs the loop bench at mid-scale codes, as it did before the bench took every code pair; the macro's configuration runs every pair on the same extracted gain stage. The four blocks take 31,932 um2 against the plan's 35,000 um2 for the drawn core.
 
-The project binds these rows of its own as well, on the same run of `signoff/dulmera.toml`:
+The project binds these rows of its own as well, on the same run of `signoff/dulmera.toml`. The rows on the device voltages are open, with their reasons on the pending list:
 
 | Row | Limit | Worst figure | Netlist | Where (bench, corner) |
 |---|---|---|---|---|
-| Start-up from a static supply with the core dead | at most 100 us | 78.6 us | extracted core | startup_static, slow_cold at 125 degC and 2.3 V |
-| Start-up after a 1 ms supply ramp | at most 100 us | 17.0 us | extracted core | startup_ramp, slow_cold at 125 degC |
-| Start-up kick once the core runs | at most 1 nA | 0.0016 nA | extracted core | startup_current, fast_hot at 125 degC and 3.6 V |
+| Start-up from a static supply with the core dead | at most 100 us | 54.2 us | extracted core | startup_static, slow_cold at 125 degC and 2.3 V |
+| Start-up after a 1 ms supply ramp | at most 100 us | 5.8 us | extracted core | startup_ramp, slow_cold at 125 degC |
+| VREF above its final value, start-up from a 10 us ramp | at most 10% | 0.084% | extracted core | startup, fast_hot at -40 degC and 2.3 V |
+| The same over 20 mismatch samples | at most 10% | 0.074% | extracted core | startup, tt sample 13 |
+| VREF above its final value, start-up from a static supply | at most 10% | 0.002% | extracted core | startup_static, fast_hot at 125 degC and 3.6 V |
+| VREF above its final value, start-up from a 1 ms ramp | at most 10% | 6.9% | extracted core | startup_ramp, fast_hot at 125 degC and 3.6 V |
+| Start-up kick once the core runs, at vg and vb | at most 1 nA | 0.0027 nA | extracted core | startup_current, fast_hot at 125 degC and 3.6 V |
 | Start-up cell's standing current once the core runs | at most 70 nA | 65.0 nA | extracted core | startup_current, fast_hot at -40 degC and 3.6 V |
-| PSRR at 100 Hz at the code pairs (0, 255) and (255, 0) | at least 40 dB | 50.6 dB | extracted core | psrr_codes, slow_cold at 125 degC and 2.3 V |
+| PSRR at 100 Hz at the code pairs (0, 255) and (255, 0), code pins at 1 fed from the rippled supply | at least 40 dB | 50.6 dB | extracted core | psrr_codes, slow_cold at 125 degC and 2.3 V |
 | Gain stage's share of the output noise power | at most 50% | 45.0% | extracted core | noise, fast_hot |
+| Settling after a code write, to one value step | at most 100 us | 24.6 us | extracted core | code_write, fast_hot and slow_cold at -40 degC and 2.3 V |
+| Every code latch in its written state | 1 | 1 | extracted core | code_write, every corner |
+| Gate to source or drain of any MOS at 3.6 V, both ramps, static start, codes all 0 and all 1 | at most 3.3 V | 5.13 V (open) | extracted core | device_stress, tt, static start |
+| The same over three mismatch samples | at most 3.3 V | 5.15 V (open) | extracted core | device_stress, tt sample 2 |
+| Any two MOS terminals, same runs | at most 5.3 V | 5.42 V (open) | extracted core | device_stress, tt, static start |
+| npn13G2 collector to emitter with the base driven, same runs | at most 1.4 V | 3.52 V (open) | extracted core | device_stress, fast_hot, static start |
+| npn13G2 collector to base, same runs | at most 3.8 V | 3.53 V | extracted core | device_stress, fast_hot, static start |
 | LU.b, worst distance from N+ outside a well to a substrate tie | at most 20 um | 17.65 um (ptat_core) | drawn GDS | `layout/own_rules.py` |
 | Wide-metal spacing, M1.e, M2.e (closest space beside a wide line) | at least 0.22, 0.24 um | 0.25, 0.30 um (ptat_core) | drawn GDS | `layout/own_rules.py` |
-
 ![VREF against temperature at tt, trimmed at each supply and at mid-scale codes](doc/vref_temperature.png)
 
-The trimmed figures come from the production procedure run on four simulated readings at the corner's supply, with the one design file that a tester uses. The model row compares the compiled Verilog-A model, fitted at each corner from that corner's block runs, with the transistors at the codes that the procedure gave them (0.0163 mV at slow_cold, 0.0222 mV at fast_hot). `signoff/pending` lists every open item with its reason.
+The trimmed figures come from the production procedure run on four simulated readings at the corner's supply, with the one design file that a tester uses. The model row compares the compiled Verilog-A model, fitted at each corner from that corner's block runs, with the transistors at the codes that the procedure gave them (0.0162 mV at slow_cold, 0.0205 mV at fast_hot). `signoff/pending` lists every open item with its reason.
 
 ### Start-up current
 
-The start-up circuit pulls the mirror gate line down until a one-unit copy of Q1 carries more than a reference share of the branch current, which happens when Q1 carries about 10% of its branch current. Once the core runs, the kick carries under 2 pA. The sense branch and the always-on leaker keep drawing current through the saturated copy of Q1: 29 to 65 nA over the corners, both temperature ends and both supply ends, most at -40 degC and 3.6 V. That current is the kick's release threshold by construction, so it can only be lowered by releasing the kick earlier, which would cost start-up margin against the gain stage's offset.
+The start-up circuit pulls the mirror gate line and vb down until a one-unit copy of Q1 carries more than a reference share of the branch current, which happens when Q1 carries about 10% of its branch current. Once the core runs, the kick carries under 3 pA at vg and vb together. The sense branch and the always-on leaker keep drawing current through the saturated copy of Q1: 29 to 65 nA over the corners, both temperature ends and both supply ends, most at -40 degC and 3.6 V. That current is the kick's release threshold by construction, so it can only be lowered by releasing the kick earlier, which would cost start-up margin against the gain stage's offset.
 
 ### Noise
 
@@ -105,14 +115,14 @@ The four core blocks are drawn in Magic, one Tcl script each in `layout/`, with 
 |---|---|
 | ptat_core | Q1's two units at the centre of a 6 x 3 common-centroid array with Q2's 16 around them, inside a ring of 22 dummy units on vss. R2A and R2B interleaved unit by unit with R1's fixed part in one row of equal 0.5 um units, dummies at both ends. The seven mirror units in one common-centroid row with a dummy at each end, their 389 um degeneration resistors drawn as four 97.25 um units each and spread over one interleaved row with end dummies |
 | curvature | Q3's two units side by side in the middle of a 4 x 3 array of npn cells whose other ten are dummies; R3A and R3B interleaved unit by unit in one row with end dummies |
-| gain_stage | M1 and M2 in halves, A B B A in one n-well tied to the tail; M3 and M4 likewise; Cc one 36.5 um cap_cmim over the tail source resistor and the small devices |
-| startup | nothing matched; the 32 leakers folded into one column, every other one mirrored so each link is a short jog |
+| gain_stage | M1 and M2 in halves, A B B A in one n-well tied to the tail; M3 and M4 likewise; Cc one 36.5 um cap_cmim over the tail source resistor and the small devices; the ramp follower in a column of its own on the right, its capacitor CN over its devices |
+| startup | nothing matched; the 32 leakers folded into one column, every other one mirrored so each link is a short jog; the kick devices MK and MK2 stacked below them, beside QS |
 
 Every drawn block signs off on the project's own extraction, `build/extracted/NAME.own.spice`, which `make extracted` writes: the netlist that `signoff extract` gives (capacitance only) with `selft=0` added to every npn13G2, because the kit's self-heating network stalls ngspice at -40 degC, and with the dummies whose terminals all share one net dropped, which carry no current and no charge but stopped the operating points from converging. `layout/own_extraction.py` does both, and a unit test checks every npn13G2 line of each built extraction.
 
 `layout/own_rules.py` (run with `$PYTHON_EXE`, which has the klayout module) measures two of the kit's rules on each GDS and prints the worst figure of each: LU.b, the farthest distance from any part of an N+ area outside a well to a substrate tie, and the wide-metal spacing rules M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR. It fails on a violation, a missing file or layer, or a shape it cannot read. Its tests build small layouts from the coordinate files in `tests/cases/own_rules/`.
 
-A planted layout fault, `tests/faults/q3_dummy_wired.patch`, wires the right-hand dummy of curvature's middle row as a third Q3 unit, and LVS in `signoff/curvature.toml` catches it. The planted circuit fault, `tests/faults/miller_cap_small.patch`, draws and netlists Cc 20 um square instead of 36.5 um, so LVS still matches, and `phase_margin` in `signoff/dulmera.toml` catches it at 29.5 deg. The second circuit fault, `tests/faults/slope_bits_swapped.patch`, connects slope6 and slope7 to the slope ladder in the wrong order at the top level. Every cell is right on its own, so the ladder runs that feed the model see the right order while the macro's transistors do not, and `model_agreement` catches it at 28.6 to 29.7 mV at the three corners, where the fit of the model also fails to describe the transistors.
+A planted layout fault, `tests/faults/q3_dummy_wired.patch`, wires the right-hand dummy of curvature's middle row as a third Q3 unit, and LVS in `signoff/curvature.toml` catches it. The planted circuit fault, `tests/faults/miller_cap_small.patch`, draws and netlists Cc 20 um square instead of 36.5 um, so LVS still matches, and `phase_margin` in `signoff/dulmera.toml` catches it at 20.7 deg (slope code 255, fast_hot, -40 degC, 3.6 V). The second circuit fault, `tests/faults/slope_bits_swapped.patch`, connects slope6 and slope7 to the slope ladder in the wrong order at the top level. Every cell is right on its own, so the ladder runs that feed the model see the right order while the macro's transistors do not, and `model_agreement` catches it at 28.5 to 29.6 mV at the three corners, where the fit of the model also fails to describe the transistors.
 
 ## Using it
 

@@ -42,6 +42,8 @@ The loop through branch B (vb, the larger resistance) is negative, and the gain 
 
 A higher slope code gives a larger R1 and a lower PTAT share, and a higher value code gives a larger R4 and a higher VREF. Mid-scale (128) on both codes is the untrimmed design point. Each code pin enters through an NMOS pass device gated by vsw, which keeps the pin's full supply off the half-latch behind it. Drive every code pin to vss or vdd, because the input stage has no defined level of its own. Dulmera stores no code, so the SoC must hold both codes on the pins from fuses or registers whenever the macro is powered.
 
+Present the trimmed codes as the supply rises, as a register or fuse bank on the same supply does. Until they arrive, VREF sits at the value of whatever code the pins carry, and with every pin at 0 that is well above the trimmed value when hot (9.6% at fast_hot and 125 degC). A code can also be written to a running macro: VREF then settles within one value step (0.08%) in under 25 us, and a write that flips all sixteen bits at once moves VREF by up to 61 mV for a few microseconds before it settles, because R4 steps at once while the PTAT current follows through the loop. Row `write_settle` binds the settling and row `code_latches` checks that every latch takes its new state.
+
 Dulmera has no logic. The codes are static pins into transistor input stages, so there is no RTL, no OpenROAD flow and no logic fault to test.
 
 ## Operating conditions and absolute limits
@@ -49,12 +51,16 @@ Dulmera has no logic. The codes are static pins into transistor input stages, so
 | Quantity | Operating range | Absolute limit |
 |---|---|---|
 | Supply, vdd to vss | 2.3 to 3.6 V | 3.6 V |
-| Voltage between any two terminals of any device inside the macro | | 3.3 V |
+| Gate to source or drain of any MOS device inside the macro | | 3.3 V (kit rating) |
+| Drain to source, or any junction, of any MOS device | | 5.3 V (kit rating) |
+| npn13G2 collector to emitter with the base driven, collector to base | | 1.4 V, 3.8 V (kit ratings) |
 | Temperature | -40 to 125 degC | |
-| Code pins | vss or vdd, static | |
+| Code pins | vss or vdd, static, set as the supply rises | |
 | Load on vref | MOS gates, at most 10 pF, under 100 pA DC | |
 
-The 3.3 V device limit holds at a 3.6 V supply because the switch gates and code input stages run from vsw and diodes take their share of the supply in the start-up cell. The evidence is a stress run made with `make records` on commit c6a0849 with the schematic netlists (Recorded runs, Device voltages at 3.6 V on the final sizes). It solved the operating point of the whole macro at 3.6 V with every code bit at 0 and then at 1, with the tt, slow_cold and fast_hot models at 27, -40 and 125 degC, and took the largest |VGS|, |VGD| and |VDS| of every MOS device. The largest was 3.276 V, the VGS of the first leaker device in the start-up cell with the fast_hot models at 125 degC, so the margin is 24 mV. The same run gave 3.055 V at tt and 2.986 V at slow_cold. The run covers operating points only. Before the core starts, vsw follows vdd, so at 3.6 V the code input latches carry the full supply until the core has started (about 30 us), and that case has no fix yet (Design review, row R6).
+The ratings are those of the SG13G2 Process Specification (Rev. 1.2, sections 2.4, 2.5 and 3.1). The switch gates and the code input stages run from vsw, 0.37 to 0.73 V below vdd, and diodes take their share of the supply in the start-up cell, so in normal operation every gate stays within 3.3 V of its source and drain up to a 3.6 V supply. The device-stress bench shows this on the extracted core blocks at 3.6 V for every operating point with all code bits at 0 or at 1 and for start-ups from a 10 us and a 1 ms supply ramp: the largest gate voltage is 3.276 V (the first leaker of the start-up cell, fast_hot), 24 mV under the rating.
+
+A start-up from a dead core with the supply already at 3.6 V exceeds the ratings for a few microseconds. The dead state itself puts the full supply from gate to drain on every mirror device until the kick pulls vg down, the node between the start-up's MS1 and MSD swings below ground as vg is released (up to 5.13 V from gate to source on MSD at tt, within 0.2 us), and the sense transistor QS sees up to 3.52 V from collector to emitter as its base starts to conduct. The row that binds these figures is open on the pending list, and the recorded runs give the figures of every corner. The static start stands for a core that is found dead with the supply already up, for example after a disturbance that stops the core without taking vdd down. Each such start above a 3.3 V supply stresses these devices beyond the kit's ratings for that time.
 
 ## Output
 
@@ -236,5 +242,7 @@ These items are open on the pending list of the sign-off:
 |---|---|
 | Output noise stretch row (`noise_stretch`) | the 15 uVrms stretch row is missed. About 9,300 um2 more gate area in the mirrors and the gain stage would reach it, which takes the drawn core past its 35,000 um2 budget (Recorded runs, Noise priced in area) |
 | False DC operating points (`dc_false_state`) | a DC bench can stop on a false operating point that its check of a live core accepts, so a DC figure could come from a state that the circuit does not hold. With the slow_cold models at 27 degC and 2.3 V and codes (160, 128), such a point gave 0.4777 V where a transient settles at 0.4894 V (Design review, row D1). No check yet proves that every DC point is the state that a transient reaches. The start-up transients are not affected |
+| Device voltages in a static start (`device_vmax`, `device_vmax_mismatch`, `device_vterminal`) | at 3.6 V a start from a dead core puts more than 3.3 V from gate to drain or source on the mirrors and on the start-up's MSD and MS1 (see the absolute limits above) |
+| npn13G2 collector-emitter voltage (`hbt_vce`) | QS, whose collector is the start-up's sense node, sees up to 3.52 V from collector to emitter as the core wakes from a static start, over the 1.4 V of BVCEO |
 
-Some conditions were not simulated at all. VREF's settling after a code change on a running macro has no bench, because the start-up benches apply the codes at the end of the supply ramp. The device voltages at 3.6 V were checked at operating points only, on the schematic netlists, and the start-up transient at 3.6 V is the open case described under the absolute limits. The model is compared with the transistors at the trimmed codes of the three corners, without mismatch, and the code map and trim yield in the recorded runs are drawn through its fit at tt.
+Some conditions were not simulated at all. The model is compared with the transistors at the trimmed codes of the three corners, without mismatch, and the code map and trim yield in the recorded runs are drawn through its fit at tt. The gate rail, the ladders and the top level are not drawn, so their devices and routes are simulated from schematics with estimated loads, also in the device-stress and code-write benches.

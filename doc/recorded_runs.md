@@ -225,3 +225,26 @@ The trim yield was drawn over 2,000 model dies (seed 1) with the spread that the
 The trimmed dies' VREF error at 27 degC lay between −0.054% and +0.079%, and their box TC had a median of 7.76, a 99th percentile of 8.85 and a worst case of 9.83 ppm/degC. This is the model at tt alone, with only the IS ratio varying; the corners' own trimmed figures are the rows of the sign-off.
 
 Two development runs of the records failed before the version above (uncommitted versions of `benches/model_records.py`, on the tt card of the working tree). The first check of the least box TC put the procedure's pick twice in one deck, and ngspice refused the duplicate instance. The first spread calibration drew the dies with an offset of delta VBE, which found no solution: an offset of 3 mV sigma gave 10.8 mV of VREF sigma but only 2.3 ppm/degC of TC sigma, because a constant offset adds a current that is nearly flat in temperature. The spread now scales delta VBE, as the kit's IS mismatch does.
+
+## Device voltages over the start-up
+
+`benches/device_stress.py` runs the whole macro at 3.6 V, with the four core blocks extracted, through the 10 us ramp, the 1 ms ramp and the static start of the start-up benches and the operating points with every code bit at 0 and at 1. It takes the largest voltage between every pair of terminals of every MOS and npn13G2 at every time point. The kit rates 3.3 V from gate to source or drain on the thick-oxide devices, 5.3 V of drain-source breakdown, BVCEO 1.4 V and BVCBO 3.8 V (SG13G2 Process Specification, Rev. 1.2, sections 2.4, 2.5 and 3.1). Extracted MOS devices carry Magic's names: in the start-up cell x2 is MSD, x8 is the first leaker ML0 and x22 a leaker further down, and in ptat_core x20 is a mirror unit.
+
+The figures went through three attempts, each run with `signoff sim` at tt, slow_cold and fast_hot on the working tree of the commit named:
+
+| Attempt | Circuit | Gate to source or drain, tt / slow_cold / fast_hot | QS collector-emitter | Result |
+|---|---|---|---|---|
+| 1 | the 44 hv NMOS of the ladders and code inputs lengthened to 0.6 um, on commit a4706c8 | 5.59 / 5.31 / 3.60 V, all in the static start | 3.32 / 3.13 / 3.51 V | operating points within 3.28 V |
+| 2 | the first ramp follower (an NMOS mirror from nc feeding vg) and the vb kick, on the same commit | 5.10 V at tt in the static start, and 3.32 V at every operating point on the follower's NMOS | 3.34 V at tt | the follower's NMOS was over its rating at rest, so the follower was redrawn |
+| 3 | a clamp of two diode-connected NMOS devices on the sense node s | not run | not run | the kick was too weak: the static start took 100 us at fast_hot, 125 degC, 2.3 V, so the clamp was not kept |
+
+The committed circuit (the diode-pair follower of the design failures, commit cd8d3d3, `make check` in a clean clone) gives:
+
+| Corner | Operating points and both ramps, gate to source or drain | Static start, gate to source or drain | Any two MOS terminals | QS, VCE with the base driven | QS, VCB |
+|---|---|---|---|---|---|
+| tt | 3.055 V (x8, VDG) | 5.127 V (x2, VGS, at 0.11 us) | 5.419 V (x2, VSB) | 3.340 V | 3.336 V |
+| slow_cold | 2.905 V (x8) | 4.885 V (x2, at 0.10 us) | 5.387 V (x2) | 3.135 V | 3.127 V |
+| fast_hot | 3.276 V (x8) | 3.600 V (x20, VGS, at 0 us) | 4.414 V (x22, VSB, 10 us ramp) | 3.519 V | 3.529 V |
+| tt, 3 mismatch samples | | up to 5.154 V (x2) | | | |
+
+Every operating point and both ramps stay within the 3.3 V gate rating, with 24 mV to spare at fast_hot, where vsw is 3.228 V. The static start does not, for two reasons that no attempt removed. Its dead state itself puts vdd from gate to drain on every mirror device (vg at vdd, the drains at 0 V) until the kick has pulled vg down. And as vg is released, the node sr between MS1 and MSD, which nothing holds while the core is dead, follows MS1's gate below ground, down to about -1.8 V at tt. QS's collector is the sense node s, which the leakers pull toward vdd while the core is dead, so QS sees up to 3.5 V from collector to emitter as its base starts to conduct. BVCEO is an open-base figure, and QS's base sits on va, but the bench holds every driven base to BVCEO. VCB stays under BVCBO at every corner.
