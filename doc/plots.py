@@ -172,7 +172,7 @@ def model_agreement():
 
 def startup():
     fig, axes = figure("Start-up from a 10 us supply ramp", "time (us)", "VREF (V)")
-    for run, label in (("tt", "tt, 3.3 V, 27 degC"), ("fast_hot_temp_125.0_vdd_3.6", "fast_hot, 3.6 V, 125 degC")):
+    for run, label in (("tt", "tt, 3.3 V, 27 degC"), ("fast_hot_temp_125_vdd_3.6", "fast_hot, 3.6 V, 125 degC")):
         time, vref = read(run_folder("startup", run) / "startup.txt", "v(vref)")
         axes.plot(time * 1e6, vref, label=label)
     save(fig, axes, "startup.png")

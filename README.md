@@ -38,7 +38,7 @@ Mid-scale (128) on both codes is the untrimmed design point. A higher slope code
 
 ## Results
 
-The four core blocks (ptat_core, curvature, gain_stage and startup) are drawn and extracted, and every row below is simulated with their extracted netlists in place. The ladders and the gate rail are not drawn yet and stay schematics, with the estimated route loads in the top level. Every figure is from `signoff run signoff/dulmera.toml` in `make check`, run by `.ci/run` in a clean clone of commit RUNCOMMIT, simulated in ngspice; the run ended SIGNOFF OPEN, with every failed row on the pending list. The last column names the bench and the corner that gave the worst figure. Corners are tt (3.3 V, 27 degC), slow_cold (ss, 2.3 V, -40 degC, wcs passives) and fast_hot (ff, 3.6 V, 125 degC, bcs passives), and each short bench also runs at both supply ends and at -40 and 125 degC.
+The four core blocks (ptat_core, curvature, gain_stage and startup) are drawn and extracted, and every row below is simulated with their extracted netlists in place. The ladders and the gate rail are not drawn yet and stay schematics, with the estimated route loads in the top level. Every figure is from `signoff run signoff/dulmera.toml` in `make check`, run by `.ci/run` in a clean clone of commit 13ef27c, simulated in ngspice; the run ended SIGNOFF OPEN, with every failed row on the pending list. The last column names the bench and the corner that gave the worst figure. Corners are tt (3.3 V, 27 degC), slow_cold (ss, 2.3 V, -40 degC, wcs passives) and fast_hot (ff, 3.6 V, 125 degC, bcs passives), and each short bench also runs at both supply ends and at -40 and 125 degC.
 
 signoff's own table marks these rows "on the schematic", because three of the seven cells are still schematics. The four drawn blocks in each run are the project's own extraction (see Layout below), as each run's `cells.spice` shows.
 
@@ -65,7 +65,7 @@ Each drawn block also has a configuration of its own, `signoff/NAME.toml`, which
 |---|---|---|---|---|---|---|---|
 | ptat_core | 13,732 um2 | no violation | 74 devices, 8 ports match | PSRR at 100 Hz | at least 40 dB | 51.9 dB | slow_cold at 125 degC and 2.3 V |
 | curvature | 8,077 um2 | no violation | 32 devices, 4 ports match | trimmed box TC at 3.3 V | at most 25 ppm/degC | 8.26 ppm/degC | slow_cold |
-| gain_stage | 6,539 um2 | no violation | 16 devices, 5 ports match | phase margin | at least 50 deg | GAINPM deg | GAINWHERE |
+| gain_stage | 6,539 um2 | no violation | 16 devices, 5 ports match | phase margin | at least 50 deg | 61.4 deg | fast_hot at -40 degC and 3.6 V, mid-scale codes |
 | startup | 3,584 um2 | no violation | 38 devices, 5 ports match | start-up from a 10 us ramp | at most 100 us | 74.9 us | slow_cold at 125 degC and 3.6 V |
 
 The gain stage's own row runs the loop bench at mid-scale codes, as it did before the bench took every code pair; the macro's configuration runs every pair on the same extracted gain stage. The four blocks take 31,932 um2 against the plan's 35,000 um2 for the drawn core.
@@ -131,7 +131,7 @@ Two commands cover a fresh machine:
     make          # install the Python packages, netlist every cell, draw and extract the core blocks, run every bench at tt
     make check    # what CI runs: the five sign-off configurations, the project's own layout rules, then the unit tests
 
-`make check` takes about 15 minutes on 8 cores: 7 for the rows of `signoff/dulmera.toml`, 1.5 for its two planted faults (the loop bench again, and the model bench at three corners), 1 to 2 for each block's configuration, and half a minute each for the layouts, their extraction and the design file. Other targets:
+`make check` takes about 26 minutes on 8 cores (the clean-clone `.ci/run` of commit 13ef27c, with its installs): 12.5 for the rows of `signoff/dulmera.toml`, 10.5 for its two planted faults (the loop bench at every code pair again, and the model bench at three corners), under a minute for each block's configuration, and half a minute each for the layouts, their extraction and the design file.
 
 | Target | What it does |
 |---|---|

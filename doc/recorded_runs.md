@@ -238,13 +238,13 @@ The figures went through three attempts, each run with `signoff sim` at tt, slow
 | 2 | the first ramp follower (an NMOS mirror from nc feeding vg) and the vb kick, on the same commit | 5.10 V at tt in the static start, and 3.32 V at every operating point on the follower's NMOS | 3.34 V at tt | the follower's NMOS was over its rating at rest, so the follower was redrawn |
 | 3 | a clamp of two diode-connected NMOS devices on the sense node s | not run | not run | the kick was too weak: the static start took 100 us at fast_hot, 125 degC, 2.3 V, so the clamp was not kept |
 
-The committed circuit (the diode-pair follower of the design failures, commit cd8d3d3, `make check` in a clean clone) gives:
+The committed circuit (the diode-pair follower of the design failures) gives, in `make check` run by `.ci/run` in a clean clone of commit 13ef27c:
 
 | Corner | Operating points and both ramps, gate to source or drain | Static start, gate to source or drain | Any two MOS terminals | QS, VCE with the base driven | QS, VCB |
 |---|---|---|---|---|---|
 | tt | 3.055 V (x8, VDG) | 5.127 V (x2, VGS, at 0.11 us) | 5.419 V (x2, VSB) | 3.340 V | 3.336 V |
 | slow_cold | 2.905 V (x8) | 4.885 V (x2, at 0.10 us) | 5.387 V (x2) | 3.135 V | 3.127 V |
 | fast_hot | 3.276 V (x8) | 3.600 V (x20, VGS, at 0 us) | 4.414 V (x22, VSB, 10 us ramp) | 3.519 V | 3.529 V |
-| tt, 3 mismatch samples | | up to 5.154 V (x2) | | | |
+| tt, 3 mismatch samples | | up to 5.154 V (x2) | up to 5.448 V (x2) | up to 3.343 V | up to 3.338 V |
 
 Every operating point and both ramps stay within the 3.3 V gate rating, with 24 mV to spare at fast_hot, where vsw is 3.228 V. The static start does not, for two reasons that no attempt removed. Its dead state itself puts vdd from gate to drain on every mirror device (vg at vdd, the drains at 0 V) until the kick has pulled vg down. And as vg is released, the node sr between MS1 and MSD, which nothing holds while the core is dead, follows MS1's gate below ground, down to about -1.8 V at tt. QS's collector is the sense node s, which the leakers pull toward vdd while the core is dead, so QS sees up to 3.5 V from collector to emitter as its base starts to conduct. BVCEO is an open-base figure, and QS's base sits on va, but the bench holds every driven base to BVCEO. VCB stays under BVCBO at every corner.
