@@ -116,7 +116,7 @@ After a 10 us supply ramp to 3.6 V at fast_hot and 125 degC, VREF rose to 0.945 
 
 The 5 to 15% seen after a 1 ms ramp was not the loop. The bench held every code pin at 0 until the ramp had ended, so VREF sat at its value for codes (0, 0), 9.6% high at fast_hot and 125 degC, and the write of both MSBs at the end of the ramp added a glitch to 0.569 V.
 
-The gain stage now has a supply-ramp follower. CN, a cap_cmim equal to Cc, sits between two diodes, MP1 from vdd and MC1 to vss, so while vdd rises both carry about Cc times dVdd/dt. MC2 mirrors that current out of x and MP2 mirrors it into vg, so x stays still and vg follows vdd. MC3, a quarter-size copy of M3, bleeds nc, and MP3, a weak copy of the mirror units, holds pd at vdd, so slow ramps and supply ripple leave the follower off and it turns off within a few us once vdd is still. A first version fed vg through an NMOS mirror from nc, and its drain sat at vdd, 3.3 V from its gate. Its cascode and the pd node, which then had no DC path but leakage, made the operating points of the extracted macro fail at slope code 255 until a settling transient seeded them, so one run of the loop bench took up to 16 minutes. The diode pair and MP3 removed both, and the longest loop run is now under 4 minutes. With the follower alone the start took up to 105 us at slow_cold and 125 degC, because x then starts the ramp near 0.1 V and the OTA, whose tail follows the starved core, charged Cc with about 20 nA. MK2 in the start-up cell, sized like MK, now pulls vb down while the kick holds, so the OTA steers its whole tail into x. The start-up benches now hold the code at its value as the supply rises, and the code-write bench covers a code written to a running macro.
+The gain stage now has a supply-ramp follower. CN, a cap_cmim equal to Cc, sits between two diodes, MP1 from vdd and MC1 to vss, so while vdd rises both carry about Cc times dVdd/dt. MC2 mirrors that current out of x and MP2 mirrors it into vg, so x stays still and vg follows vdd. MC3, a quarter-size copy of M3, bleeds nc, and MP3, a weak copy of the mirror units, holds pd at vdd, so slow ramps and supply ripple leave the follower off and it turns off within a few us once vdd is still. A first version fed vg through an NMOS mirror from nc, and its drain sat at vdd, 3.3 V from its gate. Its cascode and the pd node, which then had no DC path but leakage, made the operating points of the extracted macro fail at slope code 255 until a settling transient seeded them, so one run of the loop bench took up to 16 minutes (`signoff run` on the uncommitted tree of that version, fast_hot at 125 degC and 2.3 V). The diode pair and MP3 removed both, and the longest loop run in the clean-clone `make check` of commit 3e3e92a took 4 minutes (fast_hot at 125 degC and 3.6 V). With the follower alone the start took up to 105 us at slow_cold and 125 degC, because x then starts the ramp near 0.1 V and the OTA, whose tail follows the starved core, charged Cc with about 20 nA. MK2 in the start-up cell, sized like MK, now pulls vb down while the kick holds, so the OTA steers its whole tail into x. The start-up benches now hold the code at its value as the supply rises, and the code-write bench covers a code written to a running macro.
 
 These variants were tried on the extracted core with a development harness that is not committed:
 

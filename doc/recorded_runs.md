@@ -180,6 +180,8 @@ The other wide-metal rules found no wide line, or no space under ten times their
 
 ## Model fit at the three corners
 
+This is a historical record of commit aae793f, made before the ladder switches were lengthened and the ramp follower was added; the current model figures are the `model_agreement` row of the README's run.
+
 The model bench of `make check` in a clean clone of commit aae793f fitted the Verilog-A model at each corner and compared it with the extracted core at the codes that the procedure gave the transistors. The fit's own quality figures are the largest residuals over the three fit code pairs (slope 64, 128 and 192 at value 128, 26 temperatures each), and the fitted ladder forms against every code of the ladder tables at 27 and 125 degC.
 
 | | tt | slow_cold | fast_hot |
@@ -200,6 +202,8 @@ The model bench of `make check` in a clean clone of commit aae793f fitted the Ve
 The fitted NF and TNF lie near the kit's 1.018 and 1.5e-4 /K. They differ from it because the fit shares delta VBE with the offset and the leakage, and weights VREF three times as much as the node voltages. The planted fault `slope_bits_swapped` (slope6 and slope7 swapped at the top level) gave 28.9, 29.7 and 28.6 mV at tt, slow_cold and fast_hot in the same run. Under it the fit no longer describes the transistors: NF came out near 0.05.
 
 ## Code map and trim yield through the model
+
+This is a historical record of commit aae793f, made before the ladder switches were lengthened and the ramp follower was added; the current model figures are the `model_agreement` row of the README's run.
 
 `make model-records` ran in the same clean clone of commit aae793f after its `make check`. It fitted the model at tt again (the same card, `error_mv` 0.0225 mV) and simulated the compiled model in ngspice, 4,096 instances a deck.
 
