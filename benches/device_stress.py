@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import ngrun  # noqa: E402
 from dulmera import measure  # noqa: E402
-from post import SLOW_STOP, TRAN_STOP, check_alive  # noqa: E402
+from post import SLOW_STOP, TRAN_STOP, check_alive, check_complete  # noqa: E402
 from trim import BenchError, environment, fixture  # noqa: E402
 
 # every run at the top of the supply range, whatever the corner's supply
@@ -302,8 +302,12 @@ def read_transient(folder, name, stop):
     except measure.MeasureError as error:
         raise ngrun.RunError(str(error)) from None
     time = data.get("time")
-    if time is None or time[-1] < stop * 0.999:
-        raise ngrun.RunError(f"{name} stopped early")
+    if time is None:
+        raise ngrun.RunError(f"{name}: no time vector")
+    try:
+        check_complete(time, stop)
+    except measure.MeasureError as error:
+        raise ngrun.RunError(f"{name}: {error}") from None
     missing = [node for node in ALIVE_NODES if f"v({node})" not in data]
     if missing:
         raise ngrun.RunError(f"{name}: no vector of " + ", ".join(missing))

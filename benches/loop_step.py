@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import ngrun  # noqa: E402
 from dulmera import measure, top_level  # noqa: E402
-from post import check_alive, printed_alive  # noqa: E402
+from post import check_alive, check_complete, printed_alive  # noqa: E402
 from trim import BenchError, MID, environment, fixture  # noqa: E402
 
 CELL = "dulmera_loop"
@@ -63,8 +63,7 @@ def main():
 
     data = measure.read_wrdata(folder / "step.txt")
     time, output = data["time"], data["v(vgs)"]
-    if time[-1] < STOP * 0.999:
-        raise measure.MeasureError(f"transient stopped early at {time[-1] * 1e6:.2f} us")
+    check_complete(time, STOP)
     check_alive(data["v(vref)"][-1], data["vr1f"][-1], "end of the step run")
 
     # change of the gain stage output, normalised to a rising edge
