@@ -242,7 +242,7 @@ The figures went through three attempts, each run with `signoff sim` at tt, slow
 | 2 | the first ramp follower (an NMOS mirror from nc feeding vg) and the vb kick, on the same commit | 5.10 V at tt in the static start, and 3.32 V at every operating point on the follower's NMOS | 3.34 V at tt | the follower's NMOS was over its rating at rest, so the follower was redrawn |
 | 3 | a clamp of two diode-connected NMOS devices on the sense node s | not run | not run | the kick was too weak: the static start took 100 us at fast_hot, 125 degC, 2.3 V, so the clamp was not kept |
 
-The committed circuit (the diode-pair follower of the design failures) gives, in `make check` run by `.ci/run` in a clean clone of commit 13ef27c:
+The committed circuit (the diode-pair follower of the design failures) gives, in `make check` run by `.ci/run` in a clean clone of commit 467d871:
 
 | Corner | Operating points and both ramps, gate to source or drain | Static start, gate to source or drain | Any two MOS terminals | QS, VCE with the base driven | QS, VCB |
 |---|---|---|---|---|---|
