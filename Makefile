@@ -96,7 +96,7 @@ benches: python netlists extracted model
 # production trim design file from the tt schematic, and its committed copy on request
 DESIGN := dulmera/design.json
 DESIGN_BUILT := build/design/design.json
-DESIGN_INPUTS := benches/design.py benches/trim.py benches/ngrun.py benches/post.py benches/ladders.cir \
+DESIGN_INPUTS := benches/design.py benches/trim.py benches/ngrun.py benches/settle.py benches/post.py benches/ladders.cir \
   spice/dulmera.spice dulmera/trim.py dulmera/measure.py $(CONFIG) $(NETLISTS)
 
 .PHONY: design design-update

@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from dulmera import measure  # noqa: E402
 from dulmera.trim import TEMPS_C, TrimDesign, TrimError, split  # noqa: E402
 
+import settle  # noqa: E402
 import trim as bench  # noqa: E402
 
 CONFIG = ROOT / "signoff" / "dulmera.toml"
@@ -149,6 +150,20 @@ def sweeps_at_tt(folder, header, cells):
     return temps, vrefs
 
 
+def check_sweeps(folder, header, cells, temps, vrefs):
+    """Hold each sweep's 27 degC point and both ends to settling transients, and stop at any that fails."""
+    checks = settle.Checks(folder, header, cells)
+    failed = []
+    for pair in SWEPT:
+        for temp in bench.CHECK_TEMPS:
+            label = bench.point_label(temp, VDD, pair)
+            if not checks.point(label, bench.fixture(VDD, *pair), bench.vref_at(temps, vrefs[pair], temp), temp):
+                failed.append(label)
+    checks.summary()
+    if failed:
+        raise bench.BenchError("operating points that do not hold in a settling transient: " + "; ".join(failed))
+
+
 def tag_of(pair):
     return f"s{pair[0]}v{pair[1]}"
 
@@ -230,8 +245,11 @@ def main():
     r1_ohm = slope_ohm + fixed_r1_ohm(folder, header, cells)
     r4_ohm = value_ohm
 
-    # sweep the code pairs and split VREF at the tester pairs into p and c
+    # sweep the code pairs and check their points against settling transients
     temps, vrefs = sweeps_at_tt(folder, header, cells)
+    check_sweeps(folder, header, cells, temps, vrefs)
+
+    # split VREF at the tester pairs into p and c
     tables = TrimDesign(r1_ohm=r1_ohm, r4_ohm=r4_ohm)
     p, c = split(tables, bench.PAIR_A, vrefs[bench.PAIR_A], bench.PAIR_B, vrefs[bench.PAIR_B])
     for slope, value in (bench.PAIR_A, bench.PAIR_B):

@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import ngrun  # noqa: E402
+import settle  # noqa: E402
 from dulmera import measure  # noqa: E402
 from post import SLOW_STOP, TRAN_STOP, check_alive, check_complete  # noqa: E402
 from trim import BenchError, environment, fixture  # noqa: E402
@@ -377,6 +378,9 @@ def main():
         print(f"{name}: {len(time)} points, alive at {time[-1] * 1e6:.1f} us, "
               f"{clock.monotonic() - started:.0f} s", flush=True)
         results.append((name, time, vectors))
+
+    checks = settle.Checks(folder, header, netlist)
+    labels = []
     for name, code in CODES:
         started = clock.monotonic()
         body, vectors = run_codes(folder, header, netlist, name, code, nodes)
@@ -385,6 +389,11 @@ def main():
         print(f"{name}: operating point, VREF {vectors['v(vref)'][0]:.4f} V, "
               f"{clock.monotonic() - started:.0f} s", flush=True)
         results.append((name, None, vectors))
+
+        # check the code state against a settling transient
+        label = f"codes ({code}, {code}) at {VDD:g} V"
+        checks.point(label, body, float(vectors["v(vref)"][0]))
+        labels.append(label)
 
     # take the worst of every device over every run
     terminal, gate, channel, vce, vce_driven, vcb = [], [], [], [], [], []
@@ -406,27 +415,28 @@ def main():
 
     # The kit rates the gate oxide from gate to source and drain, so vmax_v is that figure;
     # junction pairs (a pin at vdd against a grounded bulk) are held to the 5.3 V breakdown.
-    print(f"vmax_v = {abs(channel[0].volts):.4f}")
+    checks.figure("vmax_v", abs(channel[0].volts), labels)
     print(f"worst gate to source or drain: {describe(channel[0], models)}")
     for item in channel[1:WORST_ROWS]:
         print(f"  {describe(item, models)}")
-    print(f"vgate_max_v = {abs(gate[0].volts):.4f}")
+    checks.figure("vgate_max_v", abs(gate[0].volts), labels)
     print(f"worst gate to any terminal: {describe(gate[0], models)}")
     for item in gate[1:WORST_ROWS]:
         print(f"  {describe(item, models)}")
-    print(f"vterminal_max_v = {abs(terminal[0].volts):.4f}")
+    checks.figure("vterminal_max_v", abs(terminal[0].volts), labels)
     print(f"worst terminal pair: {describe(terminal[0], models)}")
     for item in terminal[1:WORST_ROWS]:
         print(f"  {describe(item, models)}")
 
-    print(f"vce_driven_max_v = {vce_driven[0].volts:.4f}")
+    checks.figure("vce_driven_max_v", vce_driven[0].volts, labels)
     print(f"worst VCE with the base driven: {describe(vce_driven[0], models)}, VBE {vce_driven[0].base_v:+.3f} V")
-    print(f"vce_max_v = {vce[0].volts:.4f}")
+    checks.figure("vce_max_v", vce[0].volts, labels)
     print(f"worst VCE: {describe(vce[0], models)}, VBE {vce[0].base_v:+.3f} V")
     for item in vce[1:WORST_ROWS]:
         print(f"  {describe(item, models)}, VBE {item.base_v:+.3f} V")
-    print(f"vcb_max_v = {vcb[0].volts:.4f}")
+    checks.figure("vcb_max_v", vcb[0].volts, labels)
     print(f"worst VCB: {describe(vcb[0], models)}")
+    checks.summary()
 
 
 if __name__ == "__main__":

@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import ngrun  # noqa: E402
+import settle  # noqa: E402
 from dulmera import measure, top_level, trim  # noqa: E402
 from post import printed_alive, trim_range  # noqa: E402
 from trim import BenchError, environment, fixture  # noqa: E402
@@ -107,28 +108,38 @@ def main():
     broken = top_level.read_split("gain_stage", "vg", "vgs", CELL)
     window = trim_range(trim.TrimDesign.from_json(DESIGN))
 
+    checks = settle.Checks(folder, header, netlist)
+    labels = []
     worst = None
     for slope, value in pairs:
         name = f"loop_{slope}_{value}"
         print(f"codes ({slope}, {value})", flush=True)
         remove_data(folder, name)
-        body = "\n".join([broken, fixture(vdd, slope, value, CELL, ("vg", "vgs")), INJECTION, control(name)])
-        output = ngrun.run(folder, name, header, netlist, body, settled(window, folder, name))
+        circuit = "\n".join([broken, fixture(vdd, slope, value, CELL, ("vg", "vgs")), INJECTION])
+        output = ngrun.run(folder, name, header, netlist, circuit + "\n" + control(name),
+                           settled(window, folder, name))
 
         vref = ngrun.printed(output, ("vref",))["vref"]
         pm, ugf, dc_gain = figures(folder, name)
-        print(f"pm_{slope}_{value}_deg = {pm:.4g}")
-        print(f"ugf_{slope}_{value}_khz = {ugf / 1e3:.4g}")
-        print(f"dc_gain_{slope}_{value}_db = {dc_gain:.4g}")
-        print(f"vref_{slope}_{value}_v = {vref:.5f}", flush=True)
+
+        # check the pair's operating point against a settling transient
+        label = f"codes ({slope}, {value})"
+        checks.point(label, circuit, vref)
+        labels.append(label)
+        checks.figure(f"pm_{slope}_{value}_deg", pm, [label], "{:.4g}")
+        checks.figure(f"ugf_{slope}_{value}_khz", ugf / 1e3, [label], "{:.4g}")
+        checks.figure(f"dc_gain_{slope}_{value}_db", dc_gain, [label], "{:.4g}")
+        checks.figure(f"vref_{slope}_{value}_v", vref, [label], "{:.5f}")
         if worst is None or pm < worst[0]:
             worst = (pm, ugf, dc_gain, slope, value)
 
+    # report the worst pair, void unless every pair's point held
     pm, ugf, dc_gain, slope, value = worst
     print(f"worst phase margin at codes ({slope}, {value})")
-    print(f"pm_deg = {pm:.4g}")
-    print(f"ugf_khz = {ugf / 1e3:.4g}")
-    print(f"dc_gain_db = {dc_gain:.4g}")
+    checks.figure("pm_deg", pm, labels, "{:.4g}")
+    checks.figure("ugf_khz", ugf / 1e3, labels, "{:.4g}")
+    checks.figure("dc_gain_db", dc_gain, labels, "{:.4g}")
+    checks.summary()
 
 
 if __name__ == "__main__":

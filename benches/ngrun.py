@@ -29,6 +29,9 @@ FAILED = re.compile(r"could not be simulated|simulation\(s\) aborted|Timestep to
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 PRINTED = re.compile(r"^\s*(v\([\w.]+\))\s*=\s*(\S+)\s*$")
 
+# the figure that a deck prints its operating-point VREF as, for --settle
+SETTLED = "vref_v"
+
 
 class RunError(Exception):
     pass
@@ -261,11 +264,48 @@ def strip_title(deck):
     return "\n".join(line for line in lines if "spice/dulmera.spice" not in line)
 
 
-def main():
+def arguments(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck")
     parser.add_argument("--post", help="benches/post.py kind to run on the results")
-    args = parser.parse_args()
+    parser.add_argument("--settle", action="store_true",
+                        help=f"print the figures only when the deck's {SETTLED} holds in a settling transient")
+    return parser.parse_args(argv)
+
+
+def report(output, post_text, checks=None, labels=()):
+    """Print the deck's figures, then the post-processing's output.
+
+    With checks, each figure goes out only when the points in labels held, else as its void line.
+    """
+    def show(line):
+        match = FIGURE.match(line)
+        if checks is not None and match:
+            checks.figure(match.group(1), match.group(2), labels, "{}")
+        else:
+            print(line.strip() if match else line, flush=True)
+
+    for line in output.splitlines():
+        if FIGURE.match(line) and not line.lstrip().startswith(("v(", "i(")):
+            show(line)
+    for line in post_text.splitlines():
+        show(line)
+
+
+def settle_checks(folder, header, netlist, name, body, output):
+    """The deck's operating-point VREF against a settling transient of its circuit."""
+    # settle imports this module, so it is loaded only when asked for
+    import settle
+
+    vref = printed(output, (SETTLED,))[SETTLED]
+    checks = settle.Checks(folder, header, netlist)
+    label = f"{name} operating point"
+    checks.point(label, settle.circuit_of(body), vref)
+    return checks, [label]
+
+
+def main():
+    args = arguments()
 
     try:
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
@@ -288,16 +328,17 @@ def main():
 
     name = pathlib.Path(args.deck).stem
     try:
-        output = run(folder, name, header, netlist, strip_title((ROOT / args.deck).read_text()), post)
+        body = strip_title((ROOT / args.deck).read_text())
+        output = run(folder, name, header, netlist, body, post)
+        checks, labels = settle_checks(folder, header, netlist, name, body, output) if args.settle else (None, ())
     except (RunError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
 
     # pass the deck's own figures through, then the post-processed ones
-    for line in output.splitlines():
-        if FIGURE.match(line) and not line.lstrip().startswith(("v(", "i(")):
-            print(line.strip())
-    print("".join(figures[-1:]), end="")
+    report(output, "".join(figures[-1:]), checks, labels)
+    if checks is not None:
+        checks.summary()
 
 
 if __name__ == "__main__":

@@ -45,6 +45,8 @@ if (v(vref) < 0.4) | (v(vref) > 0.6) | (vr1f < 4m)
   echo "error: core not alive"
   quit 1
 end
+let vref_v = v(vref)
+echo "vref_v = $&vref_v"
 * a summary interval keeps every source's integrated noise for the contribution table
 noise v(vref) Vsup dec 50 0.1 10 1
 setplot noise2

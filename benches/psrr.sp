@@ -45,6 +45,8 @@ if (v(vref) < 0.4) | (v(vref) > 0.6) | (vr1f < 4m)
   echo "error: core not alive"
   quit 1
 end
+let vref_v = v(vref)
+echo "vref_v = $&vref_v"
 ac dec 20 1 1meg
 wrdata psrr_ac.txt vdb(vref)
 meas ac gain100 find vdb(vref) at=100

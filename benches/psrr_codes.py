@@ -8,6 +8,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import ngrun  # noqa: E402
+import settle  # noqa: E402
 from dulmera import trim  # noqa: E402
 from post import printed_alive, trim_range  # noqa: E402
 from trim import BenchError, environment, fixture  # noqa: E402
@@ -42,6 +43,8 @@ def main():
     window = trim_range(trim.TrimDesign.from_json(DESIGN))
     alive = printed_alive(window)
 
+    checks = settle.Checks(folder, header, netlist)
+    labels = []
     worst = None
     for slope, value in PAIRS:
         print(f"codes ({slope}, {value})", flush=True)
@@ -50,10 +53,18 @@ def main():
         deck = fixture(vdd, slope, value, ripple=True)
         output = ngrun.run(folder, f"psrr_{slope}_{value}", header, netlist, deck + CONTROL, alive)
         found = ngrun.printed(output, NAMES)
-        print(f"psrr_{slope}_{value}_db = {found['psrr']:.4f}")
-        print(f"vref_{slope}_{value}_v = {found['vref']:.5f}")
+
+        # check the pair's operating point against a settling transient
+        label = f"codes ({slope}, {value})"
+        checks.point(label, deck, found["vref"])
+        labels.append(label)
+        checks.figure(f"psrr_{slope}_{value}_db", found["psrr"], [label])
+        checks.figure(f"vref_{slope}_{value}_v", found["vref"], [label], "{:.5f}")
         worst = found["psrr"] if worst is None else min(worst, found["psrr"])
-    print(f"psrr_worst_db = {worst:.4f}")
+
+    # report the worst pair, void unless both points held
+    checks.figure("psrr_worst_db", worst, labels)
+    checks.summary()
 
 
 if __name__ == "__main__":

@@ -8,6 +8,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import ngrun  # noqa: E402
+import settle  # noqa: E402
 from dulmera.measure import MeasureError  # noqa: E402
 from post import check_alive  # noqa: E402
 from trim import BenchError, environment, fixture  # noqa: E402
@@ -61,18 +62,25 @@ def main():
             raise ngrun.RunError(str(error)) from None
 
     print("settling the macro", flush=True)
-    node = ngrun.printed(ngrun.run(folder, "macro", header, netlist, fixture(vdd, *MID) + MACRO, alive), names)
+    macro = fixture(vdd, *MID)
+    node = ngrun.printed(ngrun.run(folder, "macro", header, netlist, macro + MACRO, alive), names)
     print(f"settled: vdd {node['v(vdd)']:.4f} V, vg {node['v(xdut.vg)']:.4f} V, "
           f"va {node['v(xdut.va)']:.4f} V, VREF {node['v(vref)']:.5f} V", flush=True)
+
+    # check the macro's operating point against a settling transient
+    checks = settle.Checks(folder, header, netlist)
+    label = f"macro at codes ({MID[0]}, {MID[1]})"
+    checks.point(label, macro, node["v(vref)"])
 
     # the cell alone at those voltages
     print("running the start-up cell alone", flush=True)
     deck = CELL.format(vdd=repr(node["v(vdd)"]), vg=repr(node["v(xdut.vg)"]), va=repr(node["v(xdut.va)"]),
                       vb=repr(node["v(xdut.vb)"]))
     cell = ngrun.printed(ngrun.run(folder, "cell", header, netlist, deck), ["kick", "standing", "base"])
-    print(f"kick_na = {cell['kick']:.4g}")
-    print(f"standing_na = {cell['standing']:.4g}")
-    print(f"va_load_na = {cell['base']:.4g}")
+    checks.figure("kick_na", cell["kick"], [label], "{:.4g}")
+    checks.figure("standing_na", cell["standing"], [label], "{:.4g}")
+    checks.figure("va_load_na", cell["base"], [label], "{:.4g}")
+    checks.summary()
 
 
 if __name__ == "__main__":

@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from dulmera import measure, trim  # noqa: E402
 
 import ngrun  # noqa: E402
+import settle  # noqa: E402
 from post import check_alive  # noqa: E402
 
 # tester code pairs, mid-scale and the supplies read after trim
@@ -29,6 +30,9 @@ HOT_SWEEP = "dc temp 27 125.001 7"
 COLD_SWEEP = "dc temp 27 -40.001 -6.7"
 HOT_POINTS = 15
 COLD_POINTS = 11
+
+# a sweep's points checked against a transient: 27 degC and both ends
+CHECK_TEMPS = (27.0, 125.0, -40.0)
 
 
 class BenchError(Exception):
@@ -201,15 +205,37 @@ def main():
     run_deck(folder, "sweep_mid", header, netlist, fixture(vdd, *MID), [SAVE] + sweeps("mid"),
              sweep_check(folder, "mid"))
 
+    # every point that a figure rests on, against its settling transient
+    checks = settle.Checks(folder, header, netlist)
+    read_labels = []
+    for reading in readings:
+        label = point_label(reading.temp_c, vdd, (reading.slope_code, reading.value_code))
+        checks.point(label, fixture(vdd, reading.slope_code, reading.value_code), reading.vref_v, reading.temp_c)
+        read_labels.append(label)
+    sweep_labels = {}
+    for tag, supply, pair in [(tag_of(supply), supply, codes) for supply in SUPPLIES] + [("mid", vdd, MID)]:
+        temps, vrefs = read_sweep(folder, tag)
+        sweep_labels[tag] = []
+        for temp in CHECK_TEMPS:
+            label = point_label(temp, supply, pair)
+            checks.point(label, fixture(supply, *pair), vref_at(temps, vrefs, temp), temp)
+            sweep_labels[tag].append(label)
+
     for supply in SUPPLIES:
-        temps, vrefs = read_sweep(folder, tag_of(supply))
+        tag = tag_of(supply)
+        temps, vrefs = read_sweep(folder, tag)
         error = (vref_at(temps, vrefs, 27.0) / design.target_v - 1) * 100
-        print(f"vref_error_{tag_of(supply)}_pct = {error:.4f}")
-        print(f"tc_{tag_of(supply)}_ppm = {measure.box_tc_ppm(temps, vrefs):.4f}")
+        checks.figure(f"vref_error_{tag}_pct", error, read_labels + sweep_labels[tag][:1])
+        checks.figure(f"tc_{tag}_ppm", measure.box_tc_ppm(temps, vrefs), read_labels + sweep_labels[tag])
 
     temps, vrefs = read_sweep(folder, "mid")
-    print(f"vref_untrimmed_v = {vref_at(temps, vrefs, 27.0):.6f}")
-    print(f"tc_untrimmed_ppm = {measure.box_tc_ppm(temps, vrefs):.4f}")
+    checks.figure("vref_untrimmed_v", vref_at(temps, vrefs, 27.0), sweep_labels["mid"][:1], "{:.6f}")
+    checks.figure("tc_untrimmed_ppm", measure.box_tc_ppm(temps, vrefs), sweep_labels["mid"])
+    checks.summary()
+
+
+def point_label(temp, supply, pair):
+    return f"{temp:g} degC {supply:g} V codes ({pair[0]}, {pair[1]})"
 
 
 def tag_of(supply):

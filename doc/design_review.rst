@@ -6,7 +6,7 @@ severity, what the design does about it and the run that covers it. Rows R1 to R
 come from the first review of the plan, rows C1 and C2 from the second, and rows
 R13 to R22 from the review of the layout plan and of the first circuit, rows
 L1 to L4 were found while the core blocks were drawn and extracted, row M1
-was found by the model's first fit, and rows R24 to R31 come from the review of
+was found by the model's first fit, and rows R23 to R31 come from the review of
 the drawn core, the model and the datasheet.
 
 .. list-table::
@@ -297,10 +297,32 @@ the drawn core, the model and the datasheet.
        model without the leakage missed the transistors by 0.48 mV there.
      - serious (model)
      - The model carries the leakage per unit with a silicon junction's
-       temperature law, the extra current of Q1 and the branch, and fits it
-       with the core's other parameters. The circuit is unchanged: the
-       leakage is part of the trimmed curve that the trim rows hold.
+       temperature law, the extra current of Q1 and the branch. Its level and
+       band gap now come from a run of one npn13G2 unit (row R23). The
+       circuit is unchanged: the leakage is part of the trimmed curve that
+       the trim rows hold.
      - ``model.error_mv`` at every corner; recorded in the design failures.
+   * - R23
+     - The model was fitted to the macro's own VREF at three code pairs, with a
+       free mirror ratio and two temperature terms multiplying VREF, so a
+       smooth error of the equations was absorbed and ``model_agreement``
+       could not fail for it. Under the slope-bit fault NF came out near 0.05.
+     - serious
+     - ``benches/model.py`` fits from block runs alone: the ladders and rppd
+       replicas; the core (ptat_core, curvature, gain_stage, startup, gate
+       rail and slope ladder, wired by the bench) with MD's drain held at
+       0.5 V, for delta VBE, VBE1 and VBE3 at five slope codes; the mirror
+       with every node held, for MC's and MD's ratios to MB and MD's output
+       conductance; one npn13G2 unit for the collector-substrate leakage; and
+       the core's MD current at 2.3, 3.3 and 3.6 V for the line terms. No
+       term is fitted to VREF. NF, TNF, XIS, EA, IS3, the leakage and the
+       mirror ratios have physical ranges, and the bench fails outside them.
+       The macro's VREF is read only for the procedure's readings and the
+       comparison, at the trimmed codes and at (0, 255) and (255, 0).
+     - Rows ``model_agreement`` and ``model_agreement_extremes`` (0.5 mV);
+       ``tests/test_model.py`` shows that the fit takes the five block runs
+       and nothing else and recovers the equations from them; the planted
+       slope-bit fault.
    * - R24
      - At 3.6 V a static start holds vg at vdd with the drains low for up to
        79 us, about 3.6 V from gate to drain on the mirrors, and vsw reaches

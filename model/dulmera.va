@@ -44,11 +44,15 @@ module dulmera_va(vdd, vss, vref,
     parameter real rtc1 = 0.0;
     parameter real rtc2 = 0.0;
 
-    // MC against MA, MD against MA
+    // MC and MD against MB, and MD's output conductance relative to its current about vhold
     parameter real mirror_c = 0.5 from (0:inf);
+    parameter real mirror_c_tc1 = 0.0;
+    parameter real mirror_c_tc2 = 0.0;
     parameter real mirror_d = 1.0 from (0:inf);
     parameter real mirror_tc1 = 0.0;
     parameter real mirror_tc2 = 0.0;
+    parameter real mirror_d_gout = 0.0;
+    parameter real vhold = 0.5;
 
     // line sensitivity of VREF about vdd_nom
     parameter real vdd_nom = 3.3;
@@ -101,7 +105,7 @@ module dulmera_va(vdd, vss, vref,
     real t, t0, dt, vt, vt0, nft, supply;
     real r1, r4, r2t, r3t, rho;
     real leakage, extra, dvbe0, dvbe, iptat, is1t, is3t, vbe1, vbe3, ibranch, i3;
-    real mirror, line, vout, alive;
+    real mirror_ct, mirror, line, imd, alive;
     integer k;
 
     analog begin
@@ -143,10 +147,11 @@ module dulmera_va(vdd, vss, vref,
         vbe1 = nft * vt * ln((iptat + extra) / is1t);
 
         // VBE3 at the MC copy of the branch current plus the correction current through R3A and R3B
+        mirror_ct = mirror_c * (1.0 + mirror_c_tc1 * dt + mirror_c_tc2 * dt * dt);
         vbe3 = vbe1;
         for (k = 0; k < 8; k = k + 1) begin
             ibranch = iptat + vbe1 / r2t + (vbe1 - vbe3) / r3t + q2_units * leakage;
-            i3 = mirror_c * ibranch + 2.0 * (vbe1 - vbe3) / r3t - q3_units * leakage;
+            i3 = mirror_ct * ibranch + 2.0 * (vbe1 - vbe3) / r3t - q3_units * leakage;
             vbe3 = nft * vt * ln(i3 / is3t);
         end
         ibranch = iptat + vbe1 / r2t + (vbe1 - vbe3) / r3t + q2_units * leakage;
@@ -156,10 +161,10 @@ module dulmera_va(vdd, vss, vref,
         line = 1.0 + (line1 + line1_tc1 * dt + line1_tc2 * dt * dt) * (supply - vdd_nom)
                + line2 * (supply - vdd_nom) * (supply - vdd_nom);
         alive = 1.0 / (1.0 + exp((vdd_min - supply) / vdd_edge));
-        vout = alive * r4 * mirror * ibranch * line;
+        imd = alive * mirror * ibranch * line;
 
-        // output through R4, supply current
-        I(vref, vss) <+ (V(vref, vss) - vout) / r4;
+        // MD's current into R4, supply current
+        I(vref, vss) <+ V(vref, vss) / r4 - imd * (1.0 + mirror_d_gout * (V(vref, vss) - vhold));
         I(vdd, vss) <+ alive * idd * (1.0 + idd_tc1 * dt + idd_tc2 * dt * dt)
                        * (1.0 + idd_line * (supply - vdd_nom));
     end

@@ -1,6 +1,8 @@
-"""Model bench and records: the equations and the readers."""
+"""Model bench and records: the equations, the fit's inputs and the readers."""
+import inspect
 import math
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -21,7 +23,8 @@ def plan_params():
     params = {"area_ratio": 8.0, "vdd_nom": 3.3, "q1_units": 2, "q2_units": 16, "q3_units": 2, "leak": 0.0,
               "leak_eg": 1.12, "nf": 1.018, "tnf": 1.5e-4, "dvbe_offset": 0.0, "is1": 2e-17, "is3": 2e-17,
               "xis": 2.3, "ea": 1.056, "r2": 920e3, "r3": 700e3, "rtc1": 0.0, "rtc2": 0.0, "mirror_c": 0.5,
-              "mirror_d": 1.0, "mirror_tc1": 0.0, "mirror_tc2": 0.0, "line1": 0.0, "line1_tc1": 0.0,
+              "mirror_c_tc1": 0.0, "mirror_c_tc2": 0.0, "mirror_d": 1.0, "mirror_tc1": 0.0, "mirror_tc2": 0.0,
+              "mirror_d_gout": 0.0, "vhold": 0.5, "line1": 0.0, "line1_tc1": 0.0,
               "line1_tc2": 0.0, "line2": 0.0}
     for name, fixed in (("r1", 99e3), ("r4", 410e3)):
         params.update({f"{name}_fixed": fixed, f"{name}_fixed_tc1": 0.0, f"{name}_fixed_tc2": 0.0,
@@ -112,3 +115,85 @@ def test_read_raw_operating_point():
 def test_read_raw_refuses_a_short_table():
     with pytest.raises(model_records.RecordError):
         model_records.read_raw(CASES / "short_table_ascii.txt")
+
+
+# the fit's inputs
+
+MACRO_INSTANCE = re.compile(r"^x\S*\s.*\bdulmera\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+def test_block_decks_hold_no_macro():
+    for deck in (model.core_fixture(3.3, 128), model.MIRROR_CELL, model.LEAKAGE_CELL):
+        assert not MACRO_INSTANCE.search(deck)
+        assert not any("vref" in line.lower() for line in deck.splitlines() if not line.startswith("*"))
+    assert "ptat_core" in model.core_fixture(3.3, 128) and "slope_ladder" in model.core_fixture(3.3, 128)
+    assert "value_ladder" not in model.core_fixture(3.3, 128)
+
+
+def test_fit_reads_the_block_runs_and_nothing_else():
+    assert list(inspect.signature(model.fit).parameters) == ["blocks", "vdd"]
+    assert set(model.FIT_INPUTS) == {"ladders", "replicas", "core", "mirror", "leakage"}
+    assert not any("vref" in probe for probe in model.CORE_PROBES)
+    blocks = synthetic_blocks(plan_params() | FIT_EXTRAS)
+    with pytest.raises(model.BenchError):
+        model.fit(blocks | {"macro": {}}, 3.3)
+    with pytest.raises(model.BenchError):
+        model.fit({name: blocks[name] for name in blocks if name != "mirror"}, 3.3)
+
+
+FIT_EXTRAS = {"mirror_c_tc1": 2e-5, "mirror_c_tc2": 0.0, "mirror_d_gout": 0.0, "vhold": 0.5, "leak": 2e-15,
+              "leak_eg": 1.12}
+SYNTHETIC_TEMPS = np.concatenate([np.arange(27.0, 126.0, 7.0), np.arange(27.0, -41.0, -6.7)])
+
+
+def synthetic_blocks(params):
+    """Block runs made from the equations themselves, with temperature-flat resistors."""
+    flat = {temp: 1.0 for temp in model.REPLICA_TEMPS}
+    r1f = 96e3
+    resistors = {"r1f": {t: r1f * v for t, v in flat.items()}, "r2": {t: params["r2"] * v for t, v in flat.items()},
+                 "r3": {t: params["r3"] * v for t, v in flat.items()}, "r4f": {t: 410e3 * v for t, v in flat.items()},
+                 "segment": {t: 4900.0 * v for t, v in flat.items()}}
+    slope = np.array([model.ladder(params, "r1", code, 0.0) for code in range(256)]) - r1f
+    value = np.array([model.ladder(params, "r4", code, 0.0) for code in range(256)])
+    tables = {temp: (slope, value) for temp in model.LADDER_TEMPS}
+    core, mirror = {}, {}
+    keys = [(3.3, code) for code in model.FIT_SLOPES] + [(2.3, 128), (3.6, 128)]
+    for supply, code in keys:
+        temps = SYNTHETIC_TEMPS
+        r1 = model.ladder(params, "r1", code, temps - model.TNOM)
+        iptat, vbe1, vbe3, branch = model.core(params, temps, r1)
+        columns = {"v(va)": vbe1, "v(vb)": vbe1, "v(vc)": vbe3, "v(vg)": np.full_like(temps, 2.0),
+                   "v(xcore.e2)": iptat * r1, "v(r1)": iptat * (r1 - r1f),
+                   "imd": model.md_current(params, temps, supply, code), "idd": np.full_like(temps, 5e-6)}
+        core[(supply, code)] = (temps, columns)
+        dt = temps - model.TNOM
+        mirror[(supply, code)] = {
+            "temps": temps, "mb": branch, "mirror_a": np.ones_like(temps),
+            "mirror_c": params["mirror_c"] * (1 + params["mirror_c_tc1"] * dt + params["mirror_c_tc2"] * dt ** 2),
+            "mirror_d": params["mirror_d"] * model.line_factor(params, dt, supply),
+            "mirror_d_gout": np.zeros_like(temps)}
+    # the solver's shunts add a floor of about 0.44 pA to the unit's current
+    leak = model.leakage(params, SYNTHETIC_TEMPS + model.KELVIN) + 0.44e-12
+    return {"ladders": tables, "replicas": resistors, "core": core, "mirror": mirror,
+            "leakage": (SYNTHETIC_TEMPS, leak)}
+
+
+def test_fit_recovers_the_equations_from_block_runs_alone():
+    truth = plan_params() | FIT_EXTRAS
+    params, quality = model.fit(synthetic_blocks(truth), 3.3)
+    for name in ("nf", "tnf", "xis", "ea", "mirror_c", "mirror_c_tc1", "mirror_d", "leak_eg"):
+        assert params[name] == pytest.approx(truth[name], rel=1e-3, abs=1e-9), name
+    assert params["is1"] == pytest.approx(truth["is1"], rel=1e-2)
+    assert params["leak"] == pytest.approx(truth["leak"], rel=1e-2)
+    assert not model.out_of_range(params, quality)
+    temps = SYNTHETIC_TEMPS
+    for codes in ((128, 128), (0, 255), (255, 0)):
+        assert model.vref_model(params, temps, 3.3, *codes) == pytest.approx(
+            model.vref_model(truth, temps, 3.3, *codes), abs=2e-6)
+
+
+def test_out_of_range_names_the_parameter():
+    truth = plan_params() | FIT_EXTRAS
+    params, quality = model.fit(synthetic_blocks(truth), 3.3)
+    problems = model.out_of_range(params | {"nf": 0.05}, quality)
+    assert len(problems) == 1 and problems[0].startswith("nf ")
