@@ -335,7 +335,7 @@ def run_startup(folder, header, netlist, name, deck, stop, retry, nodes):
     return read_transient(folder, name, stop)
 
 
-def run_codes(folder, header, netlist, name, code, nodes):
+def run_codes(folder, header, netlist, name, code, nodes, checks, label):
     body = fixture(VDD, code, code)
     names = [f"v({node})" for node in nodes]
     lines = ["op", *(f"print {' '.join(group)}" for group in chunks(names))]
@@ -347,7 +347,8 @@ def run_codes(folder, header, netlist, name, code, nodes):
         except measure.MeasureError as error:
             raise ngrun.RunError(str(error)) from None
 
-    output = ngrun.run(folder, name, header, netlist, body + "\n\n" + control(lines), alive)
+    holding = checks.holding(label, body, lambda output: ngrun.printed(output, ["v(vref)"])["v(vref)"], alive)
+    output = ngrun.run(folder, name, header, netlist, body + "\n\n" + control(lines), holding)
     return body, {key: np.array([value]) for key, value in ngrun.printed(output, names).items()}
 
 
@@ -383,15 +384,15 @@ def main():
     labels = []
     for name, code in CODES:
         started = clock.monotonic()
-        body, vectors = run_codes(folder, header, netlist, name, code, nodes)
+        label = f"codes ({code}, {code}) at {VDD:g} V"
+        body, vectors = run_codes(folder, header, netlist, name, code, nodes, checks, label)
         if dut_nodes(body) != dut_nodes(startup_body(STARTUPS[0][1])[0]):
             raise StressError(f"{name}: the fixture's Xdut line differs from the start-up decks'")
         print(f"{name}: operating point, VREF {vectors['v(vref)'][0]:.4f} V, "
               f"{clock.monotonic() - started:.0f} s", flush=True)
         results.append((name, None, vectors))
 
-        # check the code state against a settling transient
-        label = f"codes ({code}, {code}) at {VDD:g} V"
+        # check the code state against its settling transient
         checks.point(label, body, float(vectors["v(vref)"][0]))
         labels.append(label)
 

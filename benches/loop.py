@@ -116,14 +116,23 @@ def main():
         print(f"codes ({slope}, {value})", flush=True)
         remove_data(folder, name)
         circuit = "\n".join([broken, fixture(vdd, slope, value, CELL, ("vg", "vgs")), INJECTION])
-        output = ngrun.run(folder, name, header, netlist, circuit + "\n" + control(name),
-                           settled(window, folder, name))
+        label = f"codes ({slope}, {value})"
+        holding = checks.holding(label, circuit, lambda output: ngrun.printed(output, ("vref",))["vref"],
+                                 settled(window, folder, name))
+
+        def retry_test(output, holding=holding, name=name):
+            try:
+                holding(output)
+            except ngrun.RunError:
+                remove_data(folder, name)
+                raise
+
+        output = ngrun.run(folder, name, header, netlist, circuit + "\n" + control(name), retry_test)
 
         vref = ngrun.printed(output, ("vref",))["vref"]
         pm, ugf, dc_gain = figures(folder, name)
 
-        # check the pair's operating point against a settling transient
-        label = f"codes ({slope}, {value})"
+        # check the pair's operating point against its settling transient
         checks.point(label, circuit, vref)
         labels.append(label)
         checks.figure(f"pm_{slope}_{value}_deg", pm, [label], "{:.4g}")

@@ -192,18 +192,28 @@ def ascii_raw(path):
 
 
 def transient_nodesets(folder, name, header, netlist, body):
-    """Nodesets from the state that the circuit itself reaches 200 us after its supply steps on.
+    """Nodesets from the state that the circuit itself settles in after its supply ramps up.
 
     This is the state the chip powers up into, so the operating point that follows is the live
     one and not a false point that the alive window would also accept.
     """
+    # settle imports this module, so it is loaded only when asked for
+    import settle
+
     circuit, temperature = split_body(body)
     raw = folder / "settle.raw"
-    control = ["", temperature, ".control", "set num_threads=1", "tran 0.5u 200u 199u uic",
-               "set filetype=ascii", "write settle.raw all", "quit", ".endc", ".end", ""]
-    raw.unlink(missing_ok=True)
-    if not simulate(folder, f"{name}_settle", compose(header, netlist, circuit + "\n".join(control), "")) \
-            or not raw.is_file():
+    for step, ramp in settle.ATTEMPTS:
+        control = ["", temperature, ".control", "set num_threads=1", f"tran {step} {settle.STOP * 1e6:g}u",
+                   "set filetype=ascii", "write settle.raw all", "quit", ".endc", ".end", ""]
+        raw.unlink(missing_ok=True)
+        try:
+            ramped = settle.ramped(settle.circuit_of(circuit), ramp)
+        except settle.SettleError as error:
+            raise RunError(f"{name}: {error}") from None
+        deck = compose(header, netlist, ramped + "\n".join(control), "")
+        if simulate(folder, f"{name}_settle", deck) and raw.is_file():
+            break
+    else:
         raise RunError(f"{name}: the settling transient failed")
 
     vectors = ascii_raw(raw)
@@ -292,16 +302,19 @@ def report(output, post_text, checks=None, labels=()):
         show(line)
 
 
-def settle_checks(folder, header, netlist, name, body, output):
-    """The deck's operating-point VREF against a settling transient of its circuit."""
+def settle_checks(folder, header, netlist, name, body):
+    """The checks of the deck's operating-point VREF against a settling transient of its circuit."""
     # settle imports this module, so it is loaded only when asked for
     import settle
 
-    vref = printed(output, (SETTLED,))[SETTLED]
     checks = settle.Checks(folder, header, netlist)
     label = f"{name} operating point"
-    checks.point(label, settle.circuit_of(body), vref)
-    return checks, [label]
+    return checks, label, settle.circuit_of(body)
+
+
+def operating_point(output):
+    """The operating-point VREF that a deck printed as its SETTLED figure."""
+    return printed(output, (SETTLED,))[SETTLED]
 
 
 def main():
@@ -329,8 +342,14 @@ def main():
     name = pathlib.Path(args.deck).stem
     try:
         body = strip_title((ROOT / args.deck).read_text())
-        output = run(folder, name, header, netlist, body, post)
-        checks, labels = settle_checks(folder, header, netlist, name, body, output) if args.settle else (None, ())
+        checks, labels, test = None, (), post
+        if args.settle:
+            checks, label, circuit = settle_checks(folder, header, netlist, name, body)
+            labels = (label,)
+            test = checks.holding(label, circuit, operating_point, post)
+        output = run(folder, name, header, netlist, body, test)
+        if checks is not None:
+            checks.point(labels[0], circuit, operating_point(output))
     except (RunError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -51,11 +51,12 @@ def main():
 
         # code pins at 1 ripple with the supply, as they would from the supply pin
         deck = fixture(vdd, slope, value, ripple=True)
-        output = ngrun.run(folder, f"psrr_{slope}_{value}", header, netlist, deck + CONTROL, alive)
+        label = f"codes ({slope}, {value})"
+        holding = checks.holding(label, deck, lambda output: ngrun.printed(output, ("vref",))["vref"], alive)
+        output = ngrun.run(folder, f"psrr_{slope}_{value}", header, netlist, deck + CONTROL, holding)
         found = ngrun.printed(output, NAMES)
 
-        # check the pair's operating point against a settling transient
-        label = f"codes ({slope}, {value})"
+        # check the pair's operating point against its settling transient
         checks.point(label, deck, found["vref"])
         labels.append(label)
         checks.figure(f"psrr_{slope}_{value}_db", found["psrr"], [label])

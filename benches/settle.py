@@ -119,14 +119,41 @@ class Checks:
     def __init__(self, folder, header, netlist):
         self.folder, self.header, self.netlist = pathlib.Path(folder), header, netlist
         self.results = {}
+        self.transients = {}
+
+    def settled(self, label, circuit, temp=None, probe="v(vref)"):
+        """The transient's final value of probe for the point, run once; None when it cannot be decided."""
+        if label not in self.transients:
+            name = "settle_" + re.sub(r"[^a-z0-9]+", "_", label.lower().replace("-", "m")).strip("_")
+            try:
+                self.transients[label] = transient(self.folder, name, self.header, self.netlist, circuit, temp,
+                                                   (probe,))[probe]
+            except (SettleError, ngrun.RunError, OSError) as error:
+                print(f"transient check {label}: not decided, {error}", flush=True)
+                self.transients[label] = None
+        return self.transients[label]
+
+    def agrees(self, label, circuit, dc, temp=None, probe="v(vref)"):
+        """Whether a DC value lies within the limit of its transient, for a solver's retry test."""
+        settled = self.settled(label, circuit, temp, probe)
+        return settled is not None and abs(dc - settled) <= LIMIT_V
+
+    def holding(self, label, circuit, read, check=None, temp=None):
+        """A retry test for ngrun.run: check, then the DC VREF that read takes from the output must
+        lie within the limit of its transient, so that a false point makes the solver start again
+        from the other seeds."""
+        def test(output):
+            if check is not None:
+                check(output)
+            dc = read(output)
+            if not self.agrees(label, circuit, dc, temp):
+                raise ngrun.RunError(f"{label}: VREF {dc:.5f} V is not the state that a transient settles in")
+        return test
 
     def point(self, label, circuit, dc, temp=None, probe="v(vref)"):
         """Check one DC value against the transient of the same circuit; True when it holds."""
-        name = "settle_" + re.sub(r"[^a-z0-9]+", "_", label.lower().replace("-", "m")).strip("_")
-        try:
-            settled = transient(self.folder, name, self.header, self.netlist, circuit, temp, (probe,))[probe]
-        except (SettleError, ngrun.RunError, OSError) as error:
-            print(f"transient check {label}: not decided, {error}", flush=True)
+        settled = self.settled(label, circuit, temp, probe)
+        if settled is None:
             self.results[label] = None
             return False
         difference = dc - settled

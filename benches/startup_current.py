@@ -54,6 +54,10 @@ def main():
     # settle the macro at mid codes
     names = ["v(vref)", "vr1f", "v(vdd)", "v(xdut.vg)", "v(xdut.va)", "v(xdut.vb)"]
 
+    checks = settle.Checks(folder, header, netlist)
+    label = f"macro at codes ({MID[0]}, {MID[1]})"
+    macro = fixture(vdd, *MID)
+
     def alive(output):
         node = ngrun.printed(output, names)
         try:
@@ -61,15 +65,16 @@ def main():
         except MeasureError as error:
             raise ngrun.RunError(str(error)) from None
 
+    # The slow_cold models at -40 degC and 2.3 V gave a false point 16 mV high from the
+    # schematic's seed, so the point must also hold in a transient before the run is taken.
+    holding = checks.holding(label, macro, lambda output: ngrun.printed(output, names)["v(vref)"], alive)
+
     print("settling the macro", flush=True)
-    macro = fixture(vdd, *MID)
-    node = ngrun.printed(ngrun.run(folder, "macro", header, netlist, macro + MACRO, alive), names)
+    node = ngrun.printed(ngrun.run(folder, "macro", header, netlist, macro + MACRO, holding), names)
     print(f"settled: vdd {node['v(vdd)']:.4f} V, vg {node['v(xdut.vg)']:.4f} V, "
           f"va {node['v(xdut.va)']:.4f} V, VREF {node['v(vref)']:.5f} V", flush=True)
 
-    # check the macro's operating point against a settling transient
-    checks = settle.Checks(folder, header, netlist)
-    label = f"macro at codes ({MID[0]}, {MID[1]})"
+    # check the macro's operating point against its settling transient
     checks.point(label, macro, node["v(vref)"])
 
     # the cell alone at those voltages

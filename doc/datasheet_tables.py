@@ -58,6 +58,8 @@ WORDING = {
                      "worst of the code pairs (128, 128), (0, 0), (0, 255), (255, 0) and (255, 255)"),
     "model_agreement": ("Verilog-A model against transistors, trimmed VREF",
                         "-40 to 125 degC, codes from the trim procedure"),
+    "model_agreement_extremes": ("Verilog-A model against transistors, VREF",
+                                 "-40 to 125 degC, code pairs (0, 255) and (255, 0), the worse"),
     "tc_trimmed_typical_stretch": ("Temperature coefficient after trim, box method",
                                    "-40 to 125 degC at 3.3 V"),
     "noise_stretch": ("Output noise, 0.1 to 10 Hz", "both codes 128"),

@@ -365,6 +365,19 @@ the drawn core, the model and the datasheet.
        margin, and slope code 255 is the worst at every point (57.6 deg at
        fast_hot, -40 degC, 3.6 V, with the ramp follower in place).
      - Row ``phase_margin``; the planted Miller fault.
+   * - R28
+     - The extraction leaves out the input pair's n-well junction (about
+       0.1 pF on the tail, and its leakage at 125 degC) and the rppd bodies'
+       coupling to the substrate.
+     - minor
+     - Estimated and not added, since no row's margin depends on it. The
+       well junction (125 fF at 0 V, about 70 fF at the tail's bias, 0.98 nA
+       at 125 degC) moves the phase margin, PSRR and the trim by less than
+       0.05 deg, 0.02 dB and 2 uV, and slows the static start from 54.2 to
+       58.5 us against 100 us. The rppd bodies' capacitance is already in the
+       kit's rppd model on vss; only its spread along each body is missing.
+     - The extraction-gap runs in the recorded runs; the layout notes of the
+       README.
    * - R29
      - The code-pair PSRR bench held the code pins at DC, so a pin at 1
        carried no ripple, and the loop and skew decks retyped the top level's

@@ -178,9 +178,9 @@ def test_the_decks_print_their_operating_point():
         assert f'echo "{ngrun.SETTLED} = $&{ngrun.SETTLED}"' in (ROOT / deck).read_text(), deck
 
 
-def test_a_deck_without_its_operating_point_fails(tmp_path):
+def test_a_deck_without_its_operating_point_fails():
     with pytest.raises(ngrun.RunError, match="printed no vref_v"):
-        ngrun.settle_checks(tmp_path, "header.spice", "cells.spice", "psrr", "", "psrr_100hz_db = 55.5\n")
+        ngrun.operating_point("psrr_100hz_db = 55.5\n")
 
 
 DECK_OUTPUT = "\n".join(["Circuit: * Dulmera bench", "vref_v = 5.000120e-01", "gain100             =  -5.555600e+01",
@@ -199,8 +199,9 @@ def test_figures_pass_through_without_settle(capsys):
 
 def test_a_held_point_passes_every_figure(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(settle, "transient", fake_transient({"settle_noise_operating_point": 0.50003}))
-    checks, labels = ngrun.settle_checks(tmp_path, "header.spice", "cells.spice", "noise", "", DECK_OUTPUT)
-    ngrun.report(DECK_OUTPUT, POST_OUTPUT, checks, labels)
+    checks, label, circuit = ngrun.settle_checks(tmp_path, "header.spice", "cells.spice", "noise", "")
+    checks.point(label, circuit, ngrun.operating_point(DECK_OUTPUT))
+    ngrun.report(DECK_OUTPUT, POST_OUTPUT, checks, (label,))
     out = capsys.readouterr().out
     for figure in ("vref_v = 5.000120e-01", "gain100 = -5.555600e+01", "psrr_100hz_db = 55.556",
                    "noise_gain_stage_pct = 41.22", "  block ptat_core 58.71 %"):
@@ -210,9 +211,41 @@ def test_a_held_point_passes_every_figure(tmp_path, monkeypatch, capsys):
 
 def test_a_failed_point_voids_every_figure(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(settle, "transient", fake_transient({"settle_psrr_operating_point": 0.4995}))
-    checks, labels = ngrun.settle_checks(tmp_path, "header.spice", "cells.spice", "psrr", "", DECK_OUTPUT)
-    ngrun.report(DECK_OUTPUT, POST_OUTPUT, checks, labels)
+    checks, label, circuit = ngrun.settle_checks(tmp_path, "header.spice", "cells.spice", "psrr", "")
+    checks.point(label, circuit, ngrun.operating_point(DECK_OUTPUT))
+    ngrun.report(DECK_OUTPUT, POST_OUTPUT, checks, (label,))
     lines = capsys.readouterr().out.splitlines()
     assert not [line for line in lines if ngrun.FIGURE.match(line)]
     for name in ("vref_v", "gain100", "psrr_100hz_db", "noise_gain_stage_pct"):
         assert f"void {name}: its points psrr operating point do not hold in a transient" in lines
+
+
+def test_a_retry_test_refuses_a_point_off_its_transient(checks, monkeypatch):
+    calls = []
+    monkeypatch.setattr(settle, "transient", fake_transient({"settle_codes_128_128": 0.50181}))
+    test = checks.holding("codes (128, 128)", "R1 a 0 1", lambda output: float(output), calls.append)
+    with pytest.raises(ngrun.RunError, match="not the state that a transient settles in"):
+        test("0.51807")
+    test("0.50185")
+    assert calls == ["0.51807", "0.50185"]
+
+
+def test_a_retry_test_runs_the_transient_once(checks, monkeypatch):
+    runs = []
+
+    def transient(folder, name, header, netlist, circuit, temp=None, probes=("v(vref)",)):
+        runs.append(name)
+        return {probe: 0.5 for probe in probes}
+    monkeypatch.setattr(settle, "transient", transient)
+    test = checks.holding("codes (0, 0)", "R1 a 0 1", float)
+    test("0.50002")
+    assert checks.point("codes (0, 0)", "R1 a 0 1", 0.50002)
+    assert runs == ["settle_codes_0_0"]
+
+
+def test_a_retry_test_refuses_an_undecided_transient(checks, monkeypatch):
+    monkeypatch.setattr(settle, "transient", fake_transient({"settle_codes_0_0": settle.SettleError("failed")}))
+    with pytest.raises(ngrun.RunError):
+        checks.holding("codes (0, 0)", "R1 a 0 1", float)("0.5")
+    assert not checks.point("codes (0, 0)", "R1 a 0 1", 0.5)
+    assert checks.worst_mv() is None

@@ -120,6 +120,8 @@ The four core blocks are drawn in Magic, one Tcl script each in `layout/`, with 
 
 Every drawn block signs off on the project's own extraction, `build/extracted/NAME.own.spice`, which `make extracted` writes: the netlist that `signoff extract` gives (capacitance only) with `selft=0` added to every npn13G2, because the kit's self-heating network stalls ngspice at -40 degC, and with the dummies whose terminals all share one net dropped, which carry no current and no charge but stopped the operating points from converging. `layout/own_extraction.py` does both, and a unit test checks every npn13G2 line of each built extraction.
 
+The extraction leaves out two things that the layout adds. The first is the junction between the substrate and the gain stage's input-pair n-well, a 46.5 by 17.9 um rectangle on the tail node, which Magic gives only 3 fF. Taken as the kit's outer isolation-box junction (its nearest model of an n-well over the substrate), it puts 125 fF on the tail at 0 V and about 70 fF at the 1.0 to 1.4 V where the tail sits, and it leaks 0.98 nA at 125 degC, about 0.2% of the tail current. With 150 fF and that leakage added to the tail node, the phase margin moved from 57.60 to 57.65 deg, PSRR at 100 Hz from 51.85 to 51.84 dB, and trimmed VREF at 125 degC by 1.5 uV, and the start-up from a 10 us ramp stayed within 74.6 us. The start-up from a static supply is slower, because the charge on the tail holds back the phase in which the OTA output rises across Cc: with 87 fF, the junction's charge up to its working bias, its worst case went from 54.2 to 58.5 us against the 100 us row. The second item is the rppd bodies' capacitance to the substrate, which Magic puts on floating body nets. The kit's rppd model already carries it (90 aF/um2 and 25 aF/um, half at each end, returned to vss), 649 fF in ptat_core, 263 fF in curvature and 38 fF in the gain stage, so only its spread along each body is missing, which matters near 20 MHz for a 389 um mirror resistor, far above the loop's 50 to 96 kHz unity-gain frequency. Neither item is added to the extraction, since no row's margin depends on it. The runs are in the recorded runs (extraction gaps).
+
 `layout/own_rules.py` (run with `$PYTHON_EXE`, which has the klayout module) measures two of the kit's rules on each GDS and prints the worst figure of each: LU.b, the farthest distance from any part of an N+ area outside a well to a substrate tie, and the wide-metal spacing rules M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR. It fails on a violation, a missing file or layer, or a shape it cannot read. Its tests build small layouts from the coordinate files in `tests/cases/own_rules/`.
 
 A planted layout fault, `tests/faults/q3_dummy_wired.patch`, wires the right-hand dummy of curvature's middle row as a third Q3 unit, and LVS in `signoff/curvature.toml` catches it. The planted circuit fault, `tests/faults/miller_cap_small.patch`, draws and netlists Cc 20 um square instead of 36.5 um, so LVS still matches, and `phase_margin` in `signoff/dulmera.toml` catches it at 20.7 deg (slope code 255, fast_hot, -40 degC, 3.6 V). The second circuit fault, `tests/faults/slope_bits_swapped.patch`, connects slope6 and slope7 to the slope ladder in the wrong order at the top level. Every cell is right on its own, so the ladder runs that feed the model see the right order while the macro's transistors do not, and `model_agreement` catches it at 28.5 to 29.6 mV at the three corners, where the fit of the model also fails to describe the transistors.
@@ -152,7 +154,20 @@ It also needs ngspice, xschem, Magic, netgen, OpenVAF and KLayout with its Pytho
 
 ### Simulating the model
 
-`model/dulmera.va` is a behavioural model of the whole macro for system simulation: VREF against temperature, supply and both codes, the output's source resistance (R4) and the supply current. Its equations are the circuit's. Delta VBE carries NF and TNF, VBE1 and VBE3 follow from the currents that Q1 and Q3 carry, R1 and R4 are the ladders' fitted resistance against code and temperature, and a collector-substrate leakage of the npn units takes over above about 100 degC. Each code pin is read as a bit against vdd/2. The model is DC and continuous-time only; it has no start-up, noise or frequency response, and VREF falls to zero below about 1.6 V of supply.
+`model/dulmera.va` is a behavioural model of the whole macro for system simulation: VREF against temperature, supply and both codes, the output's source resistance (R4) and the supply current. Its equations are the circuit's. Delta VBE carries NF and TNF, VBE1 and VBE3 follow from the currents that Q1 and Q3 carry, and the branch current is the sum of the PTAT, R2 and R3 currents. MC and MD copy it with their own ratios to MB, and MD's output conductance about 0.5 V sets how far VREF moves it. R1 and R4 are the ladders' fitted resistance against code and temperature, and a collector-substrate leakage of the npn units takes over above about 100 degC. Each code pin is read as a bit against vdd/2. The model is DC and continuous-time only. It has no start-up, noise or frequency response, and VREF falls to zero below about 1.6 V of supply.
+
+The model bench (`benches/model.py`) takes every parameter from runs of the blocks at the corner, and none from the macro's VREF:
+
+| Parameters | Block run |
+|---|---|
+| R1 and R4 against code and temperature | both ladders with the gate rail, every code at 27 and 125 degC |
+| R2, R3 and the rppd temperature law | the units of the fixed resistors at -40, 27 and 125 degC |
+| NF, TNF, the delta VBE offset, IS1, XIS, EA and IS3 | the core (ptat_core, curvature, gain_stage, startup, gate rail and slope ladder, wired by the bench) with MD's drain held at 0.5 V, at slope codes 0, 64, 128, 192 and 255 from -40 to 125 degC |
+| MC's and MD's ratios to MB, their temperature terms and MD's output conductance | ptat_core alone, every node held at the core run's voltages, with the mirror on and off |
+| The collector-substrate leakage and its band gap | one npn13G2 unit held at vb above the substrate |
+| The line terms and the supply current | MD's current and the supply current of the core run at 2.3, 3.3 and 3.6 V |
+
+NF, TNF, XIS, EA, IS3 against IS1, the leakage and the mirror ratios each have a physical range, and the bench fails when a fitted value leaves it. `tests/test_model.py` checks that the fit takes these five block runs and nothing else, and that it recovers the equations' own parameters from block data made by the equations. The macro's VREF is read only for the production procedure's four readings and for the comparison: the compiled model against the transistors at the procedure's codes (row `model_agreement`) and at the code pairs (0, 255) and (255, 0) (row `model_agreement_extremes`), each within 0.5 mV from -40 to 125 degC at 2.3, 3.3 and 3.6 V.
 
 Compile it and fit a card for each corner:
 

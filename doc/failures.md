@@ -98,6 +98,10 @@ Magic's cap_cmim generator limits each side to 30 um and quietly drew a 30 um pl
 
 With the extracted blocks in place, most DC benches failed to find an operating point, and some of those that did had VREF 0.3 to 2.5% low with vsw about 0.12 V low. Those points broke Kirchhoff's current law at the ladders' switch gates (26 nA flowing into a node with no DC path), so they were not solutions, and a transient from the same circuit settled elsewhere. Two things caused it. Magic's netlist keeps every dummy device, with all its terminals on one net, and those 34 devices alone turned a converging circuit into one that did not converge. Without them, Newton's method still needed a good starting point. The project's own extraction now drops the devices whose terminals all share one net, which carry no current and no charge. Every DC bench on extracted blocks first solves the same circuit built from the schematics and passes its node voltages to ngspice as nodesets. Where that fails, the nodesets come from the state that the extracted circuit reaches 200 us after its supply steps on. Both ends of the trim readings now step from 27 to 125 degC in 7 degC steps, because one 98 degC step landed on a false point at 125 degC.
 
+### A false operating point behind the start-up current rows
+
+The first clean-clone `make check` with the transient checks (commit 9c54b27) voided `startup_kick` and `startup_standing` at slow_cold, -40 degC and 2.3 V. The macro's operating point at mid-scale, found from the schematic's seed, had VREF at 0.51807 V, while a transient of the same circuit settles at 0.50181 V. The alive window accepted the false point, so earlier runs had read the start-up cell's currents at it. A DC run now counts as converged only when its VREF also holds in the transient, so a false point makes the solver start again from the next seed, the final state of that same transient. The benches that solve one operating point (start-up current, loop, PSRR at both code pairs, noise and the device-stress code states) all do this. The start-up current bench then found the true point at once from the transient's seed, with a standing current of 48.8 nA there.
+
 ## Model
 
 ### A code change after the cold end of a sweep

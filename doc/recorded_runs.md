@@ -252,3 +252,24 @@ The committed circuit (the diode-pair follower of the design failures) gives, in
 | tt, 3 mismatch samples | | up to 5.154 V (x2) | up to 5.448 V (x2) | up to 3.343 V | up to 3.338 V |
 
 Every operating point and both ramps stay within the 3.3 V gate rating, with 24 mV to spare at fast_hot, where vsw is 3.228 V. The static start does not, for two reasons that no attempt removed. Its dead state itself puts vdd from gate to drain on every mirror device (vg at vdd, the drains at 0 V) until the kick has pulled vg down. And as vg is released, the node sr between MS1 and MSD, which nothing holds while the core is dead, follows MS1's gate below ground, down to about -1.8 V at tt. QS's collector is the sense node s, which the leakers pull toward vdd while the core is dead, so QS sees up to 3.5 V from collector to emitter as its base starts to conduct. BVCEO is an open-base figure, and QS's base sits on va, but the bench holds every driven base to BVCEO. VCB stays under BVCBO at every corner.
+
+## Extraction gaps
+
+These runs estimate what the project's extraction leaves out of the gain stage's input pair and of the rppd bodies (design review R28). They ran on the circuits of commit 9c54b27, which are those of 467d871, with `signoff sim` and a copy of `signoff/dulmera.toml` whose gain_stage extraction had parts added to the tail node. The modified extraction was not committed.
+
+The input pair's n-well is one rectangle from (0.75, 17.50) to (47.25, 35.40) um in the gain stage's GDS, 832 um2 with a 128.8 um perimeter, tied to the tail. The kit has no plain n-well to substrate diode, so its outer isolation-box junction (`ddnwpsub` without pWellBlock: `doutcaparea_mod`, `doutcapcorner_mod`, `dsub_mod` and `dsubedge0_mod` of the kit's diode library) stood in for it. That gives 124.7 fF at 0 V and 27 degC (58.4 fF of area, 60.7 fF of sidewall, 5.6 fF of corners), about 70 fF at the tail's working bias (0.99 V at fast_hot and 125 degC, 1.43 V at fast_hot and -40 degC), and 87 fF as the charge-equivalent value up to that bias. Its leakage is 0.98 nA at 125 degC, 16 pA at 85 degC and about 7 fA at 27 degC. The sign-off extraction takes only resistors and capacitors as added parts, so the junction went in as a 150 fF capacitor (or 87 fF, variant `wellQ`) from tail to vss, and its leakage as a resistor from tail to vss of 1.01 GOhm at 125 degC with a temperature law that follows the junction's.
+
+| Bench | Corner and conditions | Extraction as signed off | With the well junction |
+|---|---|---|---|
+| loop (`pm_deg`) | fast_hot, 125 degC, 3.6 V | 65.79 deg | 65.82 deg |
+| loop (`pm_deg`) | fast_hot, -40 degC, 3.6 V | 57.60 deg | 57.65 deg |
+| psrr (`psrr_100hz_db`) | slow_cold, 125 degC, 2.3 V | 51.851 dB | 51.837 dB |
+| psrr_codes (`psrr_worst_db`) | slow_cold, 125 degC, 2.3 V | 50.583 dB | 50.571 dB |
+| trim (`tc_2v3`, `tc_3v3`, `tc_3v6`) | fast_hot | 7.445, 7.385, 7.330 ppm/degC | 7.447, 7.368, 7.314 ppm/degC |
+| startup (`settle_us`), worst | every corner and condition | 74.63 us | 74.57 us (`wellQ`) |
+| startup_static (`settle_static_us`) | slow_cold, 125 degC, 2.3 V | 54.17 us | 61.75 us (150 fF and leakage), 61.32 us (150 fF), 57.60 us (70 fF and leakage), 54.48 us (leakage) |
+| startup_static (`settle_static_us`), worst | every corner and condition | 54.17 us | 58.45 us (`wellQ`) |
+
+Trimmed VREF at 27 degC did not move, and at 125 degC and 3.3 V it fell by 1.5 uV. In the static start the capacitance, not the leakage, slows the phase in which the OTA output rises across Cc; fast_hot at -40 degC and 2.3 V went from 12.43 to 19.10 us. At fast_hot and 125 degC the loop bench needed its solver fallbacks at code pairs (255, 0) and (255, 255) with the well added, and the transient checks of those points agreed within 0.035 mV.
+
+The rppd model of the kit (`res_rppd` in its resistor library) already carries the body's capacitance to its substrate terminal, 90 aF/um2 of area and 25 aF/um of perimeter, half at each end, and every rppd instance has that terminal on vss. An ngspice AC run of single units gave 9.35 fF for a 97.25 um unit, 3.47 fF for a 35.36 um unit and 0.15 fF for a 0.5 um unit, so the simulations carry 649 fF in ptat_core, 263 fF in curvature and 38 fF in the gain stage. Magic's own body capacitance (700, 306 and 41 fF) sits on floating body nets that the simulation leaves unconnected, which avoids counting it twice. What is left out is the spread along each body, which for a 389 um unit (about 200 kOhm and 37 fF) acts near 20 MHz, and about 14 fF of coupling from the bodies to other nets (9.4 fF to vdd in ptat_core and 1.8 fF to vg in the gain stage). No bench was run for these.
