@@ -335,13 +335,15 @@ def readings(folder, header, netlist, vdd):
     return found
 
 
-def macro_check(folder, tag, window):
-    """A retry test: a live core at every point, VREF within the window of the codes' whole range."""
+def macro_check(folder, tag, window, start):
+    """A retry test: a live core at every point, VREF within the window of the codes' whole range,
+    and the first point, 27 degC, the state that a transient settles in."""
     def check(output):
         try:
-            read_macro(folder, tag, window)
+            temps, vref = read_macro(folder, tag, window)
         except (bench.BenchError, measure.MeasureError) as error:
             raise ngrun.RunError(str(error)) from None
+        start(float(vref[0]))
     return check
 
 
@@ -351,13 +353,14 @@ def read_macro(folder, tag, window):
     return temps, columns["v(vref)"]
 
 
-def macro_runs(folder, header, netlist, codes, window):
+def macro_runs(folder, header, netlist, codes, window, checks):
     """The macro's VREF against temperature at one code pair and every supply."""
     sweeps = {}
     for supply in bench.SUPPLIES:
         tag = f"macro_{bench.tag_of(supply)}_s{codes[0]}v{codes[1]}"
-        bench.run_deck(folder, tag, header, netlist, bench.fixture(supply, *codes), [bench.SAVE] + bench.sweeps(tag),
-                       macro_check(folder, tag, window))
+        circuit = bench.fixture(supply, *codes)
+        bench.run_deck(folder, tag, header, netlist, circuit, [bench.SAVE] + bench.sweeps(tag),
+                       macro_check(folder, tag, window, bench.starting(checks, circuit, supply, codes)))
         sweeps[supply] = read_macro(folder, tag, window)
     return sweeps
 
@@ -695,10 +698,6 @@ def compare(params, codes, transistors, model):
     return worst
 
 
-def label(temp, supply, codes):
-    return f"{temp:g} degC {supply:g} V codes ({codes[0]}, {codes[1]})"
-
-
 def main():
     folder, header, netlist, vdd = bench.environment()
     corner = os.environ.get("SIGNOFF_CORNER", "")
@@ -730,23 +729,23 @@ def main():
     # the macro's transistors and the model at the trimmed and the extreme codes
     pairs = [codes, *EXTREME_PAIRS]
     window = trim_range(design)
-    transistors = {pair: macro_runs(folder, header, netlist, pair, window) for pair in pairs}
+    checks = settle.Checks(folder, header, netlist)
+    transistors = {pair: macro_runs(folder, header, netlist, pair, window, checks) for pair in pairs}
     worst = {pair: compare(params, pair, transistors[pair], model_runs(folder, header, params, pair))
              for pair in pairs}
 
     # every compared point against its settling transient
-    checks = settle.Checks(folder, header, netlist)
     labels = {"readings": []}
     for reading in found:
         codes_read = (reading.slope_code, reading.value_code)
-        labels["readings"].append(label(reading.temp_c, vdd, codes_read))
+        labels["readings"].append(bench.point_label(reading.temp_c, vdd, codes_read))
         checks.point(labels["readings"][-1], bench.fixture(vdd, *codes_read), reading.vref_v, reading.temp_c)
     for pair in pairs:
         labels[pair] = []
         for supply in bench.SUPPLIES:
             temps, vrefs = transistors[pair][supply]
             for temp in bench.CHECK_TEMPS:
-                labels[pair].append(label(temp, supply, pair))
+                labels[pair].append(bench.point_label(temp, supply, pair))
                 checks.point(labels[pair][-1], bench.fixture(supply, *pair), bench.vref_at(temps, vrefs, temp), temp)
 
     if problems:

@@ -28,7 +28,7 @@ def main():
         print(f"slope code {code}", flush=True)
         circuit = bench.fixture(vdd, code, VALUE)
         bench.run_deck(folder, tag, header, netlist, circuit, [bench.SAVE] + bench.sweeps(tag),
-                       bench.sweep_check(folder, tag))
+                       bench.sweep_check(folder, tag, start=bench.starting(checks, circuit, vdd, (code, VALUE))))
         temps, vrefs = bench.read_sweep(folder, tag)
         results.append((code, measure.box_tc_ppm(temps, vrefs), bench.vref_at(temps, vrefs, 27.0)))
 

@@ -140,14 +140,31 @@ def read_sweep(folder, tag):
     return temps, columns["v(vref)"]
 
 
-def sweep_check(folder, tag, vectors=("v(vref)", "vr1f")):
-    """A retry test: the sweep must hold the live state at every point."""
+def sweep_check(folder, tag, vectors=("v(vref)", "vr1f"), start=None):
+    """A retry test: the sweep must hold the live state at every point.
+
+    start, if given, is called with VREF at the sweep's first point, 27 degC, and raises
+    RunError when that point does not hold in its transient, so the sweep starts again
+    from the next seed.
+    """
     def check(output):
         try:
-            read_columns(folder, tag, vectors)
+            temps, columns = read_columns(folder, tag, vectors)
         except (BenchError, measure.MeasureError) as error:
             raise ngrun.RunError(str(error)) from None
+        if start is not None:
+            start(float(columns["v(vref)"][0]))
     return check
+
+
+def starting(checks, circuit, supply, pair):
+    """A sweep's start test: its 27 degC point must hold in its transient."""
+    label = point_label(27.0, supply, pair)
+
+    def start(vref):
+        if not checks.agrees(label, circuit, vref, 27.0):
+            raise ngrun.RunError(f"{label}: VREF {vref:.5f} V is not the state that a transient settles in")
+    return start
 
 
 def readings_check(folder):
@@ -199,14 +216,15 @@ def main():
     print(f"value_code = {result.value_code}")
 
     # trimmed sweeps at each supply, then mid-scale at the corner's supply
+    checks = settle.Checks(folder, header, netlist)
     for supply in SUPPLIES:
         run_deck(folder, f"sweep_{tag_of(supply)}", header, netlist, fixture(supply, *codes),
-                 [SAVE] + sweeps(tag_of(supply)), sweep_check(folder, tag_of(supply)))
+                 [SAVE] + sweeps(tag_of(supply)),
+                 sweep_check(folder, tag_of(supply), start=starting(checks, fixture(supply, *codes), supply, codes)))
     run_deck(folder, "sweep_mid", header, netlist, fixture(vdd, *MID), [SAVE] + sweeps("mid"),
-             sweep_check(folder, "mid"))
+             sweep_check(folder, "mid", start=starting(checks, fixture(vdd, *MID), vdd, MID)))
 
     # every point that a figure rests on, against its settling transient
-    checks = settle.Checks(folder, header, netlist)
     read_labels = []
     for reading in readings:
         label = point_label(reading.temp_c, vdd, (reading.slope_code, reading.value_code))

@@ -244,12 +244,22 @@ the drawn core, the model and the datasheet.
        a false DC solution. The alive window accepts it, and a reading taken
        there would be 2.4% low.
      - serious (bench)
-     - Open. The start-up transients are not affected. The trim bench's
-       readings and sweeps at the three corners land in the true state (their
-       sweeps are smooth and the trimmed figures agree with the crossings),
-       but nothing yet proves that for every die. A fix is to accept a DC
-       point only when a short transient from it stays put.
-     - Listed in the pending list as ``dc_false_state``.
+     - Every DC bench checks the operating points behind its figures against
+       a transient of the same circuit at the same temperature, supply and
+       codes, in which every source ramps up from 0 V over 100 us and the
+       circuit settles for 300 us (``benches/settle.py``). A point more than
+       0.1 mV from its transient voids every figure that rests on it, and the
+       bench names the point. An operating point, or a temperature sweep's
+       first point at 27 degC, counts as converged only when it holds, so a
+       false point makes ngspice start again from the next seed, the final
+       state of that transient. The checked points are the four trim
+       readings, the 27 degC point and both ends of every trimmed, mid-scale,
+       compared and scanned sweep and of the design file's sweeps, and the
+       operating points of the loop, PSRR, noise, start-up current and
+       device-stress benches. The first
+       clean-clone run with the checks found one more false point, in the
+       start-up current bench (design failures).
+     - Every DC row; ``tests/test_settle.py``.
    * - L1
      - Found on the first runs of the extracted blocks: most DC benches found
        no operating point, and some accepted points that broke Kirchhoff's

@@ -249,3 +249,11 @@ def test_a_retry_test_refuses_an_undecided_transient(checks, monkeypatch):
         checks.holding("codes (0, 0)", "R1 a 0 1", float)("0.5")
     assert not checks.point("codes (0, 0)", "R1 a 0 1", 0.5)
     assert checks.worst_mv() is None
+
+
+def test_a_sweep_restarts_when_its_first_point_is_off_its_transient(checks, monkeypatch):
+    monkeypatch.setattr(settle, "transient", fake_transient({"settle_27_degc_2_3_v_codes_160_128": 0.4894}))
+    start = bench.starting(checks, "R1 a 0 1", 2.3, (160, 128))
+    with pytest.raises(ngrun.RunError, match="27 degC 2.3 V codes \\(160, 128\\)"):
+        start(0.4777)
+    start(0.48945)
