@@ -20,8 +20,10 @@ LIMIT_V = 1e-4
 DRIFT_V = 1e-5
 DRIFT_WINDOW = 50e-6
 
-# power-up: every source ramps from 0, then the circuit settles
+# power-up: every source ramps from 0, then the circuit settles; a circuit still moving at
+# the end runs again for twice as long, up to the last of these
 STOP = 400e-6
+LONGER = (800e-6, 1600e-6)
 
 # print step and ramp time, tried in turn. A 10 us ramp stops the solver at a VBIC
 # instance at -40 degC and on the schematic netlists; a 100 us ramp has not.
@@ -81,35 +83,36 @@ def transient(folder, name, header, netlist, circuit, temp=None, probes=("v(vref
     control = [f".temp {temp}" if temp is not None else "", ".control", "set num_threads=1",
                "set wr_singlescale", "set wr_vecnames", None, None, "quit", ".endc", ".end", ""]
     for attempt, (step, ramp) in enumerate(ATTEMPTS):
-        run = name if attempt == 0 else f"{name}_retry{attempt}"
-        control[5] = f"tran {step} {STOP * 1e6:g}u"
-        control[6] = f"wrdata {run}.txt {' '.join(probes)}"
-        data_file = folder / f"{run}.txt"
-        data_file.unlink(missing_ok=True)
-        deck = ngrun.compose(header, netlist, ramped(circuit, ramp) + "\n" + "\n".join(control), "")
-        if not ngrun.simulate(folder, run, deck) or not data_file.is_file():
-            print(f"{name}: settling transient failed at step {step}, ramp {ramp}, see {run}.log",
-                  file=sys.stderr, flush=True)
-            continue
-        try:
-            data = measure.read_wrdata(data_file)
-        except measure.MeasureError as error:
-            raise SettleError(f"{name}: {error}") from None
-        missing = [probe for probe in probes if probe not in data]
-        if missing:
-            raise SettleError(f"{name}: the transient wrote no {', '.join(missing)}")
-        time = next(iter(data.values()))
-        if time[-1] < STOP * 0.999:
-            raise SettleError(f"{name}: settling transient stopped at {time[-1] * 1e6:.1f} us")
-        window = time >= time[-1] - DRIFT_WINDOW
-        final = {}
-        for probe in probes:
-            drift = np.ptp(data[probe][window])
-            if drift > DRIFT_V:
-                raise SettleError(f"{name}: {probe} still moves {drift * 1e3:.4f} mV over the last "
-                                  f"{DRIFT_WINDOW * 1e6:.0f} us")
-            final[probe] = float(data[probe][-1])
-        return final
+        for stop in (STOP, *LONGER):
+            run = name if attempt == 0 and stop == STOP else f"{name}_retry{attempt}_{stop * 1e6:.0f}us"
+            control[5] = f"tran {step} {stop * 1e6:g}u"
+            control[6] = f"wrdata {run}.txt {' '.join(probes)}"
+            data_file = folder / f"{run}.txt"
+            data_file.unlink(missing_ok=True)
+            deck = ngrun.compose(header, netlist, ramped(circuit, ramp) + "\n" + "\n".join(control), "")
+            if not ngrun.simulate(folder, run, deck) or not data_file.is_file():
+                print(f"{name}: settling transient failed at step {step}, ramp {ramp}, see {run}.log",
+                      file=sys.stderr, flush=True)
+                break
+            try:
+                data = measure.read_wrdata(data_file)
+            except measure.MeasureError as error:
+                raise SettleError(f"{name}: {error}") from None
+            missing = [probe for probe in probes if probe not in data]
+            if missing:
+                raise SettleError(f"{name}: the transient wrote no {', '.join(missing)}")
+            time = next(iter(data.values()))
+            if time[-1] < stop * 0.999:
+                raise SettleError(f"{name}: settling transient stopped at {time[-1] * 1e6:.1f} us")
+            window = time >= time[-1] - DRIFT_WINDOW
+            drift = max(np.ptp(data[probe][window]) for probe in probes)
+            if drift <= DRIFT_V:
+                return {probe: float(data[probe][-1]) for probe in probes}
+            print(f"{name}: still moving {drift * 1e3:.4f} mV over the last {DRIFT_WINDOW * 1e6:.0f} us "
+                  f"of {stop * 1e6:.0f} us", file=sys.stderr, flush=True)
+        else:
+            raise SettleError(f"{name}: still moving {drift * 1e3:.4f} mV over the last "
+                              f"{DRIFT_WINDOW * 1e6:.0f} us of {LONGER[-1] * 1e6:.0f} us")
     raise SettleError(f"{name}: the settling transient failed at every step and ramp, see {name}.log")
 
 

@@ -375,6 +375,21 @@ the drawn core, the model and the datasheet.
        margin, and slope code 255 is the worst at every point (57.6 deg at
        fast_hot, -40 degC, 3.6 V, with the ramp follower in place).
      - Row ``phase_margin``; the planted Miller fault.
+   * - R27
+     - Documents named a run older than the benches that they describe, and
+       the crossings and the stress run predated the layout.
+     - moderate
+     - ``make records`` ran again in a clean clone of commit 73ce46a, after
+       its ``make check``, on the extracted core blocks: the crossings, the
+       slope-code scans at slow_cold and fast_hot and the skewed start-ups.
+       The recorded runs give each result with that commit, and the records
+       that later circuits made stale are replaced or marked historical. The
+       3.6 V stress is the device-stress bench of CI. The README and
+       datasheet figures come from the clean-clone ``make check`` of the same
+       commit.
+     - The recorded runs (crossings, box TC against slope code at the
+       corners, start-up with the gain stage's input skewed, model fit from
+       block runs, code map and trim yield through the model).
    * - R28
      - The extraction leaves out the input pair's n-well junction (about
        0.1 pF on the tail, and its leakage at 125 degC) and the rppd bodies'

@@ -57,7 +57,8 @@ signoff's own table marks these rows "on the schematic", because three of the se
 | Phase margin of the gain-stage loop, worst of the code pairs (128, 128), (0, 0), (0, 255), (255, 0) and (255, 255) | at least 50 deg | 57.6 deg | extracted core | loop, fast_hot at -40 degC and 3.6 V, slope code 255 |
 | Trimmed box TC at tt (stretch) | at most 12 ppm/degC | 7.58 ppm/degC | extracted core | trim, tt |
 | Output noise, 0.1 to 10 Hz (stretch) | at most 15 uVrms | 50.1 uVrms (missed) | extracted core | noise, fast_hot |
-| Model against transistors, trimmed VREF over -40 to 125 degC at 2.3, 3.3 and 3.6 V | within 0.5 mV | 0.0217 mV | Verilog-A model against the extracted core | model, tt |
+| Model against transistors, trimmed VREF over -40 to 125 degC at 2.3, 3.3 and 3.6 V | within 0.5 mV | 0.100 mV | Verilog-A model against the extracted core | model, fast_hot |
+| The same at the code pairs (0, 255) and (255, 0) (the project's own row) | within 0.5 mV | 0.188 mV | Verilog-A model against the extracted core | model, slow_cold, (0, 255) |
 
 Each drawn block also has a configuration of its own, `signoff/NAME.toml`, which checks DRC in the kit's deck and LVS on that block and simulates one row with that block extracted and every other cell from its schematic. These runs were made in the same `make check`:
 
@@ -95,7 +96,7 @@ The project binds these rows of its own as well, on the same run of `signoff/dul
 | Wide-metal spacing, M1.e, M2.e (closest space beside a wide line) | at least 0.22, 0.24 um | 0.25, 0.30 um (ptat_core) | drawn GDS | `layout/own_rules.py` |
 ![VREF against temperature at tt, trimmed at each supply and at mid-scale codes](doc/vref_temperature.png)
 
-The trimmed figures come from the production procedure run on four simulated readings at the corner's supply, with the one design file that a tester uses. The model row compares the compiled Verilog-A model, fitted at each corner from that corner's block runs, with the transistors at the codes that the procedure gave them (0.0162 mV at slow_cold, 0.0205 mV at fast_hot). `signoff/pending` lists every open item with its reason.
+The trimmed figures come from the production procedure run on four simulated readings at the corner's supply, with the one design file that a tester uses. The model rows compare the compiled Verilog-A model, fitted at each corner from that corner's block runs alone, with the transistors at the codes that the procedure gave them (0.081 mV at tt, 0.080 mV at slow_cold) and at the code pairs (0, 255) and (255, 0) (0.103 mV at tt, 0.132 mV at fast_hot). Every figure of a DC bench rests on operating points that were each checked against a transient of the same circuit at the same temperature, supply and codes, in which the supply and the code pins ramp up from 0 V and the circuit settles (`benches/settle.py`). A point more than 0.1 mV (a quarter of a value step) from its transient would void the figures that rest on it. In this run every point held, the worst by 0.0061 mV, and one operating point, the start-up current bench's at slow_cold, -40 degC and 2.3 V, was solved again from the transient's state after its first solution, 16 mV off, was refused. `signoff/pending` lists every open item with its reason.
 
 ### Start-up current
 
@@ -124,7 +125,7 @@ The extraction leaves out two things that the layout adds. The first is the junc
 
 `layout/own_rules.py` (run with `$PYTHON_EXE`, which has the klayout module) measures two of the kit's rules on each GDS and prints the worst figure of each: LU.b, the farthest distance from any part of an N+ area outside a well to a substrate tie, and the wide-metal spacing rules M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR. It fails on a violation, a missing file or layer, or a shape it cannot read. Its tests build small layouts from the coordinate files in `tests/cases/own_rules/`.
 
-A planted layout fault, `tests/faults/q3_dummy_wired.patch`, wires the right-hand dummy of curvature's middle row as a third Q3 unit, and LVS in `signoff/curvature.toml` catches it. The planted circuit fault, `tests/faults/miller_cap_small.patch`, draws and netlists Cc 20 um square instead of 36.5 um, so LVS still matches, and `phase_margin` in `signoff/dulmera.toml` catches it at 20.7 deg (slope code 255, fast_hot, -40 degC, 3.6 V). The second circuit fault, `tests/faults/slope_bits_swapped.patch`, connects slope6 and slope7 to the slope ladder in the wrong order at the top level. Every cell is right on its own, so the ladder runs that feed the model see the right order while the macro's transistors do not, and `model_agreement` catches it at 28.5 to 29.6 mV at the three corners, where the fit of the model also fails to describe the transistors.
+A planted layout fault, `tests/faults/q3_dummy_wired.patch`, wires the right-hand dummy of curvature's middle row as a third Q3 unit, and LVS in `signoff/curvature.toml` catches it. The planted circuit fault, `tests/faults/miller_cap_small.patch`, draws and netlists Cc 20 um square instead of 36.5 um, so LVS still matches, and `phase_margin` in `signoff/dulmera.toml` catches it at 20.7 deg (slope code 255, fast_hot, -40 degC, 3.6 V). The second circuit fault, `tests/faults/slope_bits_swapped.patch`, connects slope6 and slope7 to the slope ladder in the wrong order at the top level. Every cell is right on its own, so the block runs that feed the model see the right order while the macro's transistors do not. The fit stays sound under it, the same card as without the fault (MD's current from the equations within 228 to 320 ppm of the core runs at the three corners, NF 1.022), and `model_agreement` catches it at 39.9 to 42.1 mV.
 
 ## Using it
 

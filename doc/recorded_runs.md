@@ -178,28 +178,34 @@ The unseeded point without dummies is not a solution. At tt in the loop deck, a 
 The other wide-metal rules found no wide line, or no space under ten times their limit: Metal3 is wide only in ptat_core (0.95 um closest), and Metal5 only under Cc. The planted layout fault of curvature was caught by LVS ("XQ3_0 is npn13g2 emitters=2 in the schematic and emitters=3 in the layout"), and the planted Cc fault by `phase_margin`, at 29.5 deg at fast_hot, -40 degC and 3.6 V, where all 18 points fell under 50 deg.
 
 
-## Model fit at the three corners
+## Model fit from block runs
 
-This is a historical record of commit aae793f, made before the ladder switches were lengthened and the ramp follower was added; the current model figures are the `model_agreement` row of the README's run.
-
-The model bench of `make check` in a clean clone of commit aae793f fitted the Verilog-A model at each corner and compared it with the extracted core at the codes that the procedure gave the transistors. The fit's own quality figures are the largest residuals over the three fit code pairs (slope 64, 128 and 192 at value 128, 26 temperatures each), and the fitted ladder forms against every code of the ladder tables at 27 and 125 degC.
+The model bench of `make check` in a clean clone of commit 73ce46a fitted the Verilog-A model at each corner from block runs alone (README, Simulating the model) and compared the compiled model with the extracted macro at the codes that the procedure gave the transistors, and at the code pairs (0, 255) and (255, 0), from -40 to 125 degC at 2.3, 3.3 and 3.6 V. The fit's quality figures are the largest residuals of each fitted form against its own block run. The last two rows of the fit figures are not fitted: they are MB's current in the held-node mirror runs and MD's current in the core runs, as the equations give them from every fitted part.
 
 | | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | Codes from the procedure (slope, value) | 131, 132 | 135, 130 | 128, 133 |
-| Model minus transistors, worst over 2.3, 3.3 and 3.6 V (`error_mv`) | 0.0225 mV | 0.0163 mV | 0.0222 mV |
-| Model minus transistors at the fit pairs | 0.032 mV | 0.034 mV | 0.046 mV |
-| NF, TNF | 1.0258, 1.47e-4 /K | 1.0263, 1.38e-4 /K | 1.0252, 1.58e-4 /K |
-| Delta VBE offset | -0.21 mV | -0.27 mV | -0.17 mV |
-| XIS, EA | 2.55, 1.052 V | 2.67, 1.047 V | 2.42, 1.057 V |
-| IS1, IS3 | 25.8, 24.8 aA | 19.3, 18.5 aA | 31.9, 30.7 aA |
-| MC's ratio, MD's ratio at 27 degC | 0.4844, 1.0001 | 0.4808, 1.0001 | 0.4822, 1.0001 |
-| Leakage per npn unit at 125 degC | 89 pA | 86 pA | 96 pA |
-| Line sensitivity at 27 degC | 54.5 ppm/V | 62.4 ppm/V | 52.6 ppm/V |
-| Slope ladder form against its table | 0.0054% | 0.0016% | 0.024% |
-| Value ladder form against its table | 0.0013% | 0.0009% | 0.0043% |
+| Model minus transistors at those codes (`error_mv`) | 0.081 mV | 0.080 mV | 0.100 mV |
+| Model minus transistors at (0, 255) | 0.100 mV | 0.188 mV | 0.132 mV |
+| Model minus transistors at (255, 0) | 0.103 mV | 0.162 mV | 0.132 mV |
+| Compared points against their transients, worst | 0.0021 mV | 0.0030 mV | 0.0023 mV |
+| NF, TNF | 1.0222, 1.53e-4 /K | 1.0219, 1.46e-4 /K | 1.0225, 1.56e-4 /K |
+| Delta VBE offset | -0.023 mV | -0.043 mV | -0.020 mV |
+| XIS, EA | 2.48, 1.054 V | 2.57, 1.051 V | 2.44, 1.056 V |
+| IS1, IS3 | 23.7, 23.6 aA | 17.5, 17.4 aA | 30.0, 29.9 aA |
+| Leakage per npn unit at 125 degC, band gap | 84.5 pA, 1.113 V | 84.5 pA, 1.113 V | 84.5 pA, 1.113 V |
+| MC's and MD's ratio to MB at 27 degC | 0.50000, 1.0001 | 0.50000, 1.0001 | 0.50000, 1.0001 |
+| MD's output conductance, relative | -5.6e-4 /V | -7.8e-4 /V | -8.4e-4 /V |
+| Line sensitivity at 27 degC | 79 ppm/V | 92 ppm/V | 75 ppm/V |
+| Slope and value ladder forms against their tables | 0.0052%, 0.0009% | 0.0016%, 0.0011% | 0.016%, 0.0022% |
+| Delta VBE, VBE1, VBE3 forms against the core runs | 15, 47, 81 uV | 20, 64, 108 uV | 12, 38, 67 uV |
+| Leakage law against the unit run, above its floor | 0.17% | 0.17% | 0.17% |
+| MB's current from the equations against the mirror runs | 223 ppm | 258 ppm | 319 ppm |
+| MD's current from the equations against the core runs | 228 ppm | 263 ppm | 320 ppm |
 
-The fitted NF and TNF lie near the kit's 1.018 and 1.5e-4 /K. They differ from it because the fit shares delta VBE with the offset and the leakage, and weights VREF three times as much as the node voltages. The planted fault `slope_bits_swapped` (slope6 and slope7 swapped at the top level) gave 28.9, 29.7 and 28.6 mV at tt, slow_cold and fast_hot in the same run. Under it the fit no longer describes the transistors: NF came out near 0.05.
+NF and TNF lie near the kit's 1.018 and 1.5e-4 /K, and EA and XIS near silicon's. The leakage comes out the same at every corner, since the kit's HBT corners do not move the collector-substrate junction. The largest error left is in the branch current. The tt block runs of the same `make check` were read again by a short script that is not committed. With the measured node voltages put into the equations, the sum of the PTAT, R2 and R3 currents lies within 86 ppm of MB's current, while the model's own PTAT current runs from 205 ppm low at slope code 0 to 159 ppm high at slope code 255. Delta VBE thus grows with the current faster than the ideal law, as a series resistance of the units would make it. The resulting error is at most 0.19 mV of VREF against the 0.5 mV rows, so the equations were left as they are. Every fitted value lay within its physical range.
+
+The planted fault `slope_bits_swapped` (slope6 and slope7 swapped at the top level) ran the same bench at each corner in the same `make check`. The fit read only the blocks, which are right, so it came out the same card as without the fault, while the comparison at the procedure's codes gave 41.3, 39.9 and 42.1 mV at tt, slow_cold and fast_hot. The fit's own figures did not move (NF 1.0222, 1.0219 and 1.0225, MD's current from the equations within 228, 263 and 320 ppm of the core runs), and the procedure, reading the faulty macro, picked slope codes 69, 77 and 64 in place of 131, 135 and 128.
 
 ## Code map and trim yield through the model
 
