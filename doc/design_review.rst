@@ -247,7 +247,8 @@ the drawn core, the model and the datasheet.
      - Every DC bench checks the operating points behind its figures against
        a transient of the same circuit at the same temperature, supply and
        codes, in which every source ramps up from 0 V over 100 us and the
-       circuit settles for 300 us (``benches/settle.py``). A point more than
+       circuit settles for 300 us, or longer while it still moves
+       (``benches/settle.py``). A point more than
        0.1 mV from its transient voids every figure that rests on it, and the
        bench names the point. An operating point, or a temperature sweep's
        first point at 27 degC, counts as converged only when it holds, so a

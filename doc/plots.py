@@ -158,9 +158,14 @@ def model_agreement():
                        "difference (uV)")
     for corner, color in zip(CORNERS, ("tab:blue", "tab:red", "tab:green")):
         folder = run_folder("model", corner)
+        log = (folder / "command.log").read_text()
+        codes = [re.search(rf"^{name} = (\d+)$", log, re.MULTILINE) for name in ("slope_code", "value_code")]
+        if not all(codes):
+            raise PlotError(f"{folder / 'command.log'} holds no slope_code or value_code")
+        pair = f"s{codes[0].group(1)}v{codes[1].group(1)}"
         for supply, style in zip(("2.3", "3.3", "3.6"), (":", "-", "--")):
-            temps, transistors = sweep(folder, f"trimmed_{tag_of(supply)}")
-            model_temps, model = sweep(folder, f"model_{tag_of(supply)}")
+            temps, transistors = sweep(folder, f"macro_{tag_of(supply)}_{pair}")
+            model_temps, model = sweep(folder, f"model_{tag_of(supply)}_{pair}")
             if not np.allclose(temps, model_temps):
                 raise PlotError(f"{folder}: the model and the transistors ran at different temperatures")
             axes.plot(temps, (model - transistors) * 1e6, color=color, linestyle=style,

@@ -241,4 +241,6 @@ The residual comes from three sweeps at tt from -40 to 125 degC, at slope codes 
 
 Every simulation sets `reltol=1e-4`, `method=gear`, `gmin=1e-15` and a 10 TOhm shunt on each node (`rshunt=1e13`). The DC benches rerun an operating point that fails, or that lands in a state other than the live one, with four other gmin and rshunt settings, each of which moves VREF by less than 0.01%. They print a figure only when VREF lies between 0.4 and 0.6 V (between 0.35 and 0.71 V at the extreme code pairs) and R1's fixed part drops at least 4 mV, about a tenth of its live PTAT current. Both are node voltages (`vref`, and `e2` against `r1`), and ptat_core's layout labels net `e2`, so the checks hold on the extracted blocks. No bench probes a device inside ptat_core, curvature, gain_stage or startup.
 
-With extracted blocks in the netlist, a DC bench first solves the same circuit built from the schematics and passes its node voltages to ngspice as nodesets; started cold, the extracted netlists mostly fail Newton's method and may stop on points that break Kirchhoff's current law. When that fails, it takes the nodesets from the state that the extracted circuit itself reaches 200 us after its supply is switched on, and last tries the other solver settings from the schematic's nodesets. A temperature sweep is seeded at its first temperature. Whether the core reaches that state from power-up is judged separately, by the start-up transients. Every npn13G2 sets `selft=0`, because the kit's self-heating network stalls the solver at -40 degC and heats these devices by a few mK only.
+With extracted blocks in the netlist, a DC bench first solves the same circuit built from the schematics and passes its node voltages to ngspice as nodesets; started cold, the extracted netlists mostly fail Newton's method and may stop on points that break Kirchhoff's current law. When that fails, it takes the nodesets from the state that the extracted circuit itself settles in after its supply and code pins ramp up from 0 V over 100 us, and last tries the other solver settings from the schematic's nodesets. A temperature sweep is seeded at its first temperature.
+
+A point also fails, and the next seed is tried, when it is not the state that a transient settles in. `benches/settle.py` runs the same circuit at the same temperature, supply and codes from a 100 us ramp of every source until it has stopped moving (at least 300 us after the ramp, by under 10 uV over the last 50 us), and a DC point more than 0.1 mV from the transient's end is refused. The operating points of the loop, PSRR, noise, start-up current and device-stress benches and the first point of every trim, model and scan sweep are held to this, and every point behind a printed figure is checked once more after the run: the four trim readings and the 27 degC point and both ends of each sweep. A figure whose points do not all hold is printed as void, so its row fails, with the point named. Every npn13G2 sets `selft=0`, because the kit's self-heating network stalls the solver at -40 degC and heats these devices by a few mK only.

@@ -227,13 +227,13 @@ The procedure models VREF as R4(value) times the sum of p(T)/R1(slope) and c(T),
 | Q1's current | I_PTAT plus the leakage of the 14 units by which Q2 outnumbers Q1 |
 | PTAT current | delta VBE / R1(slope, T) |
 | VBE1 | NF(T)·VT·ln(I_Q1 / IS1(T)), with IS(T) = IS·(T/T0)^(XIS/NF)·exp(−EA·(1 − T/T0)/(NF·VT)) |
-| VBE3 | NF(T)·VT·ln(I_Q3 / IS3(T)), with I_Q3 = MC's copy of the branch current plus 2·(VBE1 − VBE3)/R3, less Q3's leakage |
+| VBE3 | NF(T)·VT·ln(I_Q3 / IS3(T)), with I_Q3 = MC's copy of the branch current (its ratio quadratic in T) plus 2·(VBE1 − VBE3)/R3, less Q3's leakage |
 | Branch current | I_PTAT + VBE1/R2 + (VBE1 − VBE3)/R3 + the collector-substrate leakage of Q2's 16 units |
-| VREF | R4(value, T) · MD's ratio(T) · branch current · (1 + line terms in vdd) |
+| VREF | R4(value, T) · I_MD, where I_MD = MD's ratio(T) · branch current · (1 + line terms in vdd) · (1 + G·(VREF − 0.5 V)), G being MD's relative output conductance |
 
-R1 and R4 are each a fixed part plus eight bit weights, with quadratic temperature laws. The leakage per npn unit follows a silicon junction's law (T³·exp(−1.12 V/VT)). It is negligible below about 90 degC and sets the last 0.1% of VREF at 125 degC, so a model without it is 0.5 mV off there.
+R1 and R4 are each a fixed part plus eight bit weights, with quadratic temperature laws. The leakage per npn unit follows a junction's law (T³·exp(−EG/VT), EG fitted near 1.11 V). It is negligible below about 90 degC and sets the last 0.1% of VREF at 125 degC, so a model without it is 0.5 mV off there.
 
-The parameters are fitted at each corner by the model bench (`benches/model.py`) from runs of the blocks: both ladders against every code at 27 and 125 degC, replicas of the fixed rppd resistors and a ladder segment at -40, 27 and 125 degC, and the core's node voltages (delta VBE at Q2's emitter, VBE1 at va, VBE3 at vc) and VREF over -40 to 125 degC at slope codes 64, 128 and 192, at the corner's supply and, at mid-scale, at all three supplies. The bench then runs the trim procedure on the transistors, sweeps the trimmed transistors and the compiled model at the same codes from -40 to 125 degC at 2.3, 3.3 and 3.6 V, and prints the largest difference as `error_mv`, which the electrical table holds to 0.5 mV at every corner.
+The parameters are fitted at each corner by the model bench (`benches/model.py`) from runs of the blocks alone, and none from the macro's VREF: both ladders against every code at 27 and 125 degC; replicas of the fixed rppd resistors and a ladder segment at -40, 27 and 125 degC; the core (ptat_core, curvature, gain_stage, startup, gate rail and slope ladder) with MD's drain held at 0.5 V, for delta VBE, VBE1 and VBE3 over -40 to 125 degC at slope codes 0, 64, 128, 192 and 255, and for MD's current at 2.3, 3.3 and 3.6 V; ptat_core alone with every node held at the core's voltages, for MC's and MD's ratios to MB and MD's output conductance; and one npn13G2 unit for the leakage. Each fitted value must lie in a physical range, or the bench fails. The bench then runs the trim procedure on the macro's readings, sweeps the transistors and the compiled model at the procedure's codes and at the code pairs (0, 255) and (255, 0) from -40 to 125 degC at 2.3, 3.3 and 3.6 V, and prints the largest differences as `error_mv` and `error_extreme_mv`, which the electrical table holds to 0.5 mV at every corner.
 
 ![Model minus transistors](model.png)
 
@@ -241,7 +241,7 @@ The model minus the transistors, trimmed VREF at each corner and supply, from th
 
 To simulate it, compile it and fit the cards with `make model model-cards`, then load `build/model/dulmera.osdi` with `pre_osdi` and instantiate the model with an `N` line and a card from `build/model/` (the README shows a deck). The model is DC and continuous-time only. It has no start-up, noise or frequency response, and VREF falls to zero below about 1.6 V of supply.
 
-Through the model fitted at tt, the whole 256 x 256 code map at 27 and 125 degC puts the best code exactly where the procedure lands (slope 131, value 132), and 2,000 model dies drawn with the untrimmed spread of the mismatch run all trim within ±0.3% and 25 ppm/degC, with none outside the trim ranges (Recorded runs, Code map and trim yield through the model; `make model-records` in a clean clone of commit aae793f). That is a historical record: it ran before the ladder switches were lengthened and has not been repeated on the current circuit.
+Through the model fitted at tt, the whole 256 x 256 code map at 27 and 125 degC puts the best code exactly where the procedure lands (slope 131, value 132), and 2,000 model dies drawn with the untrimmed spread of the mismatch run all trim within ±0.3% and 25 ppm/degC, with none outside the trim ranges (Recorded runs, Code map and trim yield through the model; `make model-records` in a clean clone of commit 73ce46a, whose circuits and model are those of this datasheet).
 
 ## What was not verified
 
@@ -256,4 +256,4 @@ These items are open on the pending list of the sign-off:
 | Device voltages in a static start (`device_vmax`, `device_vmax_mismatch`, `device_vterminal`) | at 3.6 V a start from a dead core puts more than 3.3 V from gate to drain or source on the mirrors and on the start-up's MSD and MS1 (see the absolute limits above) |
 | npn13G2 collector-emitter voltage (`hbt_vce`) | QS, whose collector is the start-up's sense node, sees up to 3.52 V from collector to emitter as the core wakes from a static start, over the 1.4 V of BVCEO |
 
-Some conditions were not simulated at all. The model is compared with the transistors at the trimmed codes of the three corners, without mismatch, and the code map and trim yield in the recorded runs are drawn through its fit at tt. The gate rail, the ladders and the top level are not drawn, so their devices and routes are simulated from schematics with estimated loads, also in the device-stress and code-write benches.
+Some conditions were not simulated at all. The model is compared with the transistors at the trimmed codes and at the code pairs (0, 255) and (255, 0) of the three corners, without mismatch, and the code map and trim yield in the recorded runs are drawn through its fit at tt. The gate rail, the ladders and the top level are not drawn, so their devices and routes are simulated from schematics with estimated loads, also in the device-stress and code-write benches.

@@ -209,21 +209,19 @@ The planted fault `slope_bits_swapped` (slope6 and slope7 swapped at the top lev
 
 ## Code map and trim yield through the model
 
-This is a historical record of commit aae793f, made before the ladder switches were lengthened and the ramp follower was added; the current model figures are the `model_agreement` row of the README's run.
+`make model-records` ran in the clean clone of commit 73ce46a after its `make check`. It fitted the model at tt again from the block runs (the same card as that run's, `error_mv` 0.0808 mV and `error_extreme_mv` 0.103 mV) and simulated the compiled model in ngspice, 4,096 instances a deck.
 
-`make model-records` ran in the same clean clone of commit aae793f after its `make check`. It fitted the model at tt again (the same card, `error_mv` 0.0225 mV) and simulated the compiled model in ngspice, 4,096 instances a deck.
-
-The whole 256 x 256 code map at 3.3 V, 27 and 125 degC, spans 0.4103 to 0.6296 V at 27 degC, and slopes (VREF(125 degC) / VREF(27 degC) − 1) from −3.10% to +4.37%. The procedure's choice from the four readings lands on the best code of the map:
+The whole 256 x 256 code map at 3.3 V, 27 and 125 degC, spans 0.4103 to 0.6295 V at 27 degC, and slopes (VREF(125 degC) / VREF(27 degC) − 1) from −3.10% to +4.37%. The procedure's choice from the four readings lands on the best code of the map:
 
 | Choice | Slope | Value | VREF at 27 degC | Slope 27 to 125 degC | Box TC |
 |---|---|---|---|---|---|
-| The procedure, from four readings | 131 | 132 | 0.500125 V | +2.845e-4 | 7.60 ppm/degC |
-| The map, slope nearest the residual 2.5e-4, then VREF nearest 0.500 V | 131 | 132 | 0.500125 V | +2.845e-4 | 7.60 ppm/degC |
-| The map, least box TC within 4 slope codes, each at its best value code | 131 | 132 | 0.500125 V | +2.845e-4 | 7.60 ppm/degC |
+| The procedure, from four readings | 131 | 132 | 0.500104 V | +3.061e-4 | 7.20 ppm/degC |
+| The map, slope nearest the residual 2.8e-4, then VREF nearest 0.500 V | 131 | 132 | 0.500104 V | +3.061e-4 | 7.20 ppm/degC |
+| The map, least box TC within 4 slope codes, each at its best value code | 131 | 132 | 0.500104 V | +3.061e-4 | 7.20 ppm/degC |
 
-At slope code 131 the value steps lie between 0.382 and 0.406 mV, so no step is missing or doubled.
+At slope code 131 the value steps lie between 0.382 and 0.405 mV, so no step is missing or doubled.
 
-The trim yield was drawn over 2,000 model dies (seed 1) with the spread that the 20-sample mismatch run of the same `make check` measured at mid-scale: 11.40 mV untrimmed VREF sigma and 45.9 ppm/degC box TC sigma. The kit's IS error of each npn13G2 instance scales delta VBE, so the dies were drawn with an error of Q1 to Q2's saturation current ratio, whose sigma was solved to 10.97% to give the TC sigma. That error alone already gives 11.56 mV of VREF sigma, so MD's ratio got no spread. Each die was read at the two tester code pairs at 27 and 125 degC, trimmed by the procedure with the production design file, and swept from -40 to 125 degC at its codes at 3.3 V.
+The trim yield was drawn over 2,000 model dies (seed 1) with the spread that the 20-sample mismatch run of the same `make check` measured at mid-scale: 11.01 mV untrimmed VREF sigma and 45.7 ppm/degC box TC sigma. The kit's IS error of each npn13G2 instance scales delta VBE, so the dies were drawn with an error of Q1 to Q2's saturation current ratio, whose sigma was solved to 10.90% to give the TC sigma. That error alone already gives 11.45 mV of VREF sigma, so MD's ratio got no spread. Each die was read at the two tester code pairs at 27 and 125 degC, trimmed by the procedure with the production design file, and swept from -40 to 125 degC at its codes at 3.3 V.
 
 | Result | Dies | Share |
 |---|---|---|
@@ -232,7 +230,7 @@ The trim yield was drawn over 2,000 model dies (seed 1) with the spread that the
 | Rejected, outside the trim ranges | 0 | 0% |
 | Rejected for another reason | 0 | 0% |
 
-The trimmed dies' VREF error at 27 degC lay between −0.054% and +0.079%, and their box TC had a median of 7.76, a 99th percentile of 8.85 and a worst case of 9.83 ppm/degC. This is the model at tt alone, with only the IS ratio varying; the corners' own trimmed figures are the rows of the sign-off.
+The trimmed dies' VREF error at 27 degC lay between −0.062% and +0.080%, and their box TC had a median of 7.28, a 99th percentile of 7.73 and a worst case of 8.86 ppm/degC. This is the model at tt alone, with only the IS ratio varying; the corners' own trimmed figures are the rows of the sign-off.
 
 Two development runs of the records failed before the version above (uncommitted versions of `benches/model_records.py`, on the tt card of the working tree). The first check of the least box TC put the procedure's pick twice in one deck, and ngspice refused the duplicate instance. The first spread calibration drew the dies with an offset of delta VBE, which found no solution: an offset of 3 mV sigma gave 10.8 mV of VREF sigma but only 2.3 ppm/degC of TC sigma, because a constant offset adds a current that is nearly flat in temperature. The spread now scales delta VBE, as the kit's IS mismatch does.
 
