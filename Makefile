@@ -128,7 +128,7 @@ RECORDS := benches/records.toml
 CROSSINGS := ss_bcs ff_wcs slow_cold fast_hot_2v3
 CROSSING_BENCHES := startup startup_static startup_current psrr loop trim
 
-records: python netlists design
+records: python netlists extracted design
 	@mkdir -p build
 	@{ for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	    echo "== $$bench at $$corner"; signoff sim $(RECORDS) $$bench --corner $$corner --samples 0 | grep -v '^Not a'; \
