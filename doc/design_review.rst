@@ -259,8 +259,12 @@ the drawn core, the model and the datasheet.
        operating points of the loop, PSRR, noise, start-up current and
        device-stress benches. The first
        clean-clone run with the checks found one more false point, in the
-       start-up current bench (design failures).
-     - Every DC row; ``tests/test_settle.py``.
+       start-up current bench (design failures). In ``make records`` on
+       commit a074420 the case that found this fault, code 160 at
+       slow_cold, gave 0.4894 V at 27 degC and held in its transient, so
+       the pending row ``dc_false_state`` was closed.
+     - Every DC row; ``tests/test_settle.py``; the slope-code scans in the
+       recorded runs (box TC against slope code at the corners).
    * - L1
      - Found on the first runs of the extracted blocks: most DC benches found
        no operating point, and some accepted points that broke Kirchhoff's
@@ -380,13 +384,13 @@ the drawn core, the model and the datasheet.
      - Documents named a run older than the benches that they describe, and
        the crossings and the stress run predated the layout.
      - moderate
-     - ``make records`` ran again in a clean clone of commit 73ce46a, after
-       its ``make check``, on the extracted core blocks: the crossings, the
-       slope-code scans at slow_cold and fast_hot and the skewed start-ups.
-       The recorded runs give each result with that commit, and the records
-       that later circuits made stale are replaced or marked historical. The
-       3.6 V stress is the device-stress bench of CI. The README and
-       datasheet figures come from the clean-clone ``make check`` of the same
+     - ``make records`` ran again in a clean clone of commit a074420 on the
+       extracted core blocks: the crossings, the slope-code scans at
+       slow_cold and fast_hot and the skewed start-ups. The recorded runs
+       give each result with that commit, and the records that later
+       circuits made stale are replaced or marked historical. The 3.6 V
+       stress is the device-stress bench of CI. The README and datasheet
+       figures come from the clean-clone ``make check`` of the same
        commit.
      - The recorded runs (crossings, box TC against slope code at the
        corners, start-up with the gain stage's input skewed, model fit from

@@ -38,7 +38,7 @@ Mid-scale (128) on both codes is the untrimmed design point. A higher slope code
 
 ## Results
 
-The four core blocks (ptat_core, curvature, gain_stage and startup) are drawn and extracted, and every row below is simulated with their extracted netlists in place. The ladders and the gate rail are not drawn yet and stay schematics, with the estimated route loads in the top level. Every figure is from `signoff run signoff/dulmera.toml` in `make check`, run by `.ci/run` in a clean clone of commit 467d871, simulated in ngspice; the run ended SIGNOFF OPEN, with every failed row on the pending list. The last column names the bench and the corner that gave the worst figure. Corners are tt (3.3 V, 27 degC), slow_cold (ss, 2.3 V, -40 degC, wcs passives) and fast_hot (ff, 3.6 V, 125 degC, bcs passives), and each short bench also runs at both supply ends and at -40 and 125 degC.
+The four core blocks (ptat_core, curvature, gain_stage and startup) are drawn and extracted, and every row below is simulated with their extracted netlists in place. The ladders and the gate rail are not drawn yet and stay schematics, with the estimated route loads in the top level. Every figure is from `signoff run signoff/dulmera.toml` in `make check`, run by `.ci/run` in a clean clone of commit a074420, simulated in ngspice; the run ended SIGNOFF OPEN, with every failed row on the pending list. The last column names the bench and the corner that gave the worst figure. Corners are tt (3.3 V, 27 degC), slow_cold (ss, 2.3 V, -40 degC, wcs passives) and fast_hot (ff, 3.6 V, 125 degC, bcs passives), and each short bench also runs at both supply ends and at -40 and 125 degC.
 
 signoff's own table marks these rows "on the schematic", because three of the seven cells are still schematics. The four drawn blocks in each run are the project's own extraction (see Layout below), as each run's `cells.spice` shows.
 
@@ -96,7 +96,7 @@ The project binds these rows of its own as well, on the same run of `signoff/dul
 | Wide-metal spacing, M1.e, M2.e (closest space beside a wide line) | at least 0.22, 0.24 um | 0.25, 0.30 um (ptat_core) | drawn GDS | `layout/own_rules.py` |
 ![VREF against temperature at tt, trimmed at each supply and at mid-scale codes](doc/vref_temperature.png)
 
-The trimmed figures come from the production procedure run on four simulated readings at the corner's supply, with the one design file that a tester uses. The model rows compare the compiled Verilog-A model, fitted at each corner from that corner's block runs alone, with the transistors at the codes that the procedure gave them (0.081 mV at tt, 0.080 mV at slow_cold) and at the code pairs (0, 255) and (255, 0) (0.103 mV at tt, 0.132 mV at fast_hot). Every figure of a DC bench rests on operating points that were each checked against a transient of the same circuit at the same temperature, supply and codes, in which the supply and the code pins ramp up from 0 V and the circuit settles (`benches/settle.py`). A point more than 0.1 mV (a quarter of a value step) from its transient would void the figures that rest on it. In this run every point held, the worst by 0.0061 mV, and one operating point, the start-up current bench's at slow_cold, -40 degC and 2.3 V, was solved again from the transient's state after its first solution, 16 mV off, was refused. `signoff/pending` lists every open item with its reason.
+The trimmed figures come from the production procedure run on four simulated readings at the corner's supply, with the one design file that a tester uses. The model rows compare the compiled Verilog-A model, fitted at each corner from that corner's block runs alone, with the transistors at the codes that the procedure gave them (0.081 mV at tt, 0.080 mV at slow_cold) and at the code pairs (0, 255) and (255, 0) (0.103 mV at tt, 0.132 mV at fast_hot). Every figure of a DC bench rests on operating points that were each checked against a transient of the same circuit at the same temperature, supply and codes, in which the supply and the code pins ramp up from 0 V and the circuit settles (`benches/settle.py`). A point more than 0.1 mV (a quarter of a value step) from its transient would void the figures that rest on it. In this run every checked point held, the worst by 0.0065 mV (the code-pair PSRR bench at fast_hot, 125 degC and 2.3 V), and one operating point, the start-up current bench's at slow_cold, -40 degC and 2.3 V, was solved again from the transient's state after its first solution, 16 mV off, was refused. `signoff/pending` lists every open item with its reason.
 
 ### Start-up current
 
@@ -134,7 +134,7 @@ Two commands cover a fresh machine:
     make          # install the Python packages, netlist every cell, draw and extract the core blocks, run every bench at tt
     make check    # what CI runs: the five sign-off configurations, the project's own layout rules, then the unit tests
 
-`make check` takes 26 to 31 minutes on 8 cores (clean-clone `.ci/run` runs of commits 13ef27c and 467d871, with their installs): 12.5 to 15 for the rows of `signoff/dulmera.toml`, 10.5 for its two planted faults (the loop bench at every code pair again, and the model bench at three corners), under a minute for each block's configuration, and half a minute each for the layouts, their extraction and the design file.
+`make check` takes 72 minutes on 8 cores (the clean-clone `.ci/run` of commit a074420, with its installs): 40 for the rows of `signoff/dulmera.toml`, 23.5 for its two planted faults (the loop bench at every code pair again, and the model bench at three corners), 1 to 3.5 for each block's configuration, and half a minute each for the layouts, their extraction and the design file. The transient checks of the DC points made the run longer than the 26 to 31 minutes of commits 13ef27c and 467d871, before them; the longest single run is the loop bench at fast_hot, 125 degC and 3.6 V, where the operating point at codes (255, 0) takes three solver settings and about 14 minutes, in the sign-off run and again under the planted Miller fault. Give the run the machine to itself: an earlier `.ci/run` of the same commit, started beside `make records`, failed because the trim bench at tt mismatch sample 8 (whose 2.3 V sweep needs a second seed) and the code-write bench at tt ran past their 10 and 5 minute limits.
 
 | Target | What it does |
 |---|---|
@@ -146,7 +146,7 @@ Two commands cover a fresh machine:
 | `make model-records` | fits the model at tt, then draws the whole 256 x 256 code map at 27 and 125 degC and the trim yield of 2,000 model dies (about a minute after the fit); needs a `make check` run before it for the mismatch spread |
 | `make design` | writes the production design file from the tt schematic into `build/design/` (`make design-update` copies it over the committed one) |
 | `make noise-table` | runs the noise bench at tt and prints the largest noise contributors and each block's share of the output noise power |
-| `make records` | runs the benches at the crossing corners, the slope-code scans and the start-ups with the gain stage's input skewed that `doc/recorded_runs.md` records (about half an hour) |
+| `make records` | runs the benches at the crossing corners, the slope-code scans and the start-ups with the gain stage's input skewed that `doc/recorded_runs.md` records (on commit a074420 about 100 minutes with its build, for the first hour beside another `make check`; not timed alone) |
 | `make plots` | draws the plots in `doc/` from the last sign-off run, and the layout plot from the GDS files |
 
 The project needs the `signoff` command, which judges every row of the specification against the benches. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and `SIGNOFF FAIL` means that something else failed.

@@ -63,32 +63,42 @@ Only tt moved, by one code of each, because the design file's residual (2.5e-4, 
 
 ## Crossings
 
-`make records` ran each block's shortest bench at the corners that cross transistors against passives: ss transistors with bcs resistors, capacitors and HBTs (`ss_bcs`), ff transistors with wcs passives (`ff_wcs`), and, as in CI, slow and cold (`slow_cold`) and fast and hot at 2.3 V (`fast_hot_2v3`). Each bench ran at both supply ends and at -40 and 125 degC where its rows ask for them, with the netlists of commit c6a0849 and no mismatch samples. Every row was met at every crossing; the table gives the worst figure of each.
+`make records` ran each block's shortest bench at the corners that cross transistors against passives: ss transistors with bcs resistors, capacitors and HBTs (`ss_bcs`), ff transistors with wcs passives (`ff_wcs`), and, as in CI, slow and cold (`slow_cold`) and fast and hot at 2.3 V (`fast_hot_2v3`). Each bench ran at both supply ends and at -40 and 125 degC where its rows ask for them, with no mismatch samples. The run was `make python netlists extracted design && make records` in a clean clone of commit a074420, so every deck included the extracted netlists of the four drawn blocks (each deck's `cells.spice` names them "extracted by the project"); `signoff sim` words each row line "on the schematic" all the same. Every row was met at every crossing; the table gives the worst figure of each.
 
 | Row (bench) | ss_bcs | ff_wcs | slow_cold | fast_hot_2v3 |
 |---|---|---|---|---|
-| startup_settle (startup), us | 24.7 | 31.0 | 31.3 | 24.4 |
-| supply_current (startup, corner's own supply and temperature), uA | 5.62 | 4.44 | 4.67 | 5.33 |
-| startup_static_settle (startup_static), us | 59.6 | 66.6 | 79.4 | 49.6 |
-| startup_kick (startup_current), nA | 0.0007 | 0.0016 | 0.0007 | 0.0016 |
-| startup_standing (startup_current), nA | 61.6 | 58.8 | 55.5 | 64.9 |
-| psrr_100hz (psrr), dB | 54.9 | 52.2 | 51.9 | 55.2 |
-| phase_margin (loop), deg | 66.0 | 67.4 | 68.5 | 64.7 |
-| tc_trimmed at 2.3, 3.3, 3.6 V (trim), ppm/degC | 6.72, 6.80, 6.75 | 10.50, 10.05, 10.28 | 8.25, 8.32, 8.27 | 7.51, 7.58, 7.52 |
-| vref_trimmed at 2.3, 3.3, 3.6 V (trim), % | +0.051, +0.045, +0.047 | +0.024, +0.021, +0.025 | +0.041, +0.036, +0.040 | +0.033, +0.030, +0.033 |
+| startup_settle (startup), us | 54.6 | 70.5 | 74.6 | 52.5 |
+| startup_overshoot (startup), % | 0.090 | 0.060 | 0.067 | 0.084 |
+| supply_current (startup, corner's own supply and temperature), uA | 5.63 | 4.45 | 4.68 | 5.34 |
+| startup_static_settle (startup_static), us | 39.3 | 47.6 | 54.2 | 34.5 |
+| startup_static_overshoot (startup_static), % | 4.60 | 0.0025 | 0.0016 | 0.0021 |
+| startup_kick (startup_current), nA | 0.0010 | 0.0027 | 0.0010 | 0.0027 |
+| startup_standing (startup_current), nA | 61.7 | 58.9 | 55.5 | 65.0 |
+| psrr_100hz (psrr), dB | 54.8 | 52.1 | 51.9 | 55.1 |
+| phase_margin (loop), deg | 59.2 | 61.3 | 62.6 | 57.6 |
+| trimmed codes (trim), slope and value | 127, 132 | 136, 131 | 135, 130 | 128, 133 |
+| tc_trimmed at 2.3, 3.3, 3.6 V (trim), ppm/degC | 6.73, 6.81, 6.76 | 8.98, 9.08, 9.01 | 8.24, 8.31, 8.26 | 7.45, 7.38, 7.33 |
+| vref_trimmed at 2.3, 3.3, 3.6 V (trim), % | +0.056, +0.050, +0.052 | +0.034, +0.032, +0.036 | +0.046, +0.041, +0.044 | +0.038, +0.035, +0.038 |
 
-No block stopped working at a crossing, so no crossing needed a mend or a row of its own. The short benches of CI already run the low-supply and temperature-end cases of every corner, which covers slow and cold at 2.3 V and fast and hot at 2.3 V on every CI run.
+Every DC point that these figures use was checked against a settling transient of the same circuit (README, Simulating the model and the DC points). All held. The largest difference, 0.040 mV, is at fast_hot_2v3 in the trim bench's four readings at 2.3 V (codes (64, 128) and (192, 128), DC above the transient at both temperatures); the transient there had stopped moving (0.13 uV over its last 20 us), and the difference is of the order of the solver's own tolerance (reltol 1e-4 of 0.53 V is 53 uV). The trimmed points at the same crossing held within 0.002 mV. Every other bench held within 0.0061 mV (the loop bench at fast_hot_2v3).
+
+No block stopped working at a crossing, so no crossing needed a mend or a row of its own. The one figure far from the others, the 4.6% overshoot of the static start at ss_bcs, -40 degC and 2.3 V, is under half its 10% row. The short benches of CI already run the low-supply and temperature-end cases of every corner, which covers slow and cold at 2.3 V and fast and hot at 2.3 V on every CI run.
+
+The table that this replaces was run on commit c6a0849, before the ramp follower and the kick on vb, and on the schematic netlists; its start-up times (24 to 31 us from a ramp) no longer describe the circuit.
 
 ## Box TC against slope code at the corners
 
-`benches/slope_scan.py` sweeps VREF from 27 degC outward at slope codes 96 to 160 with the value code at 128 and the corner's supply, and gives the box TC at each. It ran at slow_cold (2.3 V) and fast_hot (3.6 V) on commit c6a0849, through `make records`.
+`benches/slope_scan.py` sweeps VREF from 27 degC outward at slope codes 96 to 160 with the value code at 128 and the corner's supply, and gives the box TC at each. It ran at slow_cold (2.3 V) and fast_hot (3.6 V) through `make records` in the clean clone of commit a074420, on the extracted blocks, with each code's 27 degC point and both ends checked against a settling transient (worst difference 0.0037 mV at slow_cold and 0.0019 mV at fast_hot).
 
-| Slope code | 96 | 112 | 120 | 124 | 126 | 128 | 130 | 132 | 134 | 136 | 138 | 140 | 144 | 152 | 160 |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| slow_cold, ppm/degC | 117.7 | 69.1 | 45.4 | 33.8 | 27.8 | 22.1 | 16.4 | 10.6 | 8.7 | 8.8 | 13.6 | 18.5 | 28.7 | 49.0 | 252.9 |
-| fast_hot, ppm/degC | 98.4 | 49.0 | 24.8 | 12.9 | 9.0 | 7.5 | 12.3 | 17.4 | 22.5 | 27.8 | 33.0 | 38.3 | 48.7 | 70.1 | 90.9 |
+| Slope code | 96 | 104 | 112 | 120 | 122 | 124 | 126 | 128 | 130 | 132 | 134 | 136 | 138 | 140 | 144 | 152 | 160 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow_cold, ppm/degC | 117.8 | 93.3 | 69.2 | 45.5 | 39.7 | 33.9 | 28.1 | 22.2 | 16.5 | 10.7 | 8.7 | 8.7 | 13.5 | 18.4 | 28.6 | 48.9 | 69.5 |
+| slow_cold, VREF at 27 degC, V | 0.5172 | 0.5133 | 0.5096 | 0.5060 | 0.5051 | 0.5042 | 0.5033 | 0.5024 | 0.5016 | 0.5007 | 0.4999 | 0.4990 | 0.4982 | 0.4974 | 0.4957 | 0.4925 | 0.4894 |
+| fast_hot, ppm/degC | 97.4 | 72.4 | 47.8 | 23.6 | 17.7 | 11.7 | 8.0 | 7.3 | 12.2 | 17.3 | 22.4 | 27.8 | 33.0 | 38.3 | 48.8 | 70.3 | 91.5 |
 
-The least box TC lies at code 134 to 136 at slow_cold and at code 128 at fast_hot, against about 131 at tt, so R1's centre stays within 5 codes of mid-scale at both extremes and leaves about 120 codes of range on either side for mismatch. Each code step moves the box TC by about 2.5 to 3 ppm/degC on either side of the least value. The figure at code 160 at slow_cold is not the circuit's: that sweep started from a false DC solution at 27 degC (VREF 0.4778 V, against 0.4817 V at 34 degC and 0.4964 V at 20 degC), which the alive window accepted. A transient from that point returns to the true state; the design review lists this as D1, and the pending list as `dc_false_state`.
+The least box TC lies at code 134 to 136 at slow_cold (8.66 ppm/degC at 136) and at code 128 at fast_hot (7.33 ppm/degC), against about 131 at tt, so R1's centre stays within 5 codes of mid-scale at both extremes and leaves about 120 codes of range on either side for mismatch. Each code step moves the box TC by about 2.5 to 3 ppm/degC on either side of the least value.
+
+At code 160 at slow_cold the run on commit c6a0849 gave 252.9 ppm/degC, because its sweep started from a false DC solution at 27 degC (VREF 0.4778 V) that the alive window accepted (design review D1). The same code now gives 69.5 ppm/degC from 0.4894 V at 27 degC, the value that a transient of that circuit settles to, and the point passed its transient check. From that run the other codes moved by at most 0.3 ppm/degC at slow_cold, and at fast_hot by up to 1.2 ppm/degC below code 128 (lower now) and 0.6 ppm/degC above it.
 
 ## Device voltages at 3.6 V on the final sizes
 
@@ -136,18 +146,16 @@ The bench makes vg with its own mirror-unit fixture, so vsw here differs by some
 
 ## Start-up with the gain stage's input skewed
 
-`benches/startup_skew.sp` (now `benches/startup_skew.py`, which takes the start-up deck and the top level as they stand) is the start-up bench with a DC source in series with the OTA's vb input, which adds an input offset of either sign. The plan puts the offset's sigma near 0.8 mV, so 3.2 mV is 4 sigma, and 6 mV was run as well; the resized pair's offset sigma is smaller still. Each run ramps vdd in 10 us, once at slow_cold (-40 degC, 2.3 V) and once at fast_hot (125 degC, 3.6 V). These runs used the resized gain stage (commit c6a0849, through `make records`).
+`benches/startup_skew.py` takes the start-up deck and the top level as they stand and adds a DC source in series with the OTA's vb input, which adds an input offset of either sign. The plan puts the offset's sigma near 0.8 mV, so 3.2 mV is 4 sigma, and 6 mV was run as well; the resized pair's offset sigma is smaller still. Each run ramps vdd in 10 us, once at slow_cold (-40 degC, 2.3 V) and once at fast_hot (125 degC, 3.6 V). The runs are those of `make records` in the clean clone of commit a074420, with the ramp follower in the gain stage, the kick on vb and the extracted blocks.
 
 | Added offset | slow_cold: settle, VREF | fast_hot: settle, VREF |
 |---|---|---|
-| -6 mV | 24.5 us, 0.5360 V | 24.0 us, 0.5323 V |
-| -3.2 mV | 23.9 us, 0.5202 V | 24.2 us, 0.5166 V |
-| +3.2 mV | 21.3 us, 0.4827 V | 24.7 us, 0.4799 V |
-| +6 mV | 18.7 us, 0.4653 V | 24.9 us, 0.4634 V |
+| -6 mV | 45.7 us, 0.5360 V | 37.6 us, 0.5323 V |
+| -3.2 mV | 46.7 us, 0.5203 V | 39.1 us, 0.5166 V |
+| +3.2 mV | 49.7 us, 0.4827 V | 44.8 us, 0.4799 V |
+| +6 mV | 51.7 us, 0.4653 V | 50.3 us, 0.4634 V |
 
-The core started and regulated in every case. The kick holds until Q1 carries its share, so an offset of either sign only moves the settled VREF, which the trim takes out.
-
-These runs predate the ramp follower in the gain stage and the kick on vb (design failures, Start-up and code writes). A run of the new bench on the old circuit gave the same figures; `make records` repeats them on the current one.
+The core started and regulated in every case, within 52 us against the 100 us of the start-up row. The kick holds until Q1 carries its share, so an offset of either sign only moves the settled VREF, which the trim takes out, and a positive offset, which lowers VREF and the core's current, slows the start by up to 6 us at slow_cold and 13 us at fast_hot. The settled VREF values are those of the run on commit c6a0849, before the ramp follower and the kick on vb, within 0.1 mV; the start-up times of that run (19 to 25 us) no longer describe the circuit.
 
 ## Operating points of the extracted macro
 
@@ -207,6 +215,8 @@ NF and TNF lie near the kit's 1.018 and 1.5e-4 /K, and EA and XIS near silicon's
 
 The planted fault `slope_bits_swapped` (slope6 and slope7 swapped at the top level) ran the same bench at each corner in the same `make check`. The fit read only the blocks, which are right, so it came out the same card as without the fault, while the comparison at the procedure's codes gave 41.3, 39.9 and 42.1 mV at tt, slow_cold and fast_hot. The fit's own figures did not move (NF 1.0222, 1.0219 and 1.0225, MD's current from the equations within 228, 263 and 320 ppm of the core runs), and the procedure, reading the faulty macro, picked slope codes 69, 77 and 64 in place of 131, 135 and 128.
 
+The clean-clone `make check` of commit a074420, whose circuits and model bench are those of 73ce46a, gave the same codes, comparison figures and worst transient differences at the three corners. Its tt log's fit and model lines were read against the table above and agree; at slow_cold and fast_hot only NF, XIS and MD's current were read, and they agree too.
+
 ## Code map and trim yield through the model
 
 `make model-records` ran in the clean clone of commit 73ce46a after its `make check`. It fitted the model at tt again from the block runs (the same card as that run's, `error_mv` 0.0808 mV and `error_extreme_mv` 0.103 mV) and simulated the compiled model in ngspice, 4,096 instances a deck.
@@ -246,7 +256,7 @@ The figures went through three attempts, each run with `signoff sim` at tt, slow
 | 2 | the first ramp follower (an NMOS mirror from nc feeding vg) and the vb kick, on the same commit | 5.10 V at tt in the static start, and 3.32 V at every operating point on the follower's NMOS | 3.34 V at tt | the follower's NMOS was over its rating at rest, so the follower was redrawn |
 | 3 | a clamp of two diode-connected NMOS devices on the sense node s | not run | not run | the kick was too weak: the static start took 100 us at fast_hot, 125 degC, 2.3 V, so the clamp was not kept |
 
-The committed circuit (the diode-pair follower of the design failures) gives, in `make check` run by `.ci/run` in a clean clone of commit 467d871:
+The committed circuit (the diode-pair follower of the design failures) gives, in `make check` run by `.ci/run` in a clean clone of commit a074420 (the same figures as in that of commit 467d871):
 
 | Corner | Operating points and both ramps, gate to source or drain | Static start, gate to source or drain | Any two MOS terminals | QS, VCE with the base driven | QS, VCB |
 |---|---|---|---|---|---|
