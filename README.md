@@ -96,7 +96,7 @@ The project binds these rows of its own as well, on the same run of `signoff/dul
 | Wide-metal spacing, M1.e, M2.e (closest space beside a wide line) | at least 0.22, 0.24 um | 0.25, 0.30 um (ptat_core) | drawn GDS | `layout/own_rules.py` |
 ![VREF against temperature at tt, trimmed at each supply and at mid-scale codes](doc/vref_temperature.png)
 
-The trimmed figures come from the production procedure run on four simulated readings at the corner's supply, with the one design file that a tester uses. The model rows compare the compiled Verilog-A model, fitted at each corner from that corner's block runs alone, with the transistors at the codes that the procedure gave them (0.081 mV at tt, 0.080 mV at slow_cold) and at the code pairs (0, 255) and (255, 0) (0.103 mV at tt, 0.132 mV at fast_hot). Every figure of a DC bench rests on operating points that were each checked against a transient of the same circuit at the same temperature, supply and codes, in which the supply and the code pins ramp up from 0 V and the circuit settles (`benches/settle.py`). A point more than 0.1 mV (a quarter of a value step) from its transient would void the figures that rest on it. In this run every checked point held, the worst by 0.0065 mV (the code-pair PSRR bench at fast_hot, 125 degC and 2.3 V), and one operating point, the start-up current bench's at slow_cold, -40 degC and 2.3 V, was solved again from the transient's state after its first solution, 16 mV off, was refused. `signoff/pending` lists every open item with its reason.
+The trimmed figures come from the production procedure run on four simulated readings at the corner's supply, with the one design file that a tester uses. The model rows compare the compiled Verilog-A model, fitted at each corner from that corner's block runs alone, with the transistors at the codes that the procedure gave them (0.080 to 0.100 mV over the three corners, the worst at fast_hot) and at the code pairs (0, 255) and (255, 0) (0.103 to 0.188 mV, the worst at slow_cold). Every figure of a DC bench rests on operating points that were each checked against a transient of the same circuit at the same temperature, supply and codes, in which the supply and the code pins ramp up from 0 V and the circuit settles (`benches/settle.py`). A point more than 0.1 mV (a quarter of a value step) from its transient would void the figures that rest on it. In this run every checked point held, the worst by 0.0065 mV (the code-pair PSRR bench at fast_hot, 125 degC and 2.3 V), and one operating point, the start-up current bench's at slow_cold, -40 degC and 2.3 V, was solved again from the transient's state after its first solution, 16 mV off, was refused. `signoff/pending` lists every open item with its reason.
 
 ### Start-up current
 

@@ -188,7 +188,7 @@ The other wide-metal rules found no wide line, or no space under ten times their
 
 ## Model fit from block runs
 
-The model bench of `make check` in a clean clone of commit 73ce46a fitted the Verilog-A model at each corner from block runs alone (README, Simulating the model) and compared the compiled model with the extracted macro at the codes that the procedure gave the transistors, and at the code pairs (0, 255) and (255, 0), from -40 to 125 degC at 2.3, 3.3 and 3.6 V. The fit's quality figures are the largest residuals of each fitted form against its own block run. The last two rows of the fit figures are not fitted: they are MB's current in the held-node mirror runs and MD's current in the core runs, as the equations give them from every fitted part.
+The model bench of `make check`, run by `.ci/run` in a clean clone of commit bdbcec2, fitted the Verilog-A model at each corner from block runs alone (README, Simulating the model) and compared the compiled model with the extracted macro at the codes that the procedure gave the transistors, and at the code pairs (0, 255) and (255, 0), from -40 to 125 degC at 2.3, 3.3 and 3.6 V. The fit's quality figures are the largest residuals of each fitted form against its own block run. The last two rows of the fit figures are not fitted: they are MB's current in the held-node mirror runs and MD's current in the core runs, as the equations give them from every fitted part.
 
 | | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -215,11 +215,11 @@ NF and TNF lie near the kit's 1.018 and 1.5e-4 /K, and EA and XIS near silicon's
 
 The planted fault `slope_bits_swapped` (slope6 and slope7 swapped at the top level) ran the same bench at each corner in the same `make check`. The fit read only the blocks, which are right, so it came out the same card as without the fault, while the comparison at the procedure's codes gave 41.3, 39.9 and 42.1 mV at tt, slow_cold and fast_hot. The fit's own figures did not move (NF 1.0222, 1.0219 and 1.0225, MD's current from the equations within 228, 263 and 320 ppm of the core runs), and the procedure, reading the faulty macro, picked slope codes 69, 77 and 64 in place of 131, 135 and 128.
 
-The clean-clone `make check` of commit a074420, whose circuits and model bench are those of 73ce46a, gave the same codes, comparison figures and worst transient differences at the three corners. Its tt log's fit and model lines were read against the table above and agree; at slow_cold and fast_hot only NF, XIS and MD's current were read, and they agree too.
+Every figure of the table above was read from that run's model logs at the three corners. The clean-clone `make check` runs of commits 73ce46a (before the settling transients ran longer while the circuit still moved) and a074420 gave the same codes, comparison figures and worst transient differences.
 
 ## Code map and trim yield through the model
 
-`make model-records` ran in the clean clone of commit 73ce46a after its `make check`. It fitted the model at tt again from the block runs (the same card as that run's, `error_mv` 0.0808 mV and `error_extreme_mv` 0.103 mV) and simulated the compiled model in ngspice, 4,096 instances a deck.
+`make model-records` ran in the clean clone of commit bdbcec2 after its `make check` (a run on commit 73ce46a gave the same figures). It fitted the model at tt again from the block runs (the same card as that run's, `error_mv` 0.0808 mV and `error_extreme_mv` 0.103 mV) and simulated the compiled model in ngspice, 4,096 instances a deck.
 
 The whole 256 x 256 code map at 3.3 V, 27 and 125 degC, spans 0.4103 to 0.6295 V at 27 degC, and slopes (VREF(125 degC) / VREF(27 degC) − 1) from −3.10% to +4.37%. The procedure's choice from the four readings lands on the best code of the map:
 
