@@ -28,9 +28,9 @@ python:
 	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \
 	  $(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
 
-# regenerate the two trim ladder schematics, the other cells are drawn
+# regenerate the schematics that scripts type out: the two trim ladders and the start-up
 sch:
-	cd xschem && $(PYTHON) ladders.py
+	cd xschem && $(PYTHON) ladders.py && $(PYTHON) startup_sch.py
 
 netlists: $(NETLISTS)
 

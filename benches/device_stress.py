@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import ngrun  # noqa: E402
 import settle  # noqa: E402
 from dulmera import measure  # noqa: E402
-from post import SLOW_STOP, TRAN_STOP, check_alive, check_complete  # noqa: E402
+from post import SLOW_RAMP, SLOW_STOP, TRAN_STOP, check_alive, check_complete  # noqa: E402
 from trim import BenchError, environment, fixture  # noqa: E402
 
 # every run at the top of the supply range, whatever the corner's supply
@@ -39,11 +39,16 @@ GROUND = {"0", "gnd"}
 NODE = re.compile(r"^[A-Za-z0-9_.]+$")
 WORST_ROWS = 5
 
-# start-ups: deck, stop time and whether its bench retries other solver settings
+# supply step from 0 V, the fastest physical start, run on for 150 us as the ramp deck does
+STEP_RAMP = 100e-9
+STEP_STOP = STEP_RAMP + 150e-6
+
+# start-ups: deck, ramp time for the ramp deck, stop time and whether its bench retries other solver settings
 STARTUPS = [
-    ("ramp_10us", "benches/startup.sp", TRAN_STOP, False),
-    ("ramp_1ms", "benches/startup_ramp.sp", SLOW_STOP, False),
-    ("static", "benches/startup_static.sp", TRAN_STOP, True),
+    ("ramp_100ns", "benches/startup_ramp.sp", STEP_RAMP, STEP_STOP, True),
+    ("ramp_10us", "benches/startup.sp", None, TRAN_STOP, False),
+    ("ramp_1ms", "benches/startup_ramp.sp", SLOW_RAMP, SLOW_STOP, False),
+    ("static", "benches/startup_static.sp", None, TRAN_STOP, True),
 ]
 CODES = [("codes_0", 0), ("codes_255", 255)]
 ALIVE_NODES = ("vref", "xdut.xcore.e2", "xdut.r1")
@@ -51,6 +56,23 @@ ALIVE_NODES = ("vref", "xdut.xcore.e2", "xdut.r1")
 
 class StressError(Exception):
     pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Rating:
+    limit: float
+    text: str
+    signed: bool = False
+    driven: float = None
+
+
+# kit ratings held against the MOS channel pairs, every MOS pair, VCE with the base driven and VCB
+RATINGS = {
+    "channel": Rating(3.3, "gate to source or drain"),
+    "terminal": Rating(5.3, "any two terminals"),
+    "vce_driven": Rating(1.4, "VCE with the base driven", True, BASE_DRIVEN_V),
+    "vcb": Rating(3.8, "VCB", True),
+}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -213,10 +235,14 @@ def voltage(vectors, node, length):
     return values
 
 
+def pair_voltage(device, first, second, vectors, length):
+    return voltage(vectors, device.nodes[first], length) - voltage(vectors, device.nodes[second], length)
+
+
 def peak(device, first, second, vectors, time, run, signed=False):
     """Largest voltage of first against second over the run, by magnitude or, if signed, by value."""
     length = 1 if time is None else len(time)
-    difference = voltage(vectors, device.nodes[first], length) - voltage(vectors, device.nodes[second], length)
+    difference = pair_voltage(device, first, second, vectors, length)
     index = int(np.argmax(difference if signed else np.abs(difference)))
     return Peak(float(difference[index]), device.path, (first, second), run,
                 None if time is None else float(time[index])), index
@@ -266,11 +292,87 @@ def worst_per_device(peaks, signed=False):
     return sorted(best.values(), key=key, reverse=True)
 
 
+def time_beyond(time, *excesses):
+    """Time during which every excess, taken as linear between samples, lies above zero."""
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2 or not np.all(np.isfinite(time)) or np.any(np.diff(time) < 0):
+        raise StressError(f"time of {time.size} points is short, holds a non-number or runs backwards")
+    low, high = np.zeros(time.size - 1), np.ones(time.size - 1)
+    for excess in excesses:
+        excess = np.asarray(excess, dtype=float)
+        if excess.shape != time.shape or not np.all(np.isfinite(excess)):
+            raise StressError(f"{excess.size} values on {time.size} time points, or a non-number")
+
+        # narrow each interval to the part where this excess is positive
+        start, end = excess[:-1], excess[1:]
+        crossing = np.divide(start, start - end, out=np.zeros_like(start), where=start != end)
+        low = np.maximum(low, np.where(start > 0, 0.0, np.where(end > 0, crossing, 1.0)))
+        high = np.minimum(high, np.where(end > 0, 1.0, np.where(start > 0, crossing, 0.0)))
+    return float(np.sum(np.clip(high - low, 0.0, None) * np.diff(time)))
+
+
+def over_time(device, pair, vectors, time, rating):
+    """Time of a run during which a device's terminal pair lies beyond the rating."""
+    length = len(time)
+    difference = pair_voltage(device, *pair, vectors, length)
+    if not rating.signed:
+        return time_beyond(time, difference - rating.limit) + time_beyond(time, -difference - rating.limit)
+    if rating.driven is None:
+        return time_beyond(time, difference - rating.limit)
+    base = pair_voltage(device, "b", "e", vectors, length)
+    return time_beyond(time, difference - rating.limit, base - rating.driven)
+
+
+def beyond(item, rating):
+    return (item.volts if rating.signed else abs(item.volts)) > rating.limit
+
+
+def overstress(peaks, rating, devices, runs):
+    """Every device beyond the rating in a start, at the start where it peaks, with its time beyond there."""
+    starts = [item for item in peaks if runs[item.run][0] is not None]
+    rows = []
+    for item in worst_per_device(starts, rating.signed):
+        if beyond(item, rating):
+            time, vectors = runs[item.run]
+            rows.append((item, over_time(devices[item.device], item.pair, vectors, time, rating)))
+    return rows
+
+
+def worst_over_time(peaks, rating, devices, runs):
+    """Time beyond the rating of the worst device over every run, in the start where it peaks.
+
+    A device whose worst run is a code state is timed in its worst start instead, because an
+    operating point has no duration.
+    """
+    worst = worst_per_device(peaks, rating.signed)[0].device
+    starts = [item for item in peaks if item.device == worst and runs[item.run][0] is not None]
+    if not starts:
+        return 0.0
+    item = worst_per_device(starts, rating.signed)[0]
+    time, vectors = runs[item.run]
+    return over_time(devices[worst], item.pair, vectors, time, rating)
+
+
 def describe(item, models):
     at = "operating point" if item.time is None else f"{item.time * 1e6:.2f} us"
     first, second = item.pair
     return (f"{item.device} ({models[item.device]}) V{first}{second} {item.volts:+.4f} V "
             f"in {item.run} at {at}")
+
+
+def print_overstress(table, models):
+    if not table:
+        print("overstress: no device exceeds a rating in any start", flush=True)
+        return
+    print(f"overstress: {len({item.device for _, item, _ in table})} devices beyond a rating in a start, "
+          "each at the start where it peaks")
+    columns = "{:<34} {:<13} {:<32} {:<13} {:<11} {:>12}"
+    print("  " + columns.format("device", "model", "rating", "peak", "run", "time above"))
+    for rating, item, seconds in table:
+        first, second = item.pair
+        print("  " + columns.format(item.device, models[item.device], f"{rating.text} {rating.limit:g} V",
+                                    f"V{first}{second} {item.volts:+.3f} V", item.run,
+                                    f"{seconds * 1e6:.3f} us"), flush=True)
 
 
 def control(lines):
@@ -286,9 +388,16 @@ def save_lines(nodes):
     return [f"save {' '.join(f'v({node})' for node in group)}" for group in chunks(nodes)]
 
 
-def startup_body(deck):
-    """The circuit of a start-up deck at the stress supply, and its transient line."""
+def startup_body(deck, ramp=None):
+    """The circuit of a start-up deck at the stress supply and the given ramp time, and its transient line."""
     text = ngrun.strip_title((ROOT / deck).read_text())
+    takes_ramp = bool(re.search(r"\{[^}]*\bramp\b", text))
+    if takes_ramp != (ramp is not None):
+        raise StressError(f"{deck} {'takes' if takes_ramp else 'has no'} ramp parameter, ramp {ramp} given")
+
+    # set the ramp ahead of the body, as signoff does for the deck, since the deck has no default
+    if ramp is not None:
+        text = f".param ramp={ramp:g}\n" + text
     circuit, commands = (re.split(r"^\.control", text, maxsplit=1, flags=re.IGNORECASE | re.MULTILINE) + [""])[:2]
     analysis = re.findall(r"^\s*(tran\s.*?)\s*$", commands, re.IGNORECASE | re.MULTILINE)
     if len(analysis) != 1:
@@ -320,13 +429,14 @@ def read_transient(folder, name, stop):
     return time, data
 
 
-def run_startup(folder, header, netlist, name, deck, stop, retry, nodes):
-    body, analysis = startup_body(deck)
+def run_startup(folder, header, netlist, name, deck, ramp, stop, retry, nodes):
+    body, analysis = startup_body(deck, ramp)
     vectors = [f"v({node})" for node in nodes]
     text = body + "\n" + control([*save_lines(nodes), analysis, f"wrdata {name}.txt {' '.join(vectors)}"])
     (folder / f"{name}.txt").unlink(missing_ok=True)
 
-    # run the ramps as their plain decks are run, the static start through the retries of its bench
+    # Run the 10 us and 1 ms ramps as their plain decks are run. The step and the static start go
+    # through the solver retries, because the plain step stops on a too small time step at fast_hot.
     if not retry:
         if not ngrun.simulate(folder, name, ngrun.compose(header, netlist, text, "")):
             raise ngrun.RunError(f"{name}: ngspice failed, see {name}.log")
@@ -362,9 +472,14 @@ def main():
     for path in paths:
         print(f"netlist {path}", flush=True)
 
-    # map every device from the start-up deck's Xdut line
-    devices = flatten(cells, "dulmera", dut_nodes(startup_body(STARTUPS[0][1])[0]), "xdut")
+    # map every device from the start-up decks' Xdut line
+    reference = dut_nodes(startup_body(*STARTUPS[0][1:3])[0])
+    for name, deck, ramp, _, _ in STARTUPS:
+        if dut_nodes(startup_body(deck, ramp)[0]) != reference:
+            raise StressError(f"{name}: the Xdut line of {deck} differs from the other start-up decks'")
+    devices = flatten(cells, "dulmera", reference, "xdut")
     models = {device.path: device.model for device in devices}
+    by_path = {device.path: device for device in devices}
     counts = {kind: sum(device.kind == kind for device in devices) for kind in TERMINALS}
     if not counts["mos"] or not counts["npn"]:
         raise StressError(f"found {counts['mos']} MOS and {counts['npn']} npn13G2 devices")
@@ -373,9 +488,9 @@ def main():
 
     # run the start-ups and the two code states
     results = []
-    for name, deck, stop, retry in STARTUPS:
+    for name, deck, ramp, stop, retry in STARTUPS:
         started = clock.monotonic()
-        time, vectors = run_startup(folder, header, netlist, name, deck, stop, retry, nodes)
+        time, vectors = run_startup(folder, header, netlist, name, deck, ramp, stop, retry, nodes)
         print(f"{name}: {len(time)} points, alive at {time[-1] * 1e6:.1f} us, "
               f"{clock.monotonic() - started:.0f} s", flush=True)
         results.append((name, time, vectors))
@@ -386,7 +501,7 @@ def main():
         started = clock.monotonic()
         label = f"codes ({code}, {code}) at {VDD:g} V"
         body, vectors = run_codes(folder, header, netlist, name, code, nodes, checks, label)
-        if dut_nodes(body) != dut_nodes(startup_body(STARTUPS[0][1])[0]):
+        if dut_nodes(body) != reference:
             raise StressError(f"{name}: the fixture's Xdut line differs from the start-up decks'")
         print(f"{name}: operating point, VREF {vectors['v(vref)'][0]:.4f} V, "
               f"{clock.monotonic() - started:.0f} s", flush=True)
@@ -408,15 +523,21 @@ def main():
         vce += collector_peaks(devices, vectors, time, name, "e")
         vce_driven += collector_peaks(devices, vectors, time, name, "e", BASE_DRIVEN_V)
         vcb += collector_peaks(devices, vectors, time, name, "b")
+    if not vce_driven:
+        raise StressError("no npn13G2 base is ever driven, so the runs cannot be alive")
+    runs = {name: (time, vectors) for name, time, vectors in results}
+    rated = {"channel": channel, "terminal": terminal, "vce_driven": vce_driven, "vcb": vcb}
+    over = {key: worst_over_time(peaks, RATINGS[key], by_path, runs) for key, peaks in rated.items()}
+    table = [(RATINGS[key], item, seconds) for key, peaks in rated.items()
+             for item, seconds in overstress(peaks, RATINGS[key], by_path, runs)]
     terminal, gate, channel = worst_per_device(terminal), worst_per_device(gate), worst_per_device(channel)
     vce, vcb = worst_per_device(vce, signed=True), worst_per_device(vcb, signed=True)
     vce_driven = worst_per_device(vce_driven, signed=True)
-    if not vce_driven:
-        raise StressError("no npn13G2 base is ever driven, so the runs cannot be alive")
 
     # The kit rates the gate oxide from gate to source and drain, so vmax_v is that figure;
     # junction pairs (a pin at vdd against a grounded bulk) are held to the 5.3 V breakdown.
     checks.figure("vmax_v", abs(channel[0].volts), labels)
+    checks.figure("t_over_us", over["channel"] * 1e6, labels)
     print(f"worst gate to source or drain: {describe(channel[0], models)}")
     for item in channel[1:WORST_ROWS]:
         print(f"  {describe(item, models)}")
@@ -425,11 +546,13 @@ def main():
     for item in gate[1:WORST_ROWS]:
         print(f"  {describe(item, models)}")
     checks.figure("vterminal_max_v", abs(terminal[0].volts), labels)
+    checks.figure("t_over_vterminal_us", over["terminal"] * 1e6, labels)
     print(f"worst terminal pair: {describe(terminal[0], models)}")
     for item in terminal[1:WORST_ROWS]:
         print(f"  {describe(item, models)}")
 
     checks.figure("vce_driven_max_v", vce_driven[0].volts, labels)
+    checks.figure("t_over_vce_us", over["vce_driven"] * 1e6, labels)
     print(f"worst VCE with the base driven: {describe(vce_driven[0], models)}, VBE {vce_driven[0].base_v:+.3f} V")
     checks.figure("vce_max_v", vce[0].volts, labels)
     print(f"worst VCE: {describe(vce[0], models)}, VBE {vce[0].base_v:+.3f} V")
@@ -437,6 +560,9 @@ def main():
         print(f"  {describe(item, models)}, VBE {item.base_v:+.3f} V")
     checks.figure("vcb_max_v", vcb[0].volts, labels)
     print(f"worst VCB: {describe(vcb[0], models)}")
+
+    # list every device beyond a rating in a start, for the datasheet
+    print_overstress(table, models)
     checks.summary()
 
 

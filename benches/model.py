@@ -42,6 +42,10 @@ HOLD_STEP = 0.05
 # code pairs compared besides the trimmed ones, a row of the project's own
 EXTREME_PAIRS = ((0, 255), (255, 0))
 
+# every code takes 0x55, 0x33 and 0x0F, whose bits differ pairwise in at least one of them, so
+# two bits swapped in either code move some compared VREF
+PATTERN_PAIRS = ((85, 51), (51, 15), (15, 85))
+
 # the unit's current below 27 degC is a floor of the solver's shunts, not leakage; the
 # junction's law is fitted where the leakage stands at least twice above it
 LEAK_FLOOR_BELOW = 27.0
@@ -169,8 +173,8 @@ def core_fixture(supply, slope):
     lines += ["", "* core, correction, loop, start-up and slope trim",
               "xcore vdd 0 vg va vb vc r1 vout ptat_core",
               "xcurv 0 va vb vc curvature",
-              "xgain vdd 0 va vb vg gain_stage",
-              "xstart vdd 0 vg va vb startup",
+              "xgain vdd 0 va vb vg x gain_stage",
+              "xstart vdd 0 vg va x startup",
               "xrail vdd 0 vg vsw gate_rail",
               f"xslope 0 vsw vdd r1 {pins} slope_ladder",
               "", "* VREF's branch", f"Vhold vout 0 {HOLD_V}"]
@@ -314,7 +318,7 @@ def leakage_runs(folder, header, netlist, core, vdd):
     return rows[:, 0], rows[:, 1]
 
 
-# the macro at the procedure's codes and at the extreme pairs
+# the macro at the procedure's codes and at the compared pairs
 
 def readings(folder, header, netlist, vdd):
     """The tester's four readings, taken on the macro as the trim bench takes them."""
@@ -698,6 +702,13 @@ def compare(params, codes, transistors, model):
     return worst
 
 
+def pair_figures(checks, name, pairs, worst, labels):
+    """A figure for each code pair and the worst of them as name, each on its pairs' points."""
+    for pair in pairs:
+        checks.figure(f"error_s{pair[0]}v{pair[1]}_mv", worst[pair], labels[pair])
+    checks.figure(name, max(worst[pair] for pair in pairs), [label for pair in pairs for label in labels[pair]])
+
+
 def main():
     folder, header, netlist, vdd = bench.environment()
     corner = os.environ.get("SIGNOFF_CORNER", "")
@@ -726,8 +737,8 @@ def main():
     print(f"slope_code = {codes[0]}")
     print(f"value_code = {codes[1]}")
 
-    # the macro's transistors and the model at the trimmed and the extreme codes
-    pairs = [codes, *EXTREME_PAIRS]
+    # the macro's transistors and the model at the trimmed, extreme and pattern codes
+    pairs = [codes, *EXTREME_PAIRS, *PATTERN_PAIRS]
     window = trim_range(design)
     checks = settle.Checks(folder, header, netlist)
     transistors = {pair: macro_runs(folder, header, netlist, pair, window, checks) for pair in pairs}
@@ -751,10 +762,8 @@ def main():
     if problems:
         raise BenchError("the fit left its physical ranges: " + "; ".join(problems))
     checks.figure("error_mv", worst[codes], labels["readings"] + labels[codes])
-    for pair in EXTREME_PAIRS:
-        checks.figure(f"error_s{pair[0]}v{pair[1]}_mv", worst[pair], labels[pair])
-    checks.figure("error_extreme_mv", max(worst[pair] for pair in EXTREME_PAIRS),
-                  [name for pair in EXTREME_PAIRS for name in labels[pair]])
+    pair_figures(checks, "error_extreme_mv", EXTREME_PAIRS, worst, labels)
+    pair_figures(checks, "error_pattern_mv", PATTERN_PAIRS, worst, labels)
     checks.summary()
 
 

@@ -36,6 +36,9 @@ TRAN_STOP = 150e-6
 SLOW_RAMP = 1e-3
 SLOW_STOP = 1.15e-3
 
+# how long the ramp deck runs past its ramp
+AFTER_RAMP = 150e-6
+
 
 def check_complete(time, stop):
     if time[-1] < stop * 0.999:
@@ -96,21 +99,28 @@ def startup(folder):
     settle = measure.settle_time(time, vref, 0.0, band=0.01)
     print(f"settle_us = {settle * 1e6:.4g}")
     print(f"overshoot_pct = {measure.overshoot_pct(time, vref):.4g}")
+    print(f"branch_dip_pct = {measure.branch_dip_pct(time, data['vr1f']):.4g}")
     print(f"idd_ua = {idd * 1e6:.5g}")
     print(f"vref_v = {vref[-1]:.6g}")
 
 
 def static(folder):
-    time, vref, _ = transient(folder, "static.txt", "end of the static start-up run")
+    time, vref, data = transient(folder, "static.txt", "end of the static start-up run")
     print(f"settle_static_us = {measure.settle_time(time, vref, time[0], band=0.01) * 1e6:.4g}")
     print(f"overshoot_pct = {measure.overshoot_pct(time, vref):.4g}")
+    print(f"branch_dip_pct = {measure.branch_dip_pct(time, data['vr1f']):.4g}")
 
 
 def ramp(folder):
-    time, vref, _ = transient(folder, "ramp.txt", "end of the 1 ms ramp run", SLOW_STOP)
-    settle = measure.settle_time(time, vref, SLOW_RAMP, band=0.01)
+    try:
+        length = float(os.environ["SIGNOFF_RAMP"])
+    except (KeyError, ValueError):
+        raise measure.MeasureError("the ramp time SIGNOFF_RAMP is unset or not a number in seconds") from None
+    time, vref, data = transient(folder, "ramp.txt", f"end of the {length * 1e6:g} us ramp run", length + AFTER_RAMP)
+    settle = measure.settle_time(time, vref, length, band=0.01)
     print(f"settle_after_ramp_us = {settle * 1e6:.4g}")
     print(f"overshoot_pct = {measure.overshoot_pct(time, vref):.4g}")
+    print(f"branch_dip_pct = {measure.branch_dip_pct(time, data['vr1f']):.4g}")
 
 
 def noise(folder):

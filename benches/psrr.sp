@@ -47,11 +47,28 @@ if (v(vref) < 0.4) | (v(vref) > 0.6) | (vr1f < 4m)
 end
 let vref_v = v(vref)
 echo "vref_v = $&vref_v"
-ac dec 20 1 1meg
+ac dec 20 1 10meg
 wrdata psrr_ac.txt vdb(vref)
 meas ac gain100 find vdb(vref) at=100
 let psrr = -gain100
 echo "psrr_100hz_db = $&psrr"
+
+* worst rejection from 100 Hz to 10 MHz, and where
+let gain = vdb(vref)
+let hz = real(frequency)
+let worst = -1000
+let worst_hz = 0
+let point = 0
+while point < length(gain)
+  if (hz[point] >= 100) & (gain[point] > worst)
+    let worst = gain[point]
+    let worst_hz = hz[point]
+  end
+  let point = point + 1
+end
+let psrr_worst = -worst
+echo "psrr_worst_db = $&psrr_worst"
+echo "psrr_worst_hz = $&worst_hz"
 quit
 .endc
 .end

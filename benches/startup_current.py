@@ -20,7 +20,7 @@ MACRO = """
 set num_threads=1
 op
 let vr1f = v(xdut.xcore.e2) - v(xdut.r1)
-print v(vref) vr1f v(vdd) v(xdut.vg) v(xdut.va) v(xdut.vb)
+print v(vref) vr1f v(vdd) v(xdut.vg) v(xdut.va) v(xdut.x)
 quit
 .endc
 .end
@@ -32,13 +32,13 @@ CELL = """
 Vdd vdd 0 {vdd}
 Vvg vg 0 {vg}
 Vva va 0 {va}
-Vvb vb 0 {vb}
-xstart vdd 0 vg va vb startup
+Vvx x 0 {x}
+xstart vdd 0 vg va x startup
 
 .control
 set num_threads=1
 op
-let kick = (abs(i(Vvg)) + abs(i(Vvb))) * 1e9
+let kick = (abs(i(Vvg)) + abs(i(Vvx))) * 1e9
 let standing = -i(Vdd) * 1e9
 let base = -i(Vva) * 1e9
 print kick standing base
@@ -52,7 +52,7 @@ def main():
     folder, header, netlist, vdd = environment()
 
     # settle the macro at mid codes
-    names = ["v(vref)", "vr1f", "v(vdd)", "v(xdut.vg)", "v(xdut.va)", "v(xdut.vb)"]
+    names = ["v(vref)", "vr1f", "v(vdd)", "v(xdut.vg)", "v(xdut.va)", "v(xdut.x)"]
 
     checks = settle.Checks(folder, header, netlist)
     label = f"macro at codes ({MID[0]}, {MID[1]})"
@@ -80,7 +80,7 @@ def main():
     # the cell alone at those voltages
     print("running the start-up cell alone", flush=True)
     deck = CELL.format(vdd=repr(node["v(vdd)"]), vg=repr(node["v(xdut.vg)"]), va=repr(node["v(xdut.va)"]),
-                      vb=repr(node["v(xdut.vb)"]))
+                      x=repr(node["v(xdut.x)"]))
     cell = ngrun.printed(ngrun.run(folder, "cell", header, netlist, deck), ["kick", "standing", "base"])
     checks.figure("kick_na", cell["kick"], [label], "{:.4g}")
     checks.figure("standing_na", cell["standing"], [label], "{:.4g}")

@@ -1,14 +1,14 @@
-* Dulmera start-up from a 1 ms supply ramp
+* Dulmera start-up from a supply ramp of {ramp} seconds
 .include $ROOT/spice/dulmera.spice
 
 * supply ramp through 1 ohm
-Vsup vsup 0 pwl(0 0 1m {vdd})
+Vsup vsup 0 pwl(0 0 {ramp} {vdd})
 Rsup vsup vdd 1
 
 * mid-scale codes, held as the supply rises
 * Bits at 1 follow the supply through their 1 kOhm drive, as from a register
 * on the same supply. A code written once the macro runs is the code-write bench's.
-Vhi hi 0 pwl(0 0 1m {vdd})
+Vhi hi 0 pwl(0 0 {ramp} {vdd})
 Vlo lo 0 0
 Rs0 lo slope0 1k
 Rs1 lo slope1 1k
@@ -37,12 +37,17 @@ Xin1 0 vref tail vload sg13_hv_pmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p ps=20.68
 Xin2 0 vref tail vload sg13_hv_pmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 Cwire vref 0 2p
 
+* run 150 us past the ramp, at a step of a ten-thousandth of the ramp or 100 ns
+.csparam ramp={ramp}
+.csparam stop={ramp + 150u}
+.csparam step={max(ramp / 10000, 100n)}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vref) i(Vsup) v(xdut.xcore.e2) v(xdut.r1)
-tran 100n 1.15m
+tran $&step $&stop
 let vr1f = v(xdut.xcore.e2) - v(xdut.r1)
 let isup = -i(Vsup)
 wrdata ramp.txt v(vref) isup vr1f

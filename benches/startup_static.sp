@@ -35,10 +35,10 @@ Xin1 0 vref tail vload sg13_hv_pmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p ps=20.68
 Xin2 0 vref tail vload sg13_hv_pmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 Cwire vref 0 2p
 
-* dead state: the supply is up, the mirror gate and the ramp follower's PMOS gate sit at
-* vdd, and the OTA output, the follower's sense node and the core nodes at ground. The starting point is solved with these held, then released,
-* so no supply edge reaches the core through Cc and only the start-up circuit can wake it.
-.ic v(xdut.vg)={vdd} v(xdut.xgain.pd)={vdd} v(xdut.xgain.x)=0 v(xdut.xgain.nc)=0 v(xdut.va)=0 v(xdut.vb)=0 v(xdut.vc)=0
+* dead state: the supply is up, the mirror gate sits at vdd, and the OTA output and the
+* core nodes at ground. The starting point is solved with these held, then released, so
+* only the start-up circuit can wake the core.
+.ic v(xdut.vg)={vdd} v(xdut.x)=0 v(xdut.va)=0 v(xdut.vb)=0 v(xdut.vc)=0
 
 .control
 set num_threads=1

@@ -126,6 +126,24 @@ def overshoot_pct(t, v, t_from=None) -> float:
     return float((peak / final - 1.0) * 100.0)
 
 
+def branch_dip_pct(t, i) -> float:
+    """Largest fall of i back below the highest level it had reached, after it first passes half
+    its final (last) value, in percent of that value.
+
+    Levels above the final value count as the final value, so settling down from an overshoot is
+    no dip, while a start that climbs, falls back and climbs again is.
+    """
+    t, i = _arrays(2, ("t", t, float), ("i", i, float))
+    _time_grid("t", t)
+    final = i[-1]
+    if not final > 0:
+        raise MeasureError(f"final value {final:g} is not positive")
+    above = np.nonzero(i >= 0.5 * final)[0]
+    after = i[above[0]:]
+    reached = np.minimum(np.maximum.accumulate(after), final)
+    return float((reached - after).max() / final * 100.0)
+
+
 def average(t, y, t_from, t_to) -> float:
     """Time-weighted mean of y over [t_from, t_to] on a non-uniform grid (trapezoid)."""
     t, y = _arrays(2, ("t", t, float), ("y", y, float))

@@ -6,8 +6,8 @@
 * core, correction, loop and start-up
 xcore vdd vss vg va vb vc r1 vref ptat_core
 xcurv vss va vb vc curvature
-xgain vdd vss va vb vg gain_stage
-xstart vdd vss vg va vb startup
+xgain vdd vss va vb vg x gain_stage
+xstart vdd vss vg va x startup
 
 * trim
 xrail vdd vss vg vsw gate_rail

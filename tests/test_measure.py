@@ -15,7 +15,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from dulmera.__main__ import main  # noqa: E402
-from dulmera.measure import (MeasureError, average, box_tc_ppm, gain_db_at,  # noqa: E402
+from dulmera.measure import (MeasureError, average, box_tc_ppm, branch_dip_pct, gain_db_at,  # noqa: E402
                              noise_contributions, noise_rms, overshoot_pct, phase_margin_deg,
                              read_wrdata, settle_time, unity_gain_hz)
 
@@ -115,6 +115,36 @@ def test_settle_time_rejects_a_record_that_has_not_settled():
 def test_settle_time_rejects_bad_input(t, v, t_start, message):
     with pytest.raises(MeasureError, match=message):
         settle_time(t, v, t_start)
+
+
+# Branch dip ------------------------------------------------------------------
+
+def test_branch_dip_of_a_start_that_falls_back():
+    # climbs to 73.5, falls to 4 and settles at 55, as a start that nearly dies again
+    t = [0.0, 1.0, 2.0, 3.0, 4.0]
+    assert branch_dip_pct(t, [0.0, 73.5, 4.0, 40.0, 55.0]) == pytest.approx((55 - 4) / 55 * 100, rel=1e-9)
+
+
+@pytest.mark.parametrize("i, expected", [
+    ([0.0, 20.0, 40.0, 50.0], 0.0),           # monotonic
+    ([0.0, 60.0, 50.0, 50.0], 0.0),           # settling down from an overshoot
+    ([0.0, 30.0, 20.0, 50.0], 20.0),          # falls by 10 after passing half of 50
+    ([0.0, 20.0, 10.0, 50.0], 0.0),           # the fall comes before half of 50
+    ([0.0, 40.0, 30.0, 45.0, 35.0, 50.0], 20.0),  # the larger of two falls, in either order
+    ([0.0, 45.0, 35.0, 40.0, 30.0, 50.0], 30.0),
+])
+def test_branch_dip_counts_falls_after_half_the_final_value(i, expected):
+    assert branch_dip_pct(np.arange(len(i), dtype=float), i) == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("t, i, message", [
+    ([0.0, 1.0], [1.0], "lengths differ"),
+    ([0.0, 1.0, 2.0], [1.0, math.nan, 1.0], "NaN"),
+    ([0.0, 1.0, 2.0], [1.0, 2.0, -1.0], "not positive"),
+])
+def test_branch_dip_rejects_bad_records(t, i, message):
+    with pytest.raises(MeasureError, match=message):
+        branch_dip_pct(t, i)
 
 
 # Overshoot ------------------------------------------------------------------

@@ -187,7 +187,7 @@ def test_fit_recovers_the_equations_from_block_runs_alone():
     assert params["leak"] == pytest.approx(truth["leak"], rel=1e-2)
     assert not model.out_of_range(params, quality)
     temps = SYNTHETIC_TEMPS
-    for codes in ((128, 128), (0, 255), (255, 0)):
+    for codes in ((128, 128), (0, 255), (255, 0), (85, 51), (51, 15), (15, 85)):
         assert model.vref_model(params, temps, 3.3, *codes) == pytest.approx(
             model.vref_model(truth, temps, 3.3, *codes), abs=2e-6)
 
@@ -197,3 +197,37 @@ def test_out_of_range_names_the_parameter():
     params, quality = model.fit(synthetic_blocks(truth), 3.3)
     problems = model.out_of_range(params | {"nf": 0.05}, quality)
     assert len(problems) == 1 and problems[0].startswith("nf ")
+
+
+# the compared code pairs and their figures
+
+def test_pattern_pairs_tell_every_two_bits_apart():
+    assert model.PATTERN_PAIRS == ((85, 51), (51, 15), (15, 85))
+    for side in (0, 1):
+        codes = [pair[side] for pair in model.PATTERN_PAIRS]
+        for low in range(8):
+            for high in range(low + 1, 8):
+                assert any((code >> low) & 1 != (code >> high) & 1 for code in codes), (side, low, high)
+
+
+class Figures:
+    """Stands in for the transient checks and keeps what each figure was given."""
+
+    def __init__(self):
+        self.given = {}
+
+    def figure(self, name, value, labels):
+        self.given[name] = (value, labels)
+
+
+def test_pair_figures_name_each_pair_and_the_worst():
+    worst = {(85, 51): 0.02, (51, 15): 0.07, (15, 85): 0.05}
+    labels = {pair: [f"point {pair}"] for pair in worst}
+    figures = Figures()
+    model.pair_figures(figures, "error_pattern_mv", model.PATTERN_PAIRS, worst, labels)
+    assert figures.given == {
+        "error_s85v51_mv": (0.02, ["point (85, 51)"]),
+        "error_s51v15_mv": (0.07, ["point (51, 15)"]),
+        "error_s15v85_mv": (0.05, ["point (15, 85)"]),
+        "error_pattern_mv": (0.07, ["point (85, 51)", "point (51, 15)", "point (15, 85)"]),
+    }
