@@ -530,6 +530,7 @@ def main():
     over = {key: worst_over_time(peaks, RATINGS[key], by_path, runs) for key, peaks in rated.items()}
     table = [(RATINGS[key], item, seconds) for key, peaks in rated.items()
              for item, seconds in overstress(peaks, RATINGS[key], by_path, runs)]
+    resting = worst_per_device([item for item in channel if runs[item.run][0] is None])
     terminal, gate, channel = worst_per_device(terminal), worst_per_device(gate), worst_per_device(channel)
     vce, vcb = worst_per_device(vce, signed=True), worst_per_device(vcb, signed=True)
     vce_driven = worst_per_device(vce_driven, signed=True)
@@ -541,6 +542,8 @@ def main():
     print(f"worst gate to source or drain: {describe(channel[0], models)}")
     for item in channel[1:WORST_ROWS]:
         print(f"  {describe(item, models)}")
+    checks.figure("vmax_operating_v", abs(resting[0].volts), labels)
+    print(f"worst gate to source or drain at an operating point: {describe(resting[0], models)}")
     checks.figure("vgate_max_v", abs(gate[0].volts), labels)
     print(f"worst gate to any terminal: {describe(gate[0], models)}")
     for item in gate[1:WORST_ROWS]:

@@ -80,19 +80,42 @@ WORDING = {
                                  "supply up, core nodes held dead, then released"),
     "startup_ramp_overshoot": ("VREF above its final value during the start-up",
                                "during and after a 1 ms supply ramp"),
+    "startup_ramp_overshoot_100us": ("VREF above its final value during the start-up",
+                                     "during and after a 100 us supply ramp"),
+    "startup_ramp_overshoot_10ms": ("VREF above its final value during the start-up",
+                                    "during and after a 10 ms supply ramp"),
+    "startup_settle_design": ("Start-up time to within 1% of VREF, design figure",
+                              "from the start of a 10 us supply ramp"),
+    "startup_static_settle_design": ("Start-up time from a static supply, design figure",
+                                     "supply up, core nodes held dead, then released"),
+    "startup_branch_dip": ("Fall of the PTAT branch after it first reaches half its final value",
+                           "from the start of a 10 us supply ramp"),
+    "startup_static_branch_dip": ("Fall of the PTAT branch after it first reaches half its final value",
+                                  "supply up, core nodes held dead, then released"),
+    "startup_ramp_branch_dip_100us": ("Fall of the PTAT branch after it first reaches half its final value",
+                                      "during and after a 100 us supply ramp"),
+    "startup_ramp_branch_dip_1ms": ("Fall of the PTAT branch after it first reaches half its final value",
+                                    "during and after a 1 ms supply ramp"),
+    "startup_ramp_branch_dip_10ms": ("Fall of the PTAT branch after it first reaches half its final value",
+                                     "during and after a 10 ms supply ramp"),
+    "psrr_worst": ("Least power supply rejection, 100 Hz to 10 MHz", "both codes 128"),
     "write_settle": ("Settling after a code write, to one value LSB",
                      "both MSBs, then all sixteen bits, written each way on the running macro"),
     "code_latches": ("Code latches in their written state", "after every write of the code-write bench"),
     "device_vmax": ("Largest gate to source or drain voltage of any MOS",
-                    "3.6 V, start-ups from both ramps and a static supply, all codes 0 and all 1"),
+                    "3.6 V, start-ups from a 100 ns step, a 10 us and a 1 ms ramp and a static supply, all codes 0 and all 1"),
     "device_vmax_mismatch": ("Largest gate to source or drain voltage of any MOS",
-                             "3.6 V, start-ups from both ramps and a static supply, all codes 0 and all 1"),
+                             "3.6 V, start-ups from a 100 ns step, a 10 us and a 1 ms ramp and a static supply, all codes 0 and all 1"),
+    "device_vmax_operating": ("Largest gate to source or drain voltage of any MOS at rest",
+                              "3.6 V, all codes 0 and all 1, held 100 mV under the rating"),
     "device_vterminal": ("Largest voltage between any two MOS terminals",
-                         "3.6 V, start-ups from both ramps and a static supply, all codes 0 and all 1"),
+                         "3.6 V, start-ups from a 100 ns step, a 10 us and a 1 ms ramp and a static supply, all codes 0 and all 1"),
     "hbt_vce": ("Largest npn13G2 collector-emitter voltage with the base driven",
-                "3.6 V, start-ups from both ramps and a static supply, all codes 0 and all 1"),
+                "3.6 V, start-ups from a 100 ns step, a 10 us and a 1 ms ramp and a static supply, all codes 0 and all 1"),
     "hbt_vcb": ("Largest npn13G2 collector-base voltage",
-                "3.6 V, start-ups from both ramps and a static supply, all codes 0 and all 1"),
+                "3.6 V, start-ups from a 100 ns step, a 10 us and a 1 ms ramp and a static supply, all codes 0 and all 1"),
+    "model_agreement_patterns": ("Verilog-A model against transistors, VREF",
+                                 "-40 to 125 degC, code pairs (85, 51), (51, 15) and (15, 85), the worst"),
 }
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -349,7 +372,10 @@ def outside(row: Row, value: float) -> bool:
 
 
 def parse_where(where: str):
-    """(corner, {'temp': ..., 'vdd': ...}, sample, statistic) from a 'where' of the report."""
+    """(corner, {'temp': ..., 'vdd': ..., 'ramp': ...}, sample, statistic) from a 'where' of the report.
+
+    The ramp time is kept but not written out, since the row's wording names its ramp.
+    """
     head, _, statistic = where.partition(", ")
     words = head.split()
     if not words:
@@ -361,7 +387,7 @@ def parse_where(where: str):
         key, _, value = word.partition("=")
         if word == "sample" and rest and rest[0].isdigit():
             sample = int(rest.pop(0))
-        elif key in ("temp", "vdd") and re.fullmatch(NUMBER, value):
+        elif key in ("temp", "vdd", "ramp") and re.fullmatch(NUMBER, value):
             conditions[key] = value
         else:
             raise DatasheetError(f"cannot read the place {where!r} in the report")

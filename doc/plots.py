@@ -122,6 +122,14 @@ def vref_mismatch():
     save(fig, axes, "vref_mismatch.png")
 
 
+def figure_of(folder, name):
+    """A figure that a command bench printed as 'name = value' in its log."""
+    found = re.search(rf"^{name} = (\S+)$", (folder / "command.log").read_text(), re.MULTILINE)
+    if not found:
+        raise PlotError(f"{folder / 'command.log'} holds no {name}")
+    return float(found.group(1))
+
+
 def psrr():
     fig, axes = figure("PSRR against frequency, tt, slow_cold, fast_hot, each at its own temperature",
                        "frequency (Hz)", "PSRR (dB)", log=True)
@@ -131,6 +139,18 @@ def psrr():
             frequency, gain_db = read(folder / "psrr_ac.txt", "vdb(vref)")
             axes.plot(frequency, -gain_db, color=color, linestyle=style,
                       label=f"{corner}, {temp} degC, {supply} V")
+
+    # add the run with the least rejection over the whole sweep
+    runs = sorted(path for path in (RUN / "psrr").iterdir() if path.is_dir())
+    if not runs:
+        raise PlotError(f"no psrr runs under {RUN / 'psrr'}")
+    worst = min(runs, key=lambda folder: figure_of(folder, "psrr_worst_db"))
+    frequency, gain_db = read(run_folder("psrr", worst.name) / "psrr_ac.txt", "vdb(vref)")
+    corner, rest = worst.name.split("_temp_")
+    place = f"{corner}, {rest.replace('_vdd_', ' degC, ')} V"
+    axes.plot(frequency, -gain_db, color="black", linewidth=2,
+              label=f"least: {place}, {figure_of(worst, 'psrr_worst_db'):.1f} dB "
+                    f"at {figure_of(worst, 'psrr_worst_hz') / 1e3:.0f} kHz")
     save(fig, axes, "psrr.png")
 
 
@@ -175,11 +195,30 @@ def model_agreement():
     save(fig, axes, "model.png")
 
 
+def settle_of(folder):
+    """The settling time that the start-up bench's post step printed."""
+    found = re.search(r"^settle_us = (\S+)$", (folder / "post.log").read_text(), re.MULTILINE)
+    if not found:
+        raise PlotError(f"{folder / 'post.log'} holds no settle_us")
+    return float(found.group(1))
+
+
 def startup():
-    fig, axes = figure("Start-up from a 10 us supply ramp", "time (us)", "VREF (V)")
-    for run, label in (("tt", "tt, 3.3 V, 27 degC"), ("fast_hot_temp_125_vdd_3.6", "fast_hot, 3.6 V, 125 degC")):
-        time, vref = read(run_folder("startup", run) / "startup.txt", "v(vref)")
+    # the slowest start from a 10 us ramp, among the runs that the ramp bench repeats
+    runs = [path for path in (RUN / "startup").iterdir() if path.is_dir() and "_temp_" in path.name]
+    if not runs:
+        raise PlotError(f"no start-up runs at the temperature and supply ends under {RUN / 'startup'}")
+    worst = max(runs, key=settle_of)
+    corner, rest = worst.name.split("_temp_")
+    title = f"Start-up from supply ramps, {corner}, {rest.replace('_vdd_', ' degC, ')} V"
+    fig, axes = figure(title, "time from the start of the ramp (us)", "VREF (V)", log=True)
+    time, vref = read(run_folder("startup", worst.name) / "startup.txt", "v(vref)")
+    axes.plot(time * 1e6, vref, label="10 us ramp")
+    for ramp, label in (("0.0001", "100 us ramp"), ("0.001", "1 ms ramp")):
+        folder = run_folder("startup_ramp", f"{corner}_ramp_{ramp}_temp_{rest}")
+        time, vref = read(folder / "ramp.txt", "v(vref)")
         axes.plot(time * 1e6, vref, label=label)
+    axes.set_xlim(1, 1200)
     save(fig, axes, "startup.png")
 
 
