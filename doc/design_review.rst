@@ -6,8 +6,9 @@ severity, what the design does about it and the run that covers it. Rows R1 to R
 come from the first review of the plan, rows C1 and C2 from the second, and rows
 R13 to R22 from the review of the layout plan and of the first circuit, rows
 L1 to L4 were found while the core blocks were drawn and extracted, row M1
-was found by the model's first fit, and rows R23 to R31 come from the review of
-the drawn core, the model and the datasheet.
+was found by the model's first fit, rows R23 to R31 come from the review of
+the drawn core, the model and the datasheet, and rows R32 to R36 from the review
+of the start-up, code-write and model work.
 
 .. list-table::
    :header-rows: 1
@@ -109,8 +110,9 @@ the drawn core, the model and the datasheet.
    * - R11
      - The Miller capacitor couples vdd into the OTA output.
      - minor
-     - Cc is 2 pF (cap_cmim 36.5 um square).
-     - ``psrr_100hz``.
+     - Cc was 2 pF (cap_cmim 36.5 um square); it now runs from x to vss
+       (4.5 pF), so it couples nothing from vdd (R36).
+     - ``psrr_100hz``, ``psrr_worst``.
    * - R12
      - Supply-current sum misadded.
      - minor
@@ -379,7 +381,8 @@ the drawn core, the model and the datasheet.
        (255, 255) and prints the worst. The value code does not move the
        margin, and slope code 255 is the worst at every point (57.6 deg at
        fast_hot, -40 degC, 3.6 V, with the ramp follower in place).
-     - Row ``phase_margin``; the planted Miller fault.
+     - Row ``phase_margin``; the planted fault ``comp_cap_small`` (formerly the
+       Miller fault).
    * - R27
      - Documents named a run older than the benches that they describe, and
        the crossings and the stress run predated the layout.
@@ -437,7 +440,8 @@ the drawn core, the model and the datasheet.
        start-up benches now hold the code as the supply rises, and code
        writes are row R25's. Worst overshoot 0.08% from a 10 us ramp, 0.002%
        from a static supply and 6.9% from a 1 ms ramp (the core starts near
-       1.3 V there). See the design failures.
+       1.3 V there). See the design failures. The follower was later removed
+       and Cc moved to vss (R32, R33).
      - Rows ``startup_overshoot``, ``startup_overshoot_mismatch``,
        ``startup_static_overshoot`` and ``startup_ramp_overshoot``.
    * - R31
@@ -454,4 +458,93 @@ the drawn core, the model and the datasheet.
        at fast_hot, over BVCEO (1.4 V); VCB stays under BVCBO (3.8 V), at
        3.53 V.
      - ``tests/test_device_lengths.py`` on every built and extracted netlist;
-       rows ``hbt_vce`` (open) and ``hbt_vcb``.
+       rows ``hbt_vce`` and ``hbt_vcb``. ``hbt_vce`` has been met since the
+       start-up was rebuilt around a held sense node (R35).
+   * - R32
+     - After a 10 us ramp the core nearly died again: at slow_cold, 125 degC
+       and 3.6 V the PTAT branch reached 73.5 mV, fell to 4.0 mV and restarted
+       on the kick, and every 125 degC case settled between 41 and 75 us
+       against the 30 us design figure.
+     - serious
+     - Cause confirmed from the waveforms: the ramp follower's node pd
+       recovered only through its bleed, so MP2 kept feeding vg and MC2 kept
+       sinking x long after the ramp (design failures). The follower is gone,
+       Cc runs from x to vss, and the start-up cell charges x while it kicks
+       vg, so Cc keeps the charge when the kick ends. Every start-up bench
+       prints ``branch_dip_pct``. In the clean-clone
+       run of the README the start settles within 39.9 us from a 10 us ramp and
+       32.1 us from a static supply (slow_cold, 125 degC, 2.3 V), over the 30 us
+       design figure, and the branch falls back by up to 42% at -40 degC and
+       3.6 V, where the memoryless kick on vg hands over to the charge on x;
+       the 1 ms and 10 ms ramps stay within 6.1% and 0.45%. Those rows are
+       open, with three recorded attempts that trade the dip against the
+       10 ms ramp's overshoot.
+     - Rows ``startup_branch_dip``, ``startup_static_branch_dip``,
+       ``startup_ramp_branch_dip_100us``, ``_1ms`` and ``_10ms``, and
+       ``startup_settle_design`` and ``startup_static_settle_design`` at 30 us;
+       the attempts are in the recorded runs.
+   * - R33
+     - A 100 us ramp to 3.6 V overshot by 18.8% at tt and 125 degC and by
+       17.2% at fast_hot, because the ramp follower acted only above a
+       threshold rate.
+     - serious
+     - With Cc on x and vss, vg follows vdd through M7 at every ramp rate,
+       so no ramp reaches x or the mirrors. The kick into x stops by itself
+       once the mirrors turn on (MKR), and the leaker's gate on x lowers the
+       kick as x rises, so a slow ramp that wakes the core at 1.4 V does not
+       overcharge x. The ramp bench takes the ramp time as a parameter.
+       Worst overshoot
+       0.000003% from a 10 us ramp, 1.74% from 100 us, 0.18% from 1 ms, 2.87%
+       from 10 ms and 4.96% from a static supply.
+     - Rows ``startup_overshoot`` (10 us), ``startup_ramp_overshoot_100us``,
+       ``startup_ramp_overshoot`` (1 ms), ``startup_ramp_overshoot_10ms`` and
+       ``startup_static_overshoot``, at every corner, temperature end and
+       supply end.
+   * - R34
+     - Both model rows compared at codes whose bits 3 to 6 are 0 or whose bits
+       are all equal, so a swap of two of those bits moved no compared VREF.
+     - moderate
+     - The model bench also compares at (85, 51), (51, 15) and (15, 85), so
+       every code takes 0x55, 0x33 and 0x0F and any two bits of either code
+       differ in one compared code. ``tests/test_model.py`` checks that
+       property of the pairs. Worst difference
+       0.110 mV (slow_cold).
+     - Row ``model_agreement_patterns`` (0.5 mV).
+   * - R35
+     - ML0 held 3.276 V from gate to source at fast_hot on the nominal die, the
+       mismatch stress row ran at tt, and the datasheet's list of devices over
+       their rating in a static start was incomplete; the static start put
+       3.52 V on QS with its base driven and dipped the node between MS1 and
+       MSD to -1.82 V.
+     - serious
+     - QS's collector is now held by the diode MKD, the leaker is one device
+       under a 0.3/10 um diode, MSD is gone and MS1's drain sits on s, and
+       MKC keeps MK2 off k. The stress bench adds a 100 ns supply step and
+       prints, for the worst device, how long it stays above its rating
+       (``t_over_us``) and a table of every device above a rating in a start,
+       which the datasheet's absolute-limit section reproduces. The mismatch
+       stress row runs at fast_hot. QS's collector-emitter voltage
+       with the base driven is at most 0.87 V, no two MOS terminals differ by
+       more than 3.62 V, and no start from a ramp or a 100 ns step exceeds a
+       rating. The static start still puts 3.6 V from gate to drain on the
+       mirrors for 0.24 to 0.34 us (the dead state itself), and at fast_hot
+       3.40 V on the ladders' code inputs for the whole run, so ``device_vmax``
+       stays open. At rest the largest gate voltage is 3.251 V at fast_hot (the
+       code inputs on vsw), 49 mV under the rating, so the 100 mV margin row
+       ``device_vmax_operating`` is open until the gate rail is redrawn.
+     - Rows ``device_vmax``, ``device_vmax_mismatch`` (fast_hot),
+       ``device_vmax_operating``, ``device_vterminal``, ``hbt_vce`` and
+       ``hbt_vcb``; ``tests/test_device_stress.py`` for the time above a
+       rating.
+   * - R36
+     - PSRR was bound at 100 Hz only, while the psrr bench's own sweep fell to
+       4.5 to 5.8 dB between 45 and 112 kHz at every corner.
+     - serious
+     - The Miller capacitor tied vg to x, so near the loop's crossover the
+       supply reached the mirrors' gate-source voltage. With Cc on x and vss,
+       M7 holds vg to vdd by construction. The psrr bench sweeps to 10 MHz and
+       prints its least rejection over 100 Hz to 10 MHz and where
+       (``psrr_worst_db``, ``psrr_worst_hz``). Least rejection 24.9 dB
+       at 79 kHz (fast_hot, 125 degC, 3.6 V), and 73.6 dB at 100 Hz.
+     - Row ``psrr_worst`` (at least 20 dB) at every corner, temperature and
+       supply end; the datasheet's PSRR plot.

@@ -22,7 +22,7 @@ Dulmera has no logic. The code pins are static inputs into transistor input stag
    +-----------+----------+-------+--------+---- vss
 ```
 
-The OTA compares va with vb and drives the mirror gate line vg through M6 and the diode M7, so the loop through branch B (the larger resistance) is negative. The start-up cell pulls vg and vb down until a one-unit copy of Q1 sinks more than about 10% of a branch current, so it works from a static supply as well as from a ramp. While the supply rises, a ramp follower in the gain stage takes the current that Cc would push into the OTA output and feeds it into vg instead. It is a capacitor equal to Cc from vdd into a diode, mirrored into both nodes, so vg follows vdd and VREF does not overshoot. It carries no current once the supply is still.
+The OTA compares va with vb and drives the mirror gate line vg through M6 and the diode M7, so the loop through branch B (the larger resistance) is negative. The compensation capacitor Cc (4.5 pF) runs from the OTA output x to vss, so nothing ties vg to x: vg follows vdd through M7 at any supply ramp or ripple, and neither the mirrors nor x see the supply move. The start-up cell compares a one-unit copy of Q1 (QS) with a small copy of the branch current and an always-on leak. While Q1 carries less than its share, the difference is mirrored onto vg, which it pulls down, and into x, which it charges, so Cc keeps the charge when the kick ends. The kick into x stops by itself once the mirrors turn on, and the leak falls as x rises. Once the core runs, the cell draws only the leak and the branch copy through QS, under 70 nA.
 
 ## Pins
 
@@ -38,69 +38,80 @@ Mid-scale (128) on both codes is the untrimmed design point. A higher slope code
 
 ## Results
 
-The four core blocks (ptat_core, curvature, gain_stage and startup) are drawn and extracted, and every row below is simulated with their extracted netlists in place. The ladders and the gate rail are not drawn yet and stay schematics, with the estimated route loads in the top level. Every figure is from `signoff run signoff/dulmera.toml` in `make check`, run by `.ci/run` in a clean clone of commit a074420, simulated in ngspice; the run ended SIGNOFF OPEN, with every failed row on the pending list. The last column names the bench and the corner that gave the worst figure. Corners are tt (3.3 V, 27 degC), slow_cold (ss, 2.3 V, -40 degC, wcs passives) and fast_hot (ff, 3.6 V, 125 degC, bcs passives), and each short bench also runs at both supply ends and at -40 and 125 degC.
+The four core blocks (ptat_core, curvature, gain_stage and startup) are drawn and extracted, and every row below is simulated with their extracted netlists in place. The ladders and the gate rail are not drawn yet and stay schematics, with the estimated route loads in the top level. Every figure is from `signoff run signoff/dulmera.toml` in `make check`, run by `.ci/run` in a clean clone of commit 82b0db3, simulated in ngspice; the run ended SIGNOFF OPEN, with every failed row on the pending list. The last column names the bench and the corner that gave the worst figure. Corners are tt (3.3 V, 27 degC), slow_cold (ss, 2.3 V, -40 degC, wcs passives) and fast_hot (ff, 3.6 V, 125 degC, bcs passives), and each short bench also runs at both supply ends and at -40 and 125 degC.
 
 signoff's own table marks these rows "on the schematic", because three of the seven cells are still schematics. The four drawn blocks in each run are the project's own extraction (see Layout below), as each run's `cells.spice` shows.
 
 | Row | Limit | Worst figure | Netlist | Where (bench, corner) |
 |---|---|---|---|---|
-| Trimmed box TC at 2.3, 3.3 and 3.6 V | at most 25 ppm/degC | 8.24, 8.31, 8.26 ppm/degC | extracted core | trim, slow_cold |
-| Trimmed VREF error at 2.3, 3.3 and 3.6 V | within 0.3% | +0.046, +0.041, +0.044% | extracted core | trim, slow_cold |
-| Trimmed VREF error, 20 mismatch samples, at 2.3, 3.3 and 3.6 V | within 0.3% | +0.085, +0.080, +0.083% | extracted core | trim, tt sample 20 |
-| Trimmed box TC, 20 mismatch samples, at 2.3, 3.3 and 3.6 V | at most 35 ppm/degC | 10.8, 10.3, 10.6 ppm/degC | extracted core | trim, tt sample 4 |
-| Untrimmed VREF and box TC, sigma of 20 samples | reported | 11.0 mV, 45.7 ppm/degC | extracted core | trim, tt |
-| Supply current at 3.3 V, 27 degC | at most 10 uA | 4.99 uA | extracted core | startup, tt |
+| Trimmed box TC at 2.3, 3.3 and 3.6 V | at most 25 ppm/degC | 8.49, 8.72, 8.70 ppm/degC | extracted core | trim, slow_cold |
+| Trimmed VREF error at 2.3, 3.3 and 3.6 V | within 0.3% | +0.040, +0.036, +0.041% | extracted core | trim, slow_cold |
+| Trimmed VREF error, 20 mismatch samples, at 2.3, 3.3 and 3.6 V | within 0.3% | +0.057, +0.053, +0.057% | extracted core | trim, tt sample 1 |
+| Trimmed box TC, 20 mismatch samples, at 2.3, 3.3 and 3.6 V | at most 35 ppm/degC | 13.5, 12.8, 13.0 ppm/degC | extracted core | trim, tt sample 9 |
+| Untrimmed VREF and box TC, sigma of 20 samples | reported | 12.6 mV, 47.2 ppm/degC | extracted core | trim, tt |
+| Supply current at 3.3 V, 27 degC | at most 10 uA | 4.98 uA | extracted core | startup, tt |
 | VREF at mid-scale codes | 0.49 to 0.51 V | 0.4999 V | extracted core | startup, tt |
-| Start-up from a 10 us ramp, within 1% | at most 100 us | 74.6 us | extracted core | startup, slow_cold at 125 degC and 3.6 V |
-| Start-up over 20 mismatch samples | at most 100 us | 46.3 us | extracted core | startup, tt sample 4 |
-| PSRR at 100 Hz | at least 40 dB | 51.9 dB | extracted core | psrr, slow_cold at 125 degC and 2.3 V |
-| Phase margin of the gain-stage loop, worst of the code pairs (128, 128), (0, 0), (0, 255), (255, 0) and (255, 255) | at least 50 deg | 57.6 deg | extracted core | loop, fast_hot at -40 degC and 3.6 V, slope code 255 |
-| Trimmed box TC at tt (stretch) | at most 12 ppm/degC | 7.58 ppm/degC | extracted core | trim, tt |
+| Start-up from a 10 us ramp, within 1% | at most 100 us | 39.9 us | extracted core | startup, slow_cold at 125 degC and 2.3 V |
+| Start-up over 20 mismatch samples | at most 100 us | 26.4 us | extracted core | startup, tt sample 1 |
+| PSRR at 100 Hz | at least 40 dB | 73.6 dB | extracted core | psrr, slow_cold at -40 degC and 3.6 V |
+| Phase margin of the gain-stage loop, worst of the code pairs (128, 128), (0, 0), (0, 255), (255, 0) and (255, 255) | at least 50 deg | 55.5 deg | extracted core | loop, fast_hot at -40 degC and 2.3 V |
+| Trimmed box TC at tt (stretch) | at most 12 ppm/degC | 7.94 ppm/degC | extracted core | trim, tt |
 | Output noise, 0.1 to 10 Hz (stretch) | at most 15 uVrms | 50.1 uVrms (missed) | extracted core | noise, fast_hot |
-| Model against transistors, trimmed VREF over -40 to 125 degC at 2.3, 3.3 and 3.6 V | within 0.5 mV | 0.100 mV | Verilog-A model against the extracted core | model, fast_hot |
-| The same at the code pairs (0, 255) and (255, 0) (the project's own row) | within 0.5 mV | 0.188 mV | Verilog-A model against the extracted core | model, slow_cold, (0, 255) |
+| Model against transistors, trimmed VREF over -40 to 125 degC at 2.3, 3.3 and 3.6 V | within 0.5 mV | 0.086 mV | Verilog-A model against the extracted core | model, fast_hot |
 
-Each drawn block also has a configuration of its own, `signoff/NAME.toml`, which checks DRC in the kit's deck and LVS on that block and simulates one row with that block extracted and every other cell from its schematic. These runs were made in the same `make check`:
+Each drawn block also has a configuration of its own, `signoff/NAME.toml`, which checks DRC in the kit's deck and LVS on that block and simulates one row with that block extracted and every other cell from its schematic. These runs were made in the same `make check`, and each ended SIGNOFF PASS:
 
-| Block | Area | DRC | LVS | Row | Limit | Worst figure | Where |
-|---|---|---|---|---|---|---|---|
-| ptat_core | 13,732 um2 | no violation | 74 devices, 8 ports match | PSRR at 100 Hz | at least 40 dB | 51.9 dB | slow_cold at 125 degC and 2.3 V |
-| curvature | 8,077 um2 | no violation | 32 devices, 4 ports match | trimmed box TC at 3.3 V | at most 25 ppm/degC | 8.26 ppm/degC | slow_cold |
-| gain_stage | 6,539 um2 | no violation | 16 devices, 5 ports match | phase margin | at least 50 deg | 61.4 deg | fast_hot at -40 degC and 3.6 V, mid-scale codes |
-| startup | 3,584 um2 | no violation | 38 devices, 5 ports match | start-up from a 10 us ramp | at most 100 us | 74.9 us | slow_cold at 125 degC and 3.6 V |
+| Block | Area | DRC | LVS | Row | Limit |
+|---|---|---|---|---|---|
+| ptat_core | 13,732 um2 | no violation | 74 devices, 8 ports match | PSRR at 100 Hz | at least 40 dB |
+| curvature | 8,077 um2 | no violation | 32 devices, 4 ports match | trimmed box TC at 3.3 V | at most 25 ppm/degC |
+| gain_stage | 3,235 um2 | no violation | 9 devices, 6 ports match | phase margin at mid-scale codes | at least 50 deg |
+| startup | 5,222 um2 | no violation | 12 devices, 5 ports match | start-up from a 10 us ramp | at most 100 us |
 
-The gain stage's own row runs the loop bench at mid-scale codes, as it did before the bench took every code pair; the macro's configuration runs every pair on the same extracted gain stage. The four blocks take 31,932 um2 against the plan's 35,000 um2 for the drawn core.
+The gain stage's own row runs the loop bench at mid-scale codes, and the macro's configuration runs every code pair on the same extracted gain stage. The four blocks take 30,266 um2 against the plan's 35,000 um2 for the drawn core.
 
-The project binds these rows of its own as well, on the same run of `signoff/dulmera.toml`. The rows on the device voltages are open, with their reasons on the pending list:
+The project binds these rows of its own as well, on the same run of `signoff/dulmera.toml`. The open rows are on the pending list with their reasons:
 
 | Row | Limit | Worst figure | Netlist | Where (bench, corner) |
 |---|---|---|---|---|
-| Start-up from a static supply with the core dead | at most 100 us | 54.2 us | extracted core | startup_static, slow_cold at 125 degC and 2.3 V |
-| Start-up after a 1 ms supply ramp | at most 100 us | 5.8 us | extracted core | startup_ramp, slow_cold at 125 degC |
-| VREF above its final value, start-up from a 10 us ramp | at most 10% | 0.084% | extracted core | startup, fast_hot at -40 degC and 2.3 V |
-| The same over 20 mismatch samples | at most 10% | 0.074% | extracted core | startup, tt sample 13 |
-| VREF above its final value, start-up from a static supply | at most 10% | 0.002% | extracted core | startup_static, fast_hot at 125 degC and 3.6 V |
-| VREF above its final value, start-up from a 1 ms ramp | at most 10% | 6.9% | extracted core | startup_ramp, fast_hot at 125 degC and 3.6 V |
-| Start-up kick once the core runs, at vg and vb | at most 1 nA | 0.0027 nA | extracted core | startup_current, fast_hot at 125 degC and 3.6 V |
-| Start-up cell's standing current once the core runs | at most 70 nA | 65.0 nA | extracted core | startup_current, fast_hot at -40 degC and 3.6 V |
-| PSRR at 100 Hz at the code pairs (0, 255) and (255, 0), code pins at 1 fed from the rippled supply | at least 40 dB | 50.6 dB | extracted core | psrr_codes, slow_cold at 125 degC and 2.3 V |
+| Start-up from a static supply with the core dead | at most 100 us | 32.1 us | extracted core | startup_static, slow_cold at 125 degC and 2.3 V |
+| Start-up from a 10 us ramp and from a static supply, design figure | at most 30 us | 39.9 and 32.1 us (open) | extracted core | startup and startup_static, slow_cold at 125 degC and 2.3 V |
+| Start-up after a 1 ms supply ramp | at most 100 us | 0 us | extracted core | startup_ramp, every corner |
+| VREF above its final value, start-up from a 10 us ramp, the same over 20 mismatch samples, and from a static supply | at most 10% | 0.000003%, 0.00000004%, 4.96% | extracted core | startup at slow_cold, 125 degC, 2.3 V and at tt sample 7; startup_static at fast_hot, 125 degC, 3.6 V |
+| VREF above its final value, from a 100 us, a 1 ms and a 10 ms ramp | at most 10% | 1.74, 0.18, 2.87% | extracted core | startup_ramp, slow_cold at 125 degC and 3.6 V (100 us, 1 ms), fast_hot at -40 degC and 2.3 V (10 ms) |
+| Fall of the PTAT branch after it first reaches half its final value, from a 10 us ramp and from a static supply | at most 10% | 41.5, 42.0% (open) | extracted core | startup at tt, startup_static at fast_hot, both -40 degC and 3.6 V |
+| The same from a 100 us, a 1 ms and a 10 ms ramp | at most 10% | 23.1% (open), 6.1%, 0.45% | extracted core | startup_ramp at -40 degC and 3.6 V: tt, fast_hot, slow_cold |
+| Start-up kick once the core runs, at vg and x | at most 1 nA | 0.049 nA | extracted core | startup_current, fast_hot at 125 degC and 3.6 V |
+| Start-up cell's standing current once the core runs | at most 70 nA | 57.9 nA | extracted core | startup_current, fast_hot at -40 degC and 3.6 V |
+| Least PSRR from 100 Hz to 10 MHz | at least 20 dB | 24.9 dB at 79 kHz | extracted core | psrr, fast_hot at 125 degC and 3.6 V |
+| PSRR at 100 Hz at the code pairs (0, 255) and (255, 0), code pins at 1 fed from the rippled supply | at least 40 dB | 71.1 dB | extracted core | psrr_codes, slow_cold at -40 degC and 3.6 V |
 | Gain stage's share of the output noise power | at most 50% | 45.0% | extracted core | noise, fast_hot |
-| Settling after a code write, to one value step | at most 100 us | 24.6 us | extracted core | code_write, fast_hot and slow_cold at -40 degC and 2.3 V |
+| Settling after a code write, to one value step | at most 100 us | 22.7 us | extracted core | code_write, slow_cold |
 | Every code latch in its written state | 1 | 1 | extracted core | code_write, every corner |
-| Gate to source or drain of any MOS at 3.6 V, both ramps, static start, codes all 0 and all 1 | at most 3.3 V | 5.13 V (open) | extracted core | device_stress, tt, static start |
-| The same over three mismatch samples | at most 3.3 V | 5.15 V (open) | extracted core | device_stress, tt sample 2 |
-| Any two MOS terminals, same runs | at most 5.3 V | 5.42 V (open) | extracted core | device_stress, tt, static start |
-| npn13G2 collector to emitter with the base driven, same runs | at most 1.4 V | 3.52 V (open) | extracted core | device_stress, fast_hot, static start |
-| npn13G2 collector to base, same runs | at most 3.8 V | 3.53 V | extracted core | device_stress, fast_hot, static start |
+| Gate to source or drain of any MOS at 3.6 V: 100 ns step, 10 us and 1 ms ramps, static start, codes all 0 and all 1 | at most 3.3 V | 3.60 V (open) | extracted core | device_stress, every corner, static start |
+| The same over three mismatch samples | at most 3.3 V | 3.60 V (open) | extracted core | device_stress, fast_hot |
+| The same at the operating points alone | at most 3.2 V | 3.251 V (open) | extracted core | device_stress, fast_hot, codes all 1 |
+| Any two MOS terminals, same runs | at most 5.3 V | 3.62 V | extracted core | device_stress, slow_cold |
+| npn13G2 collector to emitter with the base driven, same runs | at most 1.4 V | 0.87 V | extracted core | device_stress, slow_cold |
+| npn13G2 collector to base, same runs | at most 3.8 V | 0.86 V | extracted core | device_stress, slow_cold |
+| Model against transistors at the code pairs (0, 255) and (255, 0) | within 0.5 mV | 0.212 mV | Verilog-A model against the extracted core | model, slow_cold |
+| Model against transistors at the code pairs (85, 51), (51, 15) and (15, 85) | within 0.5 mV | 0.110 mV | Verilog-A model against the extracted core | model, slow_cold |
 | LU.b, worst distance from N+ outside a well to a substrate tie | at most 20 um | 17.65 um (ptat_core) | drawn GDS | `layout/own_rules.py` |
 | Wide-metal spacing, M1.e, M2.e (closest space beside a wide line) | at least 0.22, 0.24 um | 0.25, 0.30 um (ptat_core) | drawn GDS | `layout/own_rules.py` |
+
 ![VREF against temperature at tt, trimmed at each supply and at mid-scale codes](doc/vref_temperature.png)
 
-The trimmed figures come from the production procedure run on four simulated readings at the corner's supply, with the one design file that a tester uses. The model rows compare the compiled Verilog-A model, fitted at each corner from that corner's block runs alone, with the transistors at the codes that the procedure gave them (0.080 to 0.100 mV over the three corners, the worst at fast_hot) and at the code pairs (0, 255) and (255, 0) (0.103 to 0.188 mV, the worst at slow_cold). Every figure of a DC bench rests on operating points that were each checked against a transient of the same circuit at the same temperature, supply and codes, in which the supply and the code pins ramp up from 0 V and the circuit settles (`benches/settle.py`). A point more than 0.1 mV (a quarter of a value step) from its transient would void the figures that rest on it. In this run every checked point held, the worst by 0.0065 mV (the code-pair PSRR bench at fast_hot, 125 degC and 2.3 V), and one operating point, the start-up current bench's at slow_cold, -40 degC and 2.3 V, was solved again from the transient's state after its first solution, 16 mV off, was refused. `signoff/pending` lists every open item with its reason.
+The trimmed figures come from the production procedure run on four simulated readings at the corner's supply, with the one design file that a tester uses. The model rows compare the compiled Verilog-A model, fitted at each corner from that corner's block runs alone, with the transistors at the codes that the procedure gave them (0.072 to 0.086 mV over the three corners), at the code pairs (0, 255) and (255, 0) (0.129 to 0.212 mV) and at the code pairs (85, 51), (51, 15) and (15, 85) (0.094 to 0.110 mV). In each of the last three pairs every code takes 85, 51 and 15 (0x55, 0x33 and 0x0F), so any two bits of either code differ in one compared code and a swap of two bits in the model, the fit or the top level moves a compared VREF. Every figure of a DC bench rests on operating points that were each checked against a transient of the same circuit at the same temperature, supply and codes, in which the supply and the code pins ramp up from 0 V and the circuit settles (`benches/settle.py`). A point more than 0.1 mV (a quarter of a value step) from its transient would void the figures that rest on it. `signoff/pending` lists every open item with its reason.
+
+### Start-up
+
+The kick acts while QS, a one-unit copy of Q1, carries less than the sum of MS1's copy of the branch current and the leak. That excess flows into the diode MKD, which holds the sense node s under about 0.9 V, and MK and MK2 mirror it onto vg and, through MKC, MKP1 and MKP2, into x. The start is fast because the kick on vg is memoryless and the charge on x stays, but the two do not hand over smoothly at -40 degC: the kick on vg lifts the PTAT branch past its final value, QS then cuts the kick, and the branch falls back by up to 42% before x has caught up. A weaker kick on vg removes the dip but lets a 10 ms ramp overshoot by up to 12% (recorded runs, start-up from every supply ramp), so the dip rows stay open. The start takes up to 39.9 us from a 10 us ramp and 32.1 us from a static supply, both at slow_cold, 125 degC and 2.3 V, against the 30 us that the design aims at and within the 100 us row.
+
+![Start-up from a 10 us, a 100 us and a 1 ms supply ramp at the slowest corner](doc/startup.png)
 
 ### Start-up current
 
-The start-up circuit pulls the mirror gate line and vb down until a one-unit copy of Q1 carries more than a reference share of the branch current, which happens when Q1 carries about 10% of its branch current. Once the core runs, the kick carries under 3 pA at vg and vb together. The sense branch and the always-on leaker keep drawing current through the saturated copy of Q1: 29 to 65 nA over the corners, both temperature ends and both supply ends, most at -40 degC and 3.6 V. That current is the kick's release threshold by construction, so it can only be lowered by releasing the kick earlier, which would cost start-up margin against the gain stage's offset.
+Once the core runs, QS sinks more than the leak and MS1's copy together, so s sits near 10 mV and the kick carries under 0.05 nA at vg and x together (startup_current, fast_hot at 125 degC and 3.6 V). The sense branch and the always-on leaker keep drawing current through the saturated QS: 18.9 to 57.9 nA over the corners, both temperature ends and both supply ends, most at -40 degC and 3.6 V. The leaker's gate sits on x, so its current falls once the OTA output has risen, and MS1 is a 0.15/45 um device, which together keep this current under the 70 nA row.
 
 ### Noise
 
@@ -116,16 +127,16 @@ The four core blocks are drawn in Magic, one Tcl script each in `layout/`, with 
 |---|---|
 | ptat_core | Q1's two units at the centre of a 6 x 3 common-centroid array with Q2's 16 around them, inside a ring of 22 dummy units on vss. R2A and R2B interleaved unit by unit with R1's fixed part in one row of equal 0.5 um units, dummies at both ends. The seven mirror units in one common-centroid row with a dummy at each end, their 389 um degeneration resistors drawn as four 97.25 um units each and spread over one interleaved row with end dummies |
 | curvature | Q3's two units side by side in the middle of a 4 x 3 array of npn cells whose other ten are dummies; R3A and R3B interleaved unit by unit in one row with end dummies |
-| gain_stage | M1 and M2 in halves, A B B A in one n-well tied to the tail; M3 and M4 likewise; Cc one 36.5 um cap_cmim over the tail source resistor and the small devices; the ramp follower in a column of its own on the right, its capacitor CN over its devices |
-| startup | nothing matched; the 32 leakers folded into one column, every other one mirrored so each link is a short jog; the kick devices MK and MK2 stacked below them, beside QS |
+| gain_stage | M1 and M2 in halves, A B B A in one n-well tied to the tail; M3 and M4 likewise; Cc one 54.8 um cap_cmim over the whole block, its bottom plate on vss; M6, MT and M7 in a column beside the tail's source resistor, drawn as 21 units |
+| startup | nothing matched; QS and the NMOS devices in a ring of substrate ties at the bottom, every PMOS in one vdd n-well above them, and the 200 um leaker straight along the top in a tie ring of its own, since the kit allows no bend in a gate |
 
 Every drawn block signs off on the project's own extraction, `build/extracted/NAME.own.spice`, which `make extracted` writes: the netlist that `signoff extract` gives (capacitance only) with `selft=0` added to every npn13G2, because the kit's self-heating network stalls ngspice at -40 degC, and with the dummies whose terminals all share one net dropped, which carry no current and no charge but stopped the operating points from converging. `layout/own_extraction.py` does both, and a unit test checks every npn13G2 line of each built extraction.
 
-The extraction leaves out two things that the layout adds. The first is the junction between the substrate and the gain stage's input-pair n-well, a 46.5 by 17.9 um rectangle on the tail node, which Magic gives only 3 fF. Taken as the kit's outer isolation-box junction (its nearest model of an n-well over the substrate), it puts 125 fF on the tail at 0 V and about 70 fF at the 1.0 to 1.4 V where the tail sits, and it leaks 0.98 nA at 125 degC, about 0.2% of the tail current. With 150 fF and that leakage added to the tail node, the phase margin moved from 57.60 to 57.65 deg, PSRR at 100 Hz from 51.85 to 51.84 dB, and trimmed VREF at 125 degC by 1.5 uV, and the start-up from a 10 us ramp stayed within 74.6 us. The start-up from a static supply is slower, because the charge on the tail holds back the phase in which the OTA output rises across Cc: with 87 fF, the junction's charge up to its working bias, its worst case went from 54.2 to 58.5 us against the 100 us row. The second item is the rppd bodies' capacitance to the substrate, which Magic puts on floating body nets. The kit's rppd model already carries it (90 aF/um2 and 25 aF/um, half at each end, returned to vss), 649 fF in ptat_core, 263 fF in curvature and 38 fF in the gain stage, so only its spread along each body is missing, which matters near 20 MHz for a 389 um mirror resistor, far above the loop's 50 to 96 kHz unity-gain frequency. Neither item is added to the extraction, since no row's margin depends on it. The runs are in the recorded runs (extraction gaps).
+The extraction leaves out two things that the layout adds. The first is the junction between the substrate and the gain stage's input-pair n-well, a 46.5 by 17.9 um rectangle on the tail node, which Magic gives only 3 fF. Taken as the kit's outer isolation-box junction (its nearest model of an n-well over the substrate), it puts 125 fF on the tail at 0 V and about 70 fF at the 1.0 to 1.4 V where the tail sits, and it leaks 0.98 nA at 125 degC, about 0.2% of the tail current. On the gain stage before the present one (commit a074420, with the Miller capacitor), 150 fF and that leakage added to the tail node moved the phase margin from 57.60 to 57.65 deg, PSRR at 100 Hz from 51.85 to 51.84 dB and trimmed VREF at 125 degC by 1.5 uV, and 87 fF slowed the static start from 54.2 to 58.5 us. The redrawn gain stage keeps the same pair, so the junction is about the same, and its effect on the present circuit has not been simulated. The second item is the rppd bodies' capacitance to the substrate, which Magic puts on floating body nets. The kit's rppd model already carries it (90 aF/um2 and 25 aF/um, half at each end, returned to vss), 649 fF in ptat_core, 263 fF in curvature and 38 fF in the gain stage, so only its spread along each body is missing, which matters near 20 MHz for a 389 um mirror resistor, far above the loop's unity-gain frequency of 50 to 135 kHz. Neither item is added to the extraction, since no row's margin depends on it. The runs are in the recorded runs (extraction gaps).
 
 `layout/own_rules.py` (run with `$PYTHON_EXE`, which has the klayout module) measures two of the kit's rules on each GDS and prints the worst figure of each: LU.b, the farthest distance from any part of an N+ area outside a well to a substrate tie, and the wide-metal spacing rules M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR. It fails on a violation, a missing file or layer, or a shape it cannot read. Its tests build small layouts from the coordinate files in `tests/cases/own_rules/`.
 
-A planted layout fault, `tests/faults/q3_dummy_wired.patch`, wires the right-hand dummy of curvature's middle row as a third Q3 unit, and LVS in `signoff/curvature.toml` catches it. The planted circuit fault, `tests/faults/miller_cap_small.patch`, draws and netlists Cc 20 um square instead of 36.5 um, so LVS still matches, and `phase_margin` in `signoff/dulmera.toml` catches it at 20.7 deg (slope code 255, fast_hot, -40 degC, 3.6 V). The second circuit fault, `tests/faults/slope_bits_swapped.patch`, connects slope6 and slope7 to the slope ladder in the wrong order at the top level. Every cell is right on its own, so the block runs that feed the model see the right order while the macro's transistors do not. The fit stays sound under it, the same card as without the fault (MD's current from the equations within 228 to 320 ppm of the core runs at the three corners, NF 1.022), and `model_agreement` catches it at 39.9 to 42.1 mV.
+A planted layout fault, `tests/faults/q3_dummy_wired.patch`, wires the right-hand dummy of curvature's middle row as a third Q3 unit, and LVS in `signoff/curvature.toml` catches it. The planted circuit fault, `tests/faults/comp_cap_small.patch`, draws and netlists Cc 54.8 by 27.4 um instead of 54.8 um square, half its capacitance, so LVS still matches, and `phase_margin` in `signoff/dulmera.toml` catches it at 30.2 deg (fast_hot, -40 degC, 2.3 V). The second circuit fault, `tests/faults/slope_bits_swapped.patch`, connects slope6 and slope7 to the slope ladder in the wrong order at the top level. Every cell is right on its own, so the block runs that feed the model see the right order while the macro's transistors do not. The fit stays sound under it, the same card as without the fault (MD's current from the equations within 230 to 317 ppm of the core runs at the three corners, NF 1.021), and `model_agreement` catches it at 39.9 to 41.9 mV.
 
 ## Using it
 
@@ -134,7 +145,7 @@ Two commands cover a fresh machine:
     make          # install the Python packages, netlist every cell, draw and extract the core blocks, run every bench at tt
     make check    # what CI runs: the five sign-off configurations, the project's own layout rules, then the unit tests
 
-`make check` takes 72 minutes on 8 cores (the clean-clone `.ci/run` of commit a074420, with its installs): 40 for the rows of `signoff/dulmera.toml`, 23.5 for its two planted faults (the loop bench at every code pair again, and the model bench at three corners), 1 to 3.5 for each block's configuration, and half a minute each for the layouts, their extraction and the design file. The transient checks of the DC points made the run longer than the 26 to 31 minutes of commits 13ef27c and 467d871, before them; the longest single run is the loop bench at fast_hot, 125 degC and 3.6 V, where the operating point at codes (255, 0) takes three solver settings and about 14 minutes, in the sign-off run and again under the planted Miller fault. Give the run the machine to itself: an earlier `.ci/run` of the same commit, started beside `make records`, failed because the trim bench at tt mismatch sample 8 (whose 2.3 V sweep needs a second seed) and the code-write bench at tt ran past their 10 and 5 minute limits.
+`make check` takes 24 minutes on 8 cores (the clean-clone `.ci/run` of commit 82b0db3, with its installs): 13 for the rows of `signoff/dulmera.toml`, 5 for its two planted faults (the loop bench at every code pair again, and the model bench at three corners), 0.5 to 3 for each block's configuration, and about two for the netlists, layouts, extraction and design file. An earlier clean-clone run of commit eccb382, with the same circuits and benches, took 22 minutes. Give the run the machine to itself: a check run beside other simulations takes more than twice as long and can time out a bench.
 
 | Target | What it does |
 |---|---|
@@ -227,7 +238,7 @@ The residual comes from three sweeps at tt from -40 to 125 degC, at slope codes 
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics, the project's device symbols, and `ladders.py`, which writes the two trim ladder schematics (`make sch`) |
+| xschem/ | leaf schematics, the project's device symbols, `ladders.py`, which writes the two trim ladder schematics, and `startup_sch.py`, which writes the start-up schematic with its wires and notes (`make sch` runs both) |
 | spice/ | `dulmera.spice`, the hand-written top level |
 | model/ | `dulmera.va`, the Verilog-A model of the macro |
 | benches/ | ngspice decks, the command benches (trim, model, loop at five code pairs, start-up current, code-pair PSRR, code writes, device stress), the model records `model_records.py`, the design file generator `design.py`, the ladder bench body, and `records.toml`, the configuration of the runs recorded outside CI |

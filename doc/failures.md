@@ -136,3 +136,44 @@ These variants were tried on the extracted core with a development harness that 
 ### Start-up devices over their rating at 3.6 V
 
 The device-stress bench found, on the extracted macro at 3.6 V, that the static start puts up to 5.1 V from gate to source on the start-up's MSD and MS1 (tt and slow_cold), because the node between them floats and follows MS1's gate down when vg is released from vdd. It also found QS's collector at up to 3.3 V with its base just forward biased, and 3.6 V from gate to drain on every mirror device in the dead state itself, where vg is at vdd and the drains at 0 V. A clamp of two diode-connected NMOS devices on the sense node s held s near 1.3 V, but it weakened the kick so much that the static start took 100 us at fast_hot, 125 degC and 2.3 V, so it was not kept. The row stays open with its best figure (see the recorded runs).
+
+## Start-up from every supply ramp
+
+### A start that nearly died again after a 10 us ramp
+
+With the supply-ramp follower in the gain stage, the PTAT branch (the drop across R1's fixed part) reached 71.9 mV at the end of a 10 us ramp to 3.6 V at slow_cold and 125 degC, fell to 3.8 mV at 26 us (final 55 mV) while VREF fell from 0.375 to 0.164 V, and settled only at 74 us. These are the schematic figures of commit f823850, read from the node voltages of one run of the start-up bench. The waveforms show the cause. At the end of the ramp the follower's node pd sat 1.19 V under vdd and recovered only through MP3's bleed (2.95 V at 20 us, 3.45 V at 60 us), so MP2 kept feeding vg, and nc stayed near 0.45 V until about 50 us, so MC2 kept sinking x, which fell from 0.73 to 0.55 V. vg rose to 0.9 V under vdd and the core collapsed onto the kick again. The same follower took no current below a threshold rate, so ramps between 10 us and 1 ms overshot (18.8% at 100 us, tt, 125 degC).
+
+The follower is gone. Cc (4.5 pF) now runs from x to vss instead of from x to vg, so nothing ties vg to x, vg follows vdd through M7 at any ramp rate and any supply ripple, and the OTA output does not move with the supply. On the schematic the phase margin came out at 56.6 to 73.6 deg over the corners, supply rejection at 100 Hz at 74 to 88 dB (from about 52 dB) and the least rejection up to 10 MHz at about 37 dB (from 4.5 dB). The drawn and extracted gain stage gives 55.5 deg, 73.6 dB and 24.9 dB at worst (README, clean-clone run of commit 82b0db3).
+
+### A kick too weak once vg followed vdd
+
+With vg following vdd, a 10 us ramp no longer starts the core by itself, and the start-up cell has to do all the work. The first run after the change never started at tt, 125 degC and 2.3 V: the 32 leakers in series, their wells on vdd, carried so little at 2.3 V (their lower devices see up to 2 V of body bias) that s never rose above 0.25 V, and junction leakage pulled it down again. The leaker is now one device of 0.15/200 um under a 0.3/10 um diode, 4 to 9 nA at 2.3 V, and CS (54 fF from vdd to s) adds C dVdd/dt during a fast ramp while the leaker's long channel fills.
+
+### A proportional kick on vg alone
+
+s is now held by the diode MKD, so QS never sees more than about 0.7 V from collector to emitter, and the kick devices mirror MKD's current. Mirrored onto vg alone, the kick was proportional to a leak of a few nA at 2.3 V, the core sat for tens of us in a state where R2A and R2B carry the branch current while Q1 hardly conducts, and va and vb differ too little for the OTA to slew x: 73 us at tt, 125 degC and 2.3 V. A second mirror (MK2, MKC, MKP1 and MKP2) now charges x, so Cc holds the charge when the kick ends.
+
+### The kick on x overcharged at slow ramps
+
+With the kick on x at four times MKD's current through the PMOS mirror, a 10 ms ramp to 3.6 V at tt and -40 degC overshot by 10.8%: the core woke at vdd of 1.40 V, x was driven to 0.89 V against its final 0.83 V, and the OTA then took about 100 us to pull it back. A stronger kick on vg released the kick sooner but made the static start spike to 225% of the final branch current and then collapse (a branch dip of 96%). Two changes removed the overcharge. MKR (0.3/10 um, gate on vg) pulls k to vdd as soon as the mirrors turn on, so the charge into x stops by itself, and the leaker's gate is on x, so the leak, and with it the kick, falls as x rises. The 10 ms overshoot is now under 0.3% at tt and fast_hot, -40 degC, 3.6 V.
+
+### Series leakers and long sense devices in a 100 ns step
+
+The device-stress bench's new 100 ns supply step drove the nodes between series leakers to -8.6 V (and -11 V with the leakers in a well of their own), and the node between MS1 and MSD to -1.6 V. No source in the circuit reaches those voltages. The kit's quasi-static PSP model draws a long channel's inversion charge partly from its drain at the instant the device turns on, and a floating node between long devices cannot supply it. The kit's non-quasi-static model (rfmode=1) reduced the dip on the leaker chain to -1.8 V but not below a junction drop. The leaker is now one device, whose ends are both held, and MS1's drain sits directly on s, which MKD holds, so MSD was removed. No start-up node then left the supply range by more than 0.53 V, and the largest voltage across two MOS terminals fell to 3.60 V at fast_hot.
+
+### Standing current and the kick cascode
+
+With MS1 at 0.3/30 um, the start-up cell drew 131 nA once the core ran at fast_hot, -40 degC and 3.6 V, against the 70 nA row. MS1 is now 0.15/45 um and the leaker's gate is on x, which gives 58 nA there. The first version of the x kick put MK2's drain on k, which sits within a few hundred mV of vdd once the core runs, so MK2 had 3.39 V from gate to drain at fast_hot. MKC, an NMOS with its gate on lk0, now sits between them.
+
+### Layout of the new gain stage and start-up
+
+| What failed | Cause | Fix |
+|---|---|---|
+| start-up DRC: M1.b and Gat.b on the leaker | the MOS procedure put gate contacts along the 0.15 um leaker by default | draw narrow devices without gate contacts, as the earlier script did |
+| start-up DRC: M2.d | a via1 on a via2 leaves a Metal2 square of 0.13 um2, under the 0.144 um2 minimum | Metal2 pads of 0.6 x 0.36 um at each such stack |
+| start-up DRC: Gat.f | the 200 um leaker was first folded into four runs, and the kit allows no bend in a gate | draw the leaker straight, which sets the block's 206 um width |
+| start-up LVS: a source reached its net only through the n-well | the n-tap column for MKP1 and MKP2 stopped short of the tie ring | run the column up to the ring |
+| gain stage height | RST in 11 units of 35.4 um made the block taller than Cc | RST in 21 units of 18.5 um, which adds about 0.7% of contact resistance to the tail's degeneration |
+| start-up LVS after the schematic dropped MSD | the layout still had MSD between MS1 and s | remove MSD and join MS1's drain to the s column |
+
+The planted circuit fault `miller_cap_small.patch` no longer applied to the redrawn gain stage. Its successor first drew Cc 38.7 um square, but the capacitor's top-plate contact then fell among the block's routes and the patched copy failed LVS, so the fault's build failed, which is no catch. `comp_cap_small.patch` now draws and netlists Cc 54.8 by 27.4 um with its top edge where it was, half its capacitance, and `phase_margin` catches it at 30.2 deg (fast_hot, -40 degC, 2.3 V) in the clean-clone run of commit 82b0db3.

@@ -246,6 +246,8 @@ Two development runs of the records failed before the version above (uncommitted
 
 ## Device voltages over the start-up
 
+This section records the start-up cell before commit 50e38e9, which rebuilt it; the rebuilt cell's figures are in the section device voltages over the rebuilt start-up.
+
 `benches/device_stress.py` runs the whole macro at 3.6 V, with the four core blocks extracted, through the 10 us ramp, the 1 ms ramp and the static start of the start-up benches and the operating points with every code bit at 0 and at 1. It takes the largest voltage between every pair of terminals of every MOS and npn13G2 at every time point. The kit rates 3.3 V from gate to source or drain on the thick-oxide devices, 5.3 V of drain-source breakdown, BVCEO 1.4 V and BVCBO 3.8 V (SG13G2 Process Specification, Rev. 1.2, sections 2.4, 2.5 and 3.1). Extracted MOS devices carry Magic's names: in the start-up cell x2 is MSD, x8 is the first leaker ML0 and x22 a leaker further down, and in ptat_core x20 is a mirror unit.
 
 The figures went through three attempts, each run with `signoff sim` at tt, slow_cold and fast_hot on the working tree of the commit named:
@@ -266,6 +268,43 @@ The committed circuit (the diode-pair follower of the design failures) gives, in
 | tt, 3 mismatch samples | | up to 5.154 V (x2) | up to 5.448 V (x2) | up to 3.343 V | up to 3.338 V |
 
 Every operating point and both ramps stay within the 3.3 V gate rating, with 24 mV to spare at fast_hot, where vsw is 3.228 V. The static start does not, for two reasons that no attempt removed. Its dead state itself puts vdd from gate to drain on every mirror device (vg at vdd, the drains at 0 V) until the kick has pulled vg down. And as vg is released, the node sr between MS1 and MSD, which nothing holds while the core is dead, follows MS1's gate below ground, down to about -1.8 V at tt. QS's collector is the sense node s, which the leakers pull toward vdd while the core is dead, so QS sees up to 3.5 V from collector to emitter as its base starts to conduct. BVCEO is an open-base figure, and QS's base sits on va, but the bench holds every driven base to BVCEO. VCB stays under BVCBO at every corner.
+
+## Start-up from every supply ramp
+
+These development runs led to the present gain stage and start-up cell. Each ran one bench at one corner and condition with `signoff sim`, with the start-up cell (and, in the first three, the gain stage) from its schematic and the other core blocks extracted, on the working tree of commit 9cf0610 with the variant named. The figures of the committed circuit are in the README, from the clean-clone run named there.
+
+The first runs replaced the Miller capacitor by a grounded one. Cc from x to vss gave a phase margin of 38.8 deg at tt (2 pF), 63.1 deg (4 pF) and 72.5 deg (6 pF) at mid-scale codes and 27 degC; 4.5 pF (54.8 um square) was kept, which gave 55.5 deg at worst over every corner, end and code pair in the clean-clone run.
+
+The start-up cell went through these variants. The kick ratio is the width of the kick device over that of the diode MKD, all 10 um long; "x kick" is MK2's mirror into x through MKP1 and MKP2.
+
+| Variant | 10 us ramp, 125 degC, 2.3 V | Static start, tt, -40 degC, 3.6 V | 10 ms ramp, -40 degC, 3.6 V | Why it was not kept |
+|---|---|---|---|---|
+| 32 leakers on vdd, no clamp on s (the old cell) with Cc on vss | never started (tt) | | | s stayed under 0.25 V at 2.3 V and 125 degC |
+| clamp MKD, kicks on vg and vb at 20 times MKD, 8 x 50 um leakers in their own well | settled at 73.5 us (tt) | | | the OTA slewed x at about 70 nA from a state where Q1 hardly conducts |
+| kick on vg 20x, kick on x 60x (MKP2 3/10), one 0.15/200 um leaker with its gate on vss, MS1 0.3/30 um | 31.8 us (tt), 37.8 us (slow_cold) | branch dip 96.5% | overshoot 0.2% at tt, 7.7% at fast_hot | the dip, and 131 nA of standing current at fast_hot |
+| kick on x alone (MK 0.15 um), otherwise as above | 27.6 us (slow_cold) | overshoot 10.7%, dip 31.6% | overshoot 17.0% at tt | the charge on x has no release in time |
+| kick on vg 20x, on x 60x, leaker gate on x, MS1 0.15/30 um | 39.9 us (slow_cold) | dip 104% | overshoot 0.16% at tt | the dip, and 76 nA of standing current at fast_hot |
+| kick on vg 10x, on x 60x, leaker gate on x, MS1 0.15/45 um | 33.3 us (slow_cold) | dip 13.2% | overshoot 6.0% at tt, 12.0% at fast_hot | the 10 ms overshoot |
+| the same with MK 15x | 36.7 us (slow_cold) | dip 86.0% | overshoot 0.99% at tt | the dip |
+| the same with MK 10x and MKR (committed) | 39.4 us (slow_cold) | dip 9.1% | overshoot 0.07% at tt, 0.26% at fast_hot | kept |
+| the committed cell with MKP2 6/10 | 29.0 us (slow_cold) | overshoot 23.2%, dip 35.0% | overshoot 0.08% at tt | the static overshoot |
+
+On the extracted start-up and gain stage the committed cell gives a branch dip of up to 42.0% in the static start and 41.5% from a 10 us ramp, both at -40 degC and 3.6 V, where the schematic gave 9.1% at tt: the dip depends steeply on the kick's strength at 3.6 V, where the leak is largest, so `startup_branch_dip`, `startup_static_branch_dip` and `startup_ramp_branch_dip_100us` stay open with these attempts. Every variant above 10x on vg gave a larger dip, and every variant below it a larger overshoot after a slow ramp.
+
+A 100 ns supply step at tt, -40 degC and 3.6 V drove the nodes between the series leakers to -8.6 V with their wells on vdd and to -11 V in a well of their own, and -1.8 V with the kit's non-quasi-static model (rfmode=1 on the leakers). The single 0.15/200 um leaker left no node below -0.53 V. This is why the leaker is one straight device (design failures, series leakers and long sense devices in a 100 ns step).
+
+## Device voltages over the rebuilt start-up
+
+`benches/device_stress.py` now runs a 100 ns supply step from 0 V as well, the fastest physical start, and prints for the worst device of each rating how long it stays above it (`t_over_us`, `t_over_vterminal_us`, `t_over_vce_us`) and a table of every device above a rating in any start. In the clean-clone run named in the README:
+
+| Corner | Gate to source or drain (static start) | Time above 3.3 V, worst device | Any two MOS terminals | QS, VCE with the base driven | QS, VCB | At rest, gate to source or drain |
+|---|---|---|---|---|---|---|
+| tt | 3.600 V, mirrors MA0 to MD1 | 0.27 us | 3.601 V | 0.760 V | 0.753 V | 3.026 V |
+| slow_cold | 3.600 V | 0.24 us | 3.620 V | 0.869 V | 0.859 V | 2.875 V |
+| fast_hot | 3.600 V | 0.34 us | 3.604 V | 0.606 V | 0.622 V | 3.251 V |
+| fast_hot, 3 mismatch samples | 3.600 V | up to 0.33 us | up to 3.606 V | up to 0.611 V | | up to 3.256 V |
+
+The 100 ns step reproduces none of the static start's overstress. In the step, vg follows vdd through M7 and the kick pulls the mirrors on within a few microseconds, so no MOS gate sees more than 3.226 V (the value ladder's code inputs on vsw at the end of the run) and QS's collector stays under 0.76 V. The mirrors' 3.6 V from gate to drain exists only in the held dead state of the static start, and so does vsw at 3.40 V at fast_hot. The old cell's other static-start stresses are gone with it: the node between MS1 and MSD no longer exists, and QS's collector is held by MKD.
 
 ## Extraction gaps
 
