@@ -157,7 +157,7 @@ Two commands cover a fresh machine:
 | `make model-records` | fits the model at tt, then draws the whole 256 x 256 code map at 27 and 125 degC and the trim yield of 2,000 model dies (about a minute after the fit); needs a `make check` run before it for the mismatch spread |
 | `make design` | writes the production design file from the tt schematic into `build/design/` (`make design-update` copies it over the committed one) |
 | `make noise-table` | runs the noise bench at tt and prints the largest noise contributors and each block's share of the output noise power |
-| `make records` | runs the benches at the crossing corners, the slope-code scans and the start-ups with the gain stage's input skewed that `doc/recorded_runs.md` records (on commit a074420 about 100 minutes with its build, for the first hour beside another `make check`; not timed alone) |
+| `make records` | runs the benches at the crossing corners, the slope-code scans and the start-ups with the gain stage's input skewed that `doc/recorded_runs.md` records (29 minutes on 8 cores on commit 82b0db3 with nothing else running, after its build) |
 | `make plots` | draws the plots in `doc/` from the last sign-off run, and the layout plot from the GDS files |
 
 The project needs the `signoff` command, which judges every row of the specification against the benches. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and `SIGNOFF FAIL` means that something else failed.

@@ -265,7 +265,7 @@ The model minus the transistors, trimmed VREF at each corner and supply, from th
 
 To simulate it, compile it and fit the cards with `make model model-cards`, then load `build/model/dulmera.osdi` with `pre_osdi` and instantiate the model with an `N` line and a card from `build/model/` (the README shows a deck). The model is DC and continuous-time only. It has no start-up, noise or frequency response, and VREF falls to zero below about 1.6 V of supply.
 
-Through the model fitted at tt, the whole 256 x 256 code map at 27 and 125 degC puts the best code exactly where the procedure lands (slope 131, value 132), and 2,000 model dies drawn with the untrimmed spread of the mismatch run all trim within ±0.3% and 25 ppm/degC, with none outside the trim ranges (Recorded runs, Code map and trim yield through the model; `make model-records` in the clean clone of commit bdbcec2 after its `make check`).
+Through the model fitted at tt, the whole 256 x 256 code map at 27 and 125 degC puts the best code exactly where the procedure lands (slope 131, value 132), and 2,000 model dies drawn with the untrimmed spread of the mismatch run all trim within ±0.3% and 25 ppm/degC, with none outside the trim ranges (Recorded runs, Code map and trim yield through the model; `make model-records` on commit 82b0db3, with the mismatch spread of its clean-clone `make check`).
 
 ## What was not verified
 

@@ -1,6 +1,6 @@
 # Recorded runs
 
-These runs were made once, outside CI. The sections up to the skewed start-ups ran on the schematic netlists, and the sections after them on the extracted core blocks. Each section names the commit whose circuits and benches it ran on, says what was run and what it showed. `make records` repeats the crossing runs, the slope-code scans, the device-voltage run and the skewed start-ups; the configuration that adds their corners and benches is `benches/records.toml`. `make model-records` repeats the code map and the trim yield through the model.
+These runs were made once, outside CI. Each section names the commit whose circuits and benches it ran on, says what was run and what it showed. `make records` repeats the crossing runs, the slope-code scans, the device-voltage run and the skewed start-ups; the configuration that adds their corners and benches is `benches/records.toml`. `make model-records` repeats the code map and the trim yield through the model.
 
 ## Redrawn leaf schematics against the typed-out ones
 
@@ -63,42 +63,41 @@ Only tt moved, by one code of each, because the design file's residual (2.5e-4, 
 
 ## Crossings
 
-`make records` ran each block's shortest bench at the corners that cross transistors against passives: ss transistors with bcs resistors, capacitors and HBTs (`ss_bcs`), ff transistors with wcs passives (`ff_wcs`), and, as in CI, slow and cold (`slow_cold`) and fast and hot at 2.3 V (`fast_hot_2v3`). Each bench ran at both supply ends and at -40 and 125 degC where its rows ask for them, with no mismatch samples. The run was `make python netlists extracted design && make records` in a clean clone of commit a074420, so every deck included the extracted netlists of the four drawn blocks (each deck's `cells.spice` names them "extracted by the project"); `signoff sim` words each row line "on the schematic" all the same. Every row was met at every crossing; the table gives the worst figure of each.
+`make records` ran each block's shortest bench at the corners that cross transistors against passives: ss transistors with bcs resistors, capacitors and HBTs (`ss_bcs`), ff transistors with wcs passives (`ff_wcs`), and, as in CI, slow and cold (`slow_cold`) and fast and hot at 2.3 V (`fast_hot_2v3`). Each bench ran at both supply ends and at -40 and 125 degC where its rows ask for them, with no mismatch samples. The run was `make records` on the working tree of commit 82b0db3 (the circuits and benches of the README's run; the tree differed from it in docs only), with the extracted netlists of the four drawn blocks in every deck, in 29 minutes on 8 cores with nothing else running. Every row of CI was met at every crossing; the table gives the worst figure of each, and the three rows that are open in CI are open at the crossings too.
 
 | Row (bench) | ss_bcs | ff_wcs | slow_cold | fast_hot_2v3 |
 |---|---|---|---|---|
-| startup_settle (startup), us | 54.6 | 70.5 | 74.6 | 52.5 |
-| startup_overshoot (startup), % | 0.090 | 0.060 | 0.067 | 0.084 |
-| supply_current (startup, corner's own supply and temperature), uA | 5.63 | 4.45 | 4.68 | 5.34 |
-| startup_static_settle (startup_static), us | 39.3 | 47.6 | 54.2 | 34.5 |
-| startup_static_overshoot (startup_static), % | 4.60 | 0.0025 | 0.0016 | 0.0021 |
-| startup_kick (startup_current), nA | 0.0010 | 0.0027 | 0.0010 | 0.0027 |
-| startup_standing (startup_current), nA | 61.7 | 58.9 | 55.5 | 65.0 |
-| psrr_100hz (psrr), dB | 54.8 | 52.1 | 51.9 | 55.1 |
-| phase_margin (loop), deg | 59.2 | 61.3 | 62.6 | 57.6 |
-| trimmed codes (trim), slope and value | 127, 132 | 136, 131 | 135, 130 | 128, 133 |
-| tc_trimmed at 2.3, 3.3, 3.6 V (trim), ppm/degC | 6.73, 6.81, 6.76 | 8.98, 9.08, 9.01 | 8.24, 8.31, 8.26 | 7.45, 7.38, 7.33 |
-| vref_trimmed at 2.3, 3.3, 3.6 V (trim), % | +0.056, +0.050, +0.052 | +0.034, +0.032, +0.036 | +0.046, +0.041, +0.044 | +0.038, +0.035, +0.038 |
+| startup_settle (startup), us | 38.8 | 34.5 | 39.9 | 29.4 |
+| startup_overshoot (startup), % | 0.00001 | 0.000001 | 0.000003 | 0.000001 |
+| startup_branch_dip (startup, open in CI), % | 19.0 | 41.2 | 37.3 | 14.0 |
+| supply_current (startup, corner's own supply and temperature), uA | 5.60 | 4.45 | 4.66 | 5.32 |
+| startup_static_settle (startup_static), us | 23.2 | 24.5 | 32.1 | 17.2 |
+| startup_static_overshoot (startup_static), % | 2.66 | 0 | 0 | 4.96 |
+| startup_static_branch_dip (startup_static, open in CI), % | 26.2 | 17.0 | 29.2 | 42.0 |
+| startup_kick (startup_current), nA | 0.022 | 0.050 | 0.022 | 0.049 |
+| startup_standing (startup_current), nA | 46.7 | 54.3 | 43.0 | 57.9 |
+| psrr_100hz (psrr), dB | 75.1 | 72.9 | 73.6 | 74.5 |
+| psrr_worst (psrr), dB | 25.7 | 26.8 | 27.5 | 24.9 |
+| phase_margin (loop), deg | 57.7 | 61.7 | 63.5 | 55.5 |
+| trimmed codes (trim), slope and value | 127, 132 | 137, 132 | 135, 130 | 128, 133 |
+| tc_trimmed at 2.3, 3.3, 3.6 V (trim), ppm/degC | 6.94, 7.15, 7.12 | 10.51, 9.74, 9.81 | 8.49, 8.72, 8.70 | 7.84, 8.09, 8.09 |
+| vref_trimmed at 2.3, 3.3, 3.6 V (trim), % | +0.053, +0.047, +0.050 | +0.023, +0.024, +0.030 | +0.040, +0.036, +0.041 | +0.035, +0.033, +0.038 |
 
-Every DC point that these figures use was checked against a settling transient of the same circuit (README, Simulating the model and the DC points). All held. The largest difference, 0.040 mV, is at fast_hot_2v3 in the trim bench's four readings at 2.3 V (codes (64, 128) and (192, 128), DC above the transient at both temperatures); the transient there had stopped moving (0.13 uV over its last 20 us), and the difference is of the order of the solver's own tolerance (reltol 1e-4 of 0.53 V is 53 uV). The trimmed points at the same crossing held within 0.002 mV. Every other bench held within 0.0061 mV (the loop bench at fast_hot_2v3).
+Every DC point that these figures use was checked against a settling transient of the same circuit; all held, the largest difference 0.0026 mV (the slope scan at slow_cold). No block stopped working at a crossing, so no crossing needed a mend or a row of its own.
 
-No block stopped working at a crossing, so no crossing needed a mend or a row of its own. The one figure far from the others, the 4.6% overshoot of the static start at ss_bcs, -40 degC and 2.3 V, is under half its 10% row. The short benches of CI already run the low-supply and temperature-end cases of every corner, which covers slow and cold at 2.3 V and fast and hot at 2.3 V on every CI run.
-
-The table that this replaces was run on commit c6a0849, before the ramp follower and the kick on vb, and on the schematic netlists; its start-up times (24 to 31 us from a ramp) no longer describe the circuit.
+The same table on commit a074420, with the Miller capacitor, the ramp follower and the old start-up cell, gave start-up times of 52.5 to 74.6 us from a ramp and 34.5 to 54.2 us from a static supply, PSRR at 100 Hz of 51.9 to 55.1 dB and phase margins of 57.6 to 62.6 deg; those figures no longer describe the circuit.
 
 ## Box TC against slope code at the corners
 
-`benches/slope_scan.py` sweeps VREF from 27 degC outward at slope codes 96 to 160 with the value code at 128 and the corner's supply, and gives the box TC at each. It ran at slow_cold (2.3 V) and fast_hot (3.6 V) through `make records` in the clean clone of commit a074420, on the extracted blocks, with each code's 27 degC point and both ends checked against a settling transient (worst difference 0.0037 mV at slow_cold and 0.0019 mV at fast_hot).
+`benches/slope_scan.py` sweeps VREF from 27 degC outward at slope codes 96 to 160 with the value code at 128 and the corner's supply, and gives the box TC at each. It ran at slow_cold (2.3 V) and fast_hot (3.6 V) through `make records` on the working tree of commit 82b0db3 (see Crossings), on the extracted blocks, with each code's 27 degC point and both ends checked against a settling transient (worst difference 0.0026 mV at slow_cold and 0.0019 mV at fast_hot).
 
 | Slope code | 96 | 104 | 112 | 120 | 122 | 124 | 126 | 128 | 130 | 132 | 134 | 136 | 138 | 140 | 144 | 152 | 160 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| slow_cold, ppm/degC | 117.8 | 93.3 | 69.2 | 45.5 | 39.7 | 33.9 | 28.1 | 22.2 | 16.5 | 10.7 | 8.7 | 8.7 | 13.5 | 18.4 | 28.6 | 48.9 | 69.5 |
-| slow_cold, VREF at 27 degC, V | 0.5172 | 0.5133 | 0.5096 | 0.5060 | 0.5051 | 0.5042 | 0.5033 | 0.5024 | 0.5016 | 0.5007 | 0.4999 | 0.4990 | 0.4982 | 0.4974 | 0.4957 | 0.4925 | 0.4894 |
-| fast_hot, ppm/degC | 97.4 | 72.4 | 47.8 | 23.6 | 17.7 | 11.7 | 8.0 | 7.3 | 12.2 | 17.3 | 22.4 | 27.8 | 33.0 | 38.3 | 48.8 | 70.3 | 91.5 |
+| slow_cold, ppm/degC | 117.9 | 93.4 | 69.3 | 45.6 | 39.8 | 33.9 | 28.2 | 22.3 | 16.5 | 10.8 | 9.0 | 8.8 | 13.7 | 18.6 | 28.7 | 49.0 | 69.5 |
+| slow_cold, VREF at 27 degC, V | 0.5171 | 0.5133 | 0.5096 | 0.5059 | 0.5051 | 0.5042 | 0.5033 | 0.5024 | 0.5016 | 0.5007 | 0.4999 | 0.4990 | 0.4982 | 0.4973 | 0.4957 | 0.4925 | 0.4894 |
+| fast_hot, ppm/degC | 98.4 | 73.3 | 48.8 | 24.6 | 18.7 | 12.7 | 8.7 | 8.1 | 11.9 | 17.0 | 22.0 | 27.3 | 32.5 | 37.8 | 48.3 | 69.6 | 90.7 |
 
-The least box TC lies at code 134 to 136 at slow_cold (8.66 ppm/degC at 136) and at code 128 at fast_hot (7.33 ppm/degC), against about 131 at tt, so R1's centre stays within 5 codes of mid-scale at both extremes and leaves about 120 codes of range on either side for mismatch. Each code step moves the box TC by about 2.5 to 3 ppm/degC on either side of the least value.
-
-At code 160 at slow_cold the run on commit c6a0849 gave 252.9 ppm/degC, because its sweep started from a false DC solution at 27 degC (VREF 0.4778 V) that the alive window accepted (design review D1). The same code now gives 69.5 ppm/degC from 0.4894 V at 27 degC, the value that a transient of that circuit settles to, and the point passed its transient check. From that run the other codes moved by at most 0.3 ppm/degC at slow_cold, and at fast_hot by up to 1.2 ppm/degC below code 128 (lower now) and 0.6 ppm/degC above it.
+The least box TC lies at code 134 to 136 at slow_cold (8.82 ppm/degC at 136) and at code 128 at fast_hot (8.09 ppm/degC), against about 131 at tt, so R1's centre stays within 5 codes of mid-scale at both extremes and leaves about 120 codes of range on either side for mismatch. Each code step moves the box TC by about 2.5 to 3 ppm/degC on either side of the least value. The same scan on commit a074420, before the gain stage and start-up were rebuilt, gave 8.66 ppm/degC at code 136 and 7.33 ppm/degC at code 128, within 0.8 ppm/degC of these figures at every code.
 
 ## Device voltages at 3.6 V on the final sizes
 
@@ -146,16 +145,16 @@ The bench makes vg with its own mirror-unit fixture, so vsw here differs by some
 
 ## Start-up with the gain stage's input skewed
 
-`benches/startup_skew.py` takes the start-up deck and the top level as they stand and adds a DC source in series with the OTA's vb input, which adds an input offset of either sign. The plan puts the offset's sigma near 0.8 mV, so 3.2 mV is 4 sigma, and 6 mV was run as well; the resized pair's offset sigma is smaller still. Each run ramps vdd in 10 us, once at slow_cold (-40 degC, 2.3 V) and once at fast_hot (125 degC, 3.6 V). The runs are those of `make records` in the clean clone of commit a074420, with the ramp follower in the gain stage, the kick on vb and the extracted blocks.
+`benches/startup_skew.py` takes the start-up deck and the top level as they stand and adds a DC source in series with the OTA's vb input, which adds an input offset of either sign. The plan puts the offset's sigma near 0.8 mV, so 3.2 mV is 4 sigma, and 6 mV was run as well; the resized pair's offset sigma is smaller still. Each run ramps vdd in 10 us, once at slow_cold (-40 degC, 2.3 V) and once at fast_hot (125 degC, 3.6 V). The runs are those of `make records` on the working tree of commit 82b0db3 (see Crossings), on the extracted blocks.
 
-| Added offset | slow_cold: settle, VREF | fast_hot: settle, VREF |
+| Added offset | slow_cold: settle, branch dip, VREF | fast_hot: settle, branch dip, VREF |
 |---|---|---|
-| -6 mV | 45.7 us, 0.5360 V | 37.6 us, 0.5323 V |
-| -3.2 mV | 46.7 us, 0.5203 V | 39.1 us, 0.5166 V |
-| +3.2 mV | 49.7 us, 0.4827 V | 44.8 us, 0.4799 V |
-| +6 mV | 51.7 us, 0.4653 V | 50.3 us, 0.4634 V |
+| -6 mV | 39.6 us, 3.9%, 0.5360 V | 21.5 us, 1.8%, 0.5324 V |
+| -3.2 mV | 39.4 us, 4.7%, 0.5202 V | 21.2 us, 1.8%, 0.5167 V |
+| +3.2 mV | 38.7 us, 7.0%, 0.4827 V | 19.3 us, 1.6%, 0.4800 V |
+| +6 mV | 38.3 us, 8.3%, 0.4652 V | 15.1 us, 1.5%, 0.4635 V |
 
-The core started and regulated in every case, within 52 us against the 100 us of the start-up row. The kick holds until Q1 carries its share, so an offset of either sign only moves the settled VREF, which the trim takes out, and a positive offset, which lowers VREF and the core's current, slows the start by up to 6 us at slow_cold and 13 us at fast_hot. The settled VREF values are those of the run on commit c6a0849, before the ramp follower and the kick on vb, within 0.1 mV; the start-up times of that run (19 to 25 us) no longer describe the circuit.
+The core started and regulated in every case, within 40 us against the 100 us of the start-up row, and VREF overshot by at most 0.1% (fast_hot, +6 mV). An offset of either sign only moves the settled VREF, which the trim takes out. The same runs on commit a074420, with the ramp follower and the old start-up cell, settled within 37.6 to 51.7 us.
 
 ## Operating points of the extracted macro
 
@@ -219,19 +218,19 @@ Every figure of the table above was read from that run's model logs at the three
 
 ## Code map and trim yield through the model
 
-`make model-records` ran in the clean clone of commit bdbcec2 after its `make check` (a run on commit 73ce46a gave the same figures). It fitted the model at tt again from the block runs (the same card as that run's, `error_mv` 0.0808 mV and `error_extreme_mv` 0.103 mV) and simulated the compiled model in ngspice, 4,096 instances a deck.
+`make model-records` ran on the working tree of commit 82b0db3 (the circuits and benches of the README's run; the tree differed from it in docs only), with the 20-sample mismatch spread of that commit's clean-clone `make check`. It fitted the model at tt again from the block runs (`error_mv` 0.0715 mV, `error_extreme_mv` 0.1285 mV and `error_pattern_mv` 0.1009 mV, the same figures as the sign-off run at tt) and simulated the compiled model in ngspice, 4,096 instances a deck, in 5.7 minutes.
 
-The whole 256 x 256 code map at 3.3 V, 27 and 125 degC, spans 0.4103 to 0.6295 V at 27 degC, and slopes (VREF(125 degC) / VREF(27 degC) − 1) from −3.10% to +4.37%. The procedure's choice from the four readings lands on the best code of the map:
+The whole 256 x 256 code map at 3.3 V, 27 and 125 degC, spans 0.4103 to 0.6295 V at 27 degC, and slopes (VREF(125 degC) / VREF(27 degC) − 1) from −3.09% to +4.38%. The procedure's choice from the four readings lands on the best code of the map:
 
 | Choice | Slope | Value | VREF at 27 degC | Slope 27 to 125 degC | Box TC |
 |---|---|---|---|---|---|
-| The procedure, from four readings | 131 | 132 | 0.500104 V | +3.061e-4 | 7.20 ppm/degC |
-| The map, slope nearest the residual 2.8e-4, then VREF nearest 0.500 V | 131 | 132 | 0.500104 V | +3.061e-4 | 7.20 ppm/degC |
-| The map, least box TC within 4 slope codes, each at its best value code | 131 | 132 | 0.500104 V | +3.061e-4 | 7.20 ppm/degC |
+| The procedure, from four readings | 131 | 132 | 0.500088 V | +3.485e-4 | 7.30 ppm/degC |
+| The map, slope nearest the residual 2.9e-4, then VREF nearest 0.500 V | 131 | 132 | 0.500088 V | +3.485e-4 | 7.30 ppm/degC |
+| The map, least box TC within 4 slope codes, each at its best value code | 131 | 132 | 0.500088 V | +3.485e-4 | 7.30 ppm/degC |
 
 At slope code 131 the value steps lie between 0.382 and 0.405 mV, so no step is missing or doubled.
 
-The trim yield was drawn over 2,000 model dies (seed 1) with the spread that the 20-sample mismatch run of the same `make check` measured at mid-scale: 11.01 mV untrimmed VREF sigma and 45.7 ppm/degC box TC sigma. The kit's IS error of each npn13G2 instance scales delta VBE, so the dies were drawn with an error of Q1 to Q2's saturation current ratio, whose sigma was solved to 10.90% to give the TC sigma. That error alone already gives 11.45 mV of VREF sigma, so MD's ratio got no spread. Each die was read at the two tester code pairs at 27 and 125 degC, trimmed by the procedure with the production design file, and swept from -40 to 125 degC at its codes at 3.3 V.
+The trim yield was drawn over 2,000 model dies (seed 1) with the spread that the 20-sample mismatch run of that `make check` measured at mid-scale: 12.63 mV untrimmed VREF sigma and 47.2 ppm/degC box TC sigma. The kit's IS error of each npn13G2 instance scales delta VBE, so the dies were drawn with an error of Q1 to Q2's saturation current ratio, whose sigma was solved to 11.25% to give the TC sigma, and an error of MD's ratio of 0.973% sigma makes up the rest of the VREF sigma. Each die was read at the two tester code pairs at 27 and 125 degC, trimmed by the procedure with the production design file, and swept from -40 to 125 degC at its codes at 3.3 V.
 
 | Result | Dies | Share |
 |---|---|---|
@@ -240,7 +239,7 @@ The trim yield was drawn over 2,000 model dies (seed 1) with the spread that the
 | Rejected, outside the trim ranges | 0 | 0% |
 | Rejected for another reason | 0 | 0% |
 
-The trimmed dies' VREF error at 27 degC lay between −0.062% and +0.080%, and their box TC had a median of 7.28, a 99th percentile of 7.73 and a worst case of 8.86 ppm/degC. This is the model at tt alone, with only the IS ratio varying; the corners' own trimmed figures are the rows of the sign-off.
+The trimmed dies' VREF error at 27 degC lay between −0.075% and +0.079%, and their box TC had a median of 7.37, a 99th percentile of 7.99 and a worst case of 10.03 ppm/degC. This is the model at tt alone, with only the IS ratio and MD's ratio varying; the corners' own trimmed figures are the rows of the sign-off. The same records on commit bdbcec2, before the gain stage and start-up were rebuilt, also put the procedure's pick at (131, 132) and trimmed all 2,000 dies within the limits.
 
 Two development runs of the records failed before the version above (uncommitted versions of `benches/model_records.py`, on the tt card of the working tree). The first check of the least box TC put the procedure's pick twice in one deck, and ngspice refused the duplicate instance. The first spread calibration drew the dies with an offset of delta VBE, which found no solution: an offset of 3 mV sigma gave 10.8 mV of VREF sigma but only 2.3 ppm/degC of TC sigma, because a constant offset adds a current that is nearly flat in temperature. The spread now scales delta VBE, as the kit's IS mismatch does.
 
