@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import ngrun  # noqa: E402
 import settle  # noqa: E402
 from dulmera import measure  # noqa: E402
-from post import SLOW_RAMP, SLOW_STOP, TRAN_STOP, check_alive, check_complete  # noqa: E402
+from post import AFTER_RAMP, SLOW_RAMP, SLOW_STOP, TRAN_STOP, check_alive, check_complete  # noqa: E402
 from trim import BenchError, environment, fixture  # noqa: E402
 
 # every run at the top of the supply range, whatever the corner's supply
@@ -41,7 +41,7 @@ WORST_ROWS = 5
 
 # supply step from 0 V, the fastest physical start, run on for 150 us as the ramp deck does
 STEP_RAMP = 100e-9
-STEP_STOP = STEP_RAMP + 150e-6
+STEP_STOP = STEP_RAMP + AFTER_RAMP
 
 # start-ups: deck, ramp time for the ramp deck, stop time and whether its bench retries other solver settings
 STARTUPS = [

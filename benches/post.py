@@ -32,12 +32,12 @@ NOISE_ROWS = 12
 # stop time of both start-up transients
 TRAN_STOP = 150e-6
 
-# slow supply ramp and the end of its run
-SLOW_RAMP = 1e-3
-SLOW_STOP = 1.15e-3
-
 # how long the ramp deck runs past its ramp
 AFTER_RAMP = 150e-6
+
+# slow supply ramp and the end of its run
+SLOW_RAMP = 1e-3
+SLOW_STOP = SLOW_RAMP + AFTER_RAMP
 
 
 def check_complete(time, stop):

@@ -122,11 +122,11 @@ def vref_mismatch():
     save(fig, axes, "vref_mismatch.png")
 
 
-def figure_of(folder, name):
-    """A figure that a command bench printed as 'name = value' in its log."""
-    found = re.search(rf"^{name} = (\S+)$", (folder / "command.log").read_text(), re.MULTILINE)
+def figure_of(folder, name, log="command.log"):
+    """A figure that a bench printed as 'name = value' in one of its run's logs."""
+    found = re.search(rf"^{name} = (\S+)$", (folder / log).read_text(), re.MULTILINE)
     if not found:
-        raise PlotError(f"{folder / 'command.log'} holds no {name}")
+        raise PlotError(f"{folder / log} holds no {name}")
     return float(found.group(1))
 
 
@@ -195,20 +195,12 @@ def model_agreement():
     save(fig, axes, "model.png")
 
 
-def settle_of(folder):
-    """The settling time that the start-up bench's post step printed."""
-    found = re.search(r"^settle_us = (\S+)$", (folder / "post.log").read_text(), re.MULTILINE)
-    if not found:
-        raise PlotError(f"{folder / 'post.log'} holds no settle_us")
-    return float(found.group(1))
-
-
 def startup():
     # the slowest start from a 10 us ramp, among the runs that the ramp bench repeats
     runs = [path for path in (RUN / "startup").iterdir() if path.is_dir() and "_temp_" in path.name]
     if not runs:
         raise PlotError(f"no start-up runs at the temperature and supply ends under {RUN / 'startup'}")
-    worst = max(runs, key=settle_of)
+    worst = max(runs, key=lambda folder: figure_of(folder, "settle_us", "post.log"))
     corner, rest = worst.name.split("_temp_")
     title = f"Start-up from supply ramps, {corner}, {rest.replace('_vdd_', ' degC, ')} V"
     fig, axes = figure(title, "time from the start of the ramp (us)", "VREF (V)", log=True)

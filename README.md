@@ -145,7 +145,7 @@ Two commands cover a fresh machine:
     make          # install the Python packages, netlist every cell, draw and extract the core blocks, run every bench at tt
     make check    # what CI runs: the five sign-off configurations, the project's own layout rules, then the unit tests
 
-`make check` takes 24 minutes on 8 cores (the clean-clone `.ci/run` of commit 82b0db3, with its installs): 13 for the rows of `signoff/dulmera.toml`, 5 for its two planted faults (the loop bench at every code pair again, and the model bench at three corners), 0.5 to 3 for each block's configuration, and about two for the netlists, layouts, extraction and design file. An earlier clean-clone run of commit eccb382, with the same circuits and benches, took 22 minutes. Give the run the machine to itself: a check run beside other simulations takes more than twice as long and can time out a bench.
+`make check` takes 24 minutes on 8 cores (the clean-clone `.ci/run` of commit 82b0db3, with its installs): 13 for the rows of `signoff/dulmera.toml`, 5 for its two planted faults (the loop bench at every code pair again, and the model bench at three corners), 0.5 to 3 for each block's configuration, and about two for the netlists, layouts, extraction and design file. An earlier clean-clone run of commit eccb382, with the same circuits and one figure fewer in the device-stress bench, took 22 minutes. Give the run the machine to itself: a check run beside other simulations takes more than twice as long and can time out a bench.
 
 | Target | What it does |
 |---|---|
