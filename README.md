@@ -38,7 +38,7 @@ Mid-scale (128) on both codes is the untrimmed design point. A higher slope code
 
 ## Results
 
-The four core blocks (ptat_core, curvature, gain_stage and startup) are drawn and extracted, and every row below is simulated with their extracted netlists in place. The ladders and the gate rail are not drawn yet and stay schematics, with the estimated route loads in the top level. Every figure is from `signoff run signoff/dulmera.toml` in `make check`, run by `.ci/run` in a clean clone of commit 82b0db3, simulated in ngspice; the run ended SIGNOFF OPEN, with every failed row on the pending list. The last column names the bench and the corner that gave the worst figure. Corners are tt (3.3 V, 27 degC), slow_cold (ss, 2.3 V, -40 degC, wcs passives) and fast_hot (ff, 3.6 V, 125 degC, bcs passives), and each short bench also runs at both supply ends and at -40 and 125 degC.
+The four core blocks (ptat_core, curvature, gain_stage and startup) are drawn and extracted, and every row below is simulated with their extracted netlists in place. The ladders and the gate rail are not drawn yet and stay schematics, with the estimated route loads in the top level. Every figure is from `signoff run signoff/dulmera.toml` in `make check`, run by `.ci/run` in a clean clone of commit 9824e77, simulated in ngspice (the clean-clone runs of commits 82b0db3 and 64c939f gave the same table); the run ended SIGNOFF OPEN, with every failed row on the pending list. The last column names the bench and the corner that gave the worst figure. Corners are tt (3.3 V, 27 degC), slow_cold (ss, 2.3 V, -40 degC, wcs passives) and fast_hot (ff, 3.6 V, 125 degC, bcs passives), and each short bench also runs at both supply ends and at -40 and 125 degC.
 
 signoff's own table marks these rows "on the schematic", because three of the seven cells are still schematics. The four drawn blocks in each run are the project's own extraction (see Layout below), as each run's `cells.spice` shows.
 
@@ -145,7 +145,7 @@ Two commands cover a fresh machine:
     make          # install the Python packages, netlist every cell, draw and extract the core blocks, run every bench at tt
     make check    # what CI runs: the five sign-off configurations, the project's own layout rules, then the unit tests
 
-`make check` takes 24 minutes on 8 cores (the clean-clone `.ci/run` of commit 82b0db3, with its installs): 13 for the rows of `signoff/dulmera.toml`, 5 for its two planted faults (the loop bench at every code pair again, and the model bench at three corners), 0.5 to 3 for each block's configuration, and about two for the netlists, layouts, extraction and design file. An earlier clean-clone run of commit eccb382, with the same circuits and one figure fewer in the device-stress bench, took 22 minutes. Give the run the machine to itself: a check run beside other simulations takes more than twice as long and can time out a bench.
+`make check` takes 21 to 24 minutes on 8 cores (the clean-clone `.ci/run` of commits 82b0db3, 64c939f and 9824e77, with their installs): 13 for the rows of `signoff/dulmera.toml`, 4 to 5 for its two planted faults (the loop bench at every code pair again, and the model bench at three corners), 0.5 to 3 for each block's configuration, and about two for the netlists, layouts, extraction and design file. Give the run the machine to itself: a check run beside other simulations takes more than twice as long and can time out a bench.
 
 | Target | What it does |
 |---|---|
