@@ -35,6 +35,12 @@ TRAN_STOP = 150e-6
 # how long the ramp deck runs past its ramp
 AFTER_RAMP = 150e-6
 
+# restart deck: the supply is back at 0 V at 210 us, and the deck runs 300 us past
+# the start of the return ramp; the first start must have settled by 200 us
+POWER_DOWN_END = 210e-6
+POWER_DOWN_START = 200e-6
+RESTART_RUN_ON = 300e-6
+
 # slow supply ramp and the end of its run
 SLOW_RAMP = 1e-3
 SLOW_STOP = SLOW_RAMP + AFTER_RAMP
@@ -123,6 +129,26 @@ def ramp(folder):
     print(f"branch_dip_pct = {measure.branch_dip_pct(time, data['vr1f']):.4g}")
 
 
+def restart(folder):
+    try:
+        off = float(os.environ["SIGNOFF_OFF"])
+    except (KeyError, ValueError):
+        raise measure.MeasureError("the power-down time SIGNOFF_OFF is unset or not a number in seconds") from None
+    back = POWER_DOWN_END + off
+    time, vref, data = transient(folder, "restart.txt", f"end of the restart after {off * 1e6:g} us at 0 V",
+                                 back + RESTART_RUN_ON)
+    # the first start must have settled before the supply goes down
+    first = time <= POWER_DOWN_START
+    check_alive(vref[first][-1], data["vr1f"][first][-1], "end of the first start, before the power-down")
+    print(f"first_settle_us = {measure.settle_time(time[first], vref[first], 0.0, band=0.01) * 1e6:.4g}")
+
+    # judge the restart on its own part of the record
+    after = time >= back
+    time, vref = time[after], vref[after]
+    print(f"restart_settle_us = {measure.settle_time(time, vref, back, band=0.01) * 1e6:.4g}")
+    print(f"restart_overshoot_pct = {measure.overshoot_pct(time, vref):.4g}")
+
+
 def noise(folder):
     text = (folder / "noise_summary.txt").read_text().splitlines()
     total, powers = measure.noise_contributions(text)
@@ -144,7 +170,7 @@ def noise(folder):
 
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    kinds = {"startup": startup, "static": static, "noise": noise, "ramp": ramp}
+    kinds = {"startup": startup, "static": static, "noise": noise, "ramp": ramp, "restart": restart}
     try:
         kinds[sys.argv[1]](folder)
     except (measure.MeasureError, KeyError, IndexError, OSError) as error:
