@@ -39,7 +39,8 @@ Xin2 0 vref tail vload sg13_hv_pmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p ps=20.68
 Cwire vref 0 2p
 
 * run 300 us past the start of the return ramp (post.py's RESTART_RUN_ON);
-* steps of at most 200 ns
+* steps of at most 100 ns: at 200 ns the return ramp at fast_hot, -40 degC, 3.6 V
+* stops with a time step too small
 .csparam stop={210u + off + 300u}
 
 .control
@@ -47,7 +48,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vref) i(Vsup) v(xdut.xcore.e2) v(xdut.r1)
-tran 50n $&stop 0 200n
+tran 50n $&stop 0 100n
 let vr1f = v(xdut.xcore.e2) - v(xdut.r1)
 let isup = -i(Vsup)
 wrdata restart.txt v(vref) isup vr1f
