@@ -38,17 +38,20 @@ Xin1 0 vref tail vload sg13_hv_pmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p ps=20.68
 Xin2 0 vref tail vload sg13_hv_pmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 Cwire vref 0 2p
 
-* run 300 us past the start of the return ramp (post.py's RESTART_RUN_ON);
-* steps of at most 100 ns: at 200 ns the return ramp at fast_hot, -40 degC, 3.6 V
-* stops with a time step too small
+* run 300 us past the start of the return ramp (post.py's RESTART_RUN_ON)
 .csparam stop={210u + off + 300u}
+
+* hold the truncation error tighter than ngspice's default (trtol 7)
+* Without it the npn units of Q2 stopped some runs at -40 degC with a time step too
+* small near the end of the return ramp, at step limits from 80 to 200 ns.
+.option trtol=1
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vref) i(Vsup) v(xdut.xcore.e2) v(xdut.r1)
-tran 50n $&stop 0 100n
+tran 50n $&stop 0 200n
 let vr1f = v(xdut.xcore.e2) - v(xdut.r1)
 let isup = -i(Vsup)
 wrdata restart.txt v(vref) isup vr1f

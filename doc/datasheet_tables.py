@@ -84,6 +84,8 @@ WORDING = {
                                      "during and after a 100 us supply ramp"),
     "startup_ramp_overshoot_10ms": ("VREF above its final value during the start-up",
                                     "during and after a 10 ms supply ramp"),
+    "startup_restart": ("Restart time to within 1% of VREF",
+                        "from the start of a 10 us return ramp after 10 us, 200 us or 5 ms at 0 V"),
     "startup_settle_design": ("Start-up time to within 1% of VREF, design figure",
                               "from the start of a 10 us supply ramp"),
     "startup_static_settle_design": ("Start-up time from a static supply, design figure",
@@ -372,9 +374,10 @@ def outside(row: Row, value: float) -> bool:
 
 
 def parse_where(where: str):
-    """(corner, {'temp': ..., 'vdd': ..., 'ramp': ...}, sample, statistic) from a 'where' of the report.
+    """(corner, {'temp': ..., 'vdd': ..., 'ramp': ..., 'off': ...}, sample, statistic) from a 'where' of the report.
 
     The ramp time is kept but not written out, since the row's wording names its ramp.
+    The time at 0 V before a restart is written out, since one row covers several.
     """
     head, _, statistic = where.partition(", ")
     words = head.split()
@@ -387,7 +390,7 @@ def parse_where(where: str):
         key, _, value = word.partition("=")
         if word == "sample" and rest and rest[0].isdigit():
             sample = int(rest.pop(0))
-        elif key in ("temp", "vdd", "ramp") and re.fullmatch(NUMBER, value):
+        elif key in ("temp", "vdd", "ramp", "off") and re.fullmatch(NUMBER, value):
             conditions[key] = value
         else:
             raise DatasheetError(f"cannot read the place {where!r} in the report")
@@ -397,6 +400,8 @@ def parse_where(where: str):
 def describe_where(where: str) -> str:
     corner, conditions, sample, statistic = parse_where(where)
     words = [corner]
+    if "off" in conditions:
+        words.append(f"{float(conditions['off']) * 1e6:g} us at 0 V")
     if "temp" in conditions:
         words.append(f"{conditions['temp']} degC")
     if "vdd" in conditions:

@@ -3,8 +3,8 @@
 # Nothing here is matched.  QS and the NMOS sit in the substrate at the bottom, and every PMOS sits in one
 # vdd n-well above them.  The leaker ML runs straight along the top of that well in a tie ring of its own.
 # Its 200 um gate sets the block width, because the kit allows no bend in a gate (Gat.f).  CS is placed over
-# the left end of the well.  Every position below follows from the sizes at the top, so those can change
-# without redrawing.
+# the left end of both tie rings, its top edge on the top of the ML ring, and grows downward with its size.
+# Every position below follows from the sizes at the top, so those can change without redrawing.
 
 source [file join [file dirname [info script]] common.tcl]
 npn_library
@@ -24,6 +24,8 @@ set mk2_w 6
 set mk2_l 10
 set mkc_w 1
 set mkc_l 2
+set mxs_w 0.3
+set mxs_l 10
 set ml_l 200
 
 # place a generated MOS device with its centre at x y
@@ -79,7 +81,7 @@ proc wire3 {x y1 y2} {
 # run the s column up the left side through both rows
 set s_x 2.85
 
-# place QS, MKD, MK, MK2 and MKC in a ring of substrate ties
+# place QS, MKD, MK, MK2, MKC and MXS in a ring of substrate ties
 set n_half [expr {max(3.555, [half $mk_w], [half $mk2_w])}]
 set n_y [expr {1.4 + $n_half}]
 set n_top [expr {$n_y + $n_half + 0.9}]
@@ -91,7 +93,8 @@ set k_x [expr {$kd_x + 5.34 + 1.5 + $mk_l / 2.0 + 0.34}]
 set col_b [expr {$k_x + $mk_l / 2.0 + 1.24}]
 set k2_x [expr {$col_b + 1.74 + $mk2_l / 2.0}]
 set kc_x [expr {$k2_x + $mk2_l / 2.0 + 1.68 + $mkc_l / 2.0}]
-set n_right [expr {$kc_x + $mkc_l / 2.0 + 1.34}]
+set xs_x [expr {$kc_x + $mkc_l / 2.0 + 1.68 + $mxs_l / 2.0}]
+set n_right [expr {$xs_x + $mxs_l / 2.0 + 1.0}]
 tie_ring ptap 1.2 0.5 $n_right $n_top
 ptap $col_a 0.5 [expr {$col_a + 0.5}] $n_top
 ptap $col_b 0.5 [expr {$col_b + 0.5}] $n_top
@@ -102,8 +105,10 @@ end_pads 10 $kd_x $n_y
 mos sg13_hv_nmos MK $mk_w $mk_l $k_x $n_y
 mos sg13_hv_nmos MK2 $mk2_w $mk2_l $k2_x $n_y
 mos sg13_hv_nmos MKC $mkc_w $mkc_l $kc_x $n_y
+mos sg13_hv_nmos MXS $mxs_w $mxs_l $xs_x $n_y
+end_pads $mxs_l $xs_x $n_y
 
-# tie QS emitter, MKD source and the MK and MK2 sources to the columns
+# tie QS emitter and the MKD, MK and MK2 sources to the columns, the MXS source to the ring
 rect metal2 $qx [expr {$qy - 0.3}] [expr {$col_a + 0.45}] [expr {$qy + 0.3}]
 vias 2 [expr {$col_a + 0.05}] [expr {$qy - 0.25}] [expr {$col_a + 0.45}] [expr {$qy + 0.25}]
 rect metal1 [expr {$col_a + 0.4}] [expr {$n_y - 0.105}] [expr {$kd_x - 5.12}] [expr {$n_y + 0.105}]
@@ -111,21 +116,24 @@ set tie [expr {min(1.0, $mk_w / 2.0 - 0.07)}]
 rect metal1 [expr {$k_x + $mk_l / 2.0 + 0.04}] [expr {$n_y - $tie}] [expr {$col_b + 0.1}] [expr {$n_y + $tie}]
 set tie [expr {min(1.0, $mk2_w / 2.0 - 0.07)}]
 rect metal1 [expr {$col_b + 0.4}] [expr {$n_y - $tie}] [expr {$k2_x - $mk2_l / 2.0 - 0.04}] [expr {$n_y + $tie}]
+rect metal1 [expr {$xs_x + $mxs_l / 2.0 + 0.12}] [expr {$n_y - 0.105}] [expr {$n_right + 0.1}] [expr {$n_y + 0.105}]
 
 # take va from the QS base down to the bottom edge
 rect metal1 [expr {$qx - 0.5}] [expr {$qy - 1.9}] $qx [expr {$qy - 1.02}]
 vias 2 [expr {$qx - 0.45}] [expr {$qy - 1.85}] [expr {$qx - 0.05}] [expr {$qy - 1.45}]
 rect metal2 [expr {$qx - 0.45}] 0.0 [expr {$qx - 0.05}] [expr {$qy - 1.45}]
 
-# gather s above the row: QS collector, MKD as a diode, MK and MK2 gates
+# gather s above the row: QS collector, MKD as a diode, MK and MK2 gates, MXS drain
 set s_bus [expr {$n_y + $n_half + 0.5}]
-rect metal2 [expr {$s_x - 0.15}] [expr {$s_bus - 0.15}] [expr {$k2_x + 0.15}] [expr {$s_bus + 0.15}]
+set xs_drain [expr {$xs_x - $mxs_l / 2.0}]
+rect metal2 [expr {$s_x - 0.15}] [expr {$s_bus - 0.15}] [expr {$xs_drain - 0.12}] [expr {$s_bus + 0.15}]
 vias 2 [expr {$qx - 0.45}] [expr {$qy + 1.1}] [expr {$qx + 0.45}] [expr {$qy + 1.4}]
 wire2 $qx [expr {$qy + 1.1}] $s_bus
 diode 0.3 10 $kd_x $n_y 1
 rect metal2 [expr {$kd_x + 5.12}] [expr {$n_y - 0.16}] [expr {$kd_x + 5.6}] [expr {$s_bus + 0.15}]
 wire2 $k_x [expr {$n_y + [bar $mk_w]}] $s_bus
 wire2 $k2_x [expr {$n_y + [bar $mk2_w]}] $s_bus
+rect metal2 [expr {$xs_drain - 0.6}] [expr {$n_y - 0.16}] [expr {$xs_drain - 0.12}] [expr {$s_bus + 0.15}]
 
 # join MK2 to MKC on kc
 set tie [expr {min(0.3, $mkc_w / 2.0 - 0.07)}]
@@ -213,6 +221,17 @@ rect metal3 [expr {min($vg_x, $kr_x) - 0.18}] [expr {$vg_jog - 0.18}] [expr {max
 wire3 $kr_x $vg_jog $kr_gate
 via via2 $kr_x $kr_gate
 
+# take the MXS gate up to the MKP2 drain on metal3 and across on metal4
+set x_drain [expr {$kp2_x + [strip $mkp2_l]}]
+set xs_gate [expr {$n_y + [bar $mxs_w]}]
+via via2 $xs_x $xs_gate
+wire3 $xs_x $xs_gate $high_y
+via via3 $xs_x $high_y
+rect metal4 [expr {$x_drain - 0.18}] [expr {$high_y - 0.18}] [expr {$xs_x + 0.18}] [expr {$high_y + 0.18}]
+via via2 $x_drain $high_y
+via via3 $x_drain $high_y
+rect metal3 [expr {$x_drain - 0.18}] [expr {$high_y - 0.3}] [expr {$x_drain + 0.18}] [expr {$high_y + 0.3}]
+
 # place ML above the well in a second ring that shares the top side of the first
 set lk_bus [expr {$p_top + 1.0}]
 set ml_y [expr {$lk_bus + 1.0}]
@@ -224,13 +243,18 @@ tie_ring hv_ntap 1.2 [expr {$p_top + 0.5}] $ml_right $ml_top
 mos sg13_hv_pmos ML 0.15 $ml_l $ml_x $ml_y 0
 end_pads $ml_l $ml_x $ml_y
 
-# contact the ML gate from a poly stub above the MKP2 drain
-set x_drain [expr {$kp2_x + [strip $mkp2_l]}]
+# contact the ML gate from a poly stub above the QS base
+set va_x [expr {$qx - 0.25}]
 set tab [expr {$ml_y + 0.725}]
-rect poly [expr {$x_drain - 0.25}] $ml_y [expr {$x_drain + 0.25}] [expr {$tab + 0.25}]
-rect polycont [expr {$x_drain - 0.2}] [expr {$tab - 0.2}] [expr {$x_drain + 0.2}] [expr {$tab + 0.2}]
-vias 3 [expr {$x_drain - 0.2}] [expr {$tab - 0.2}] [expr {$x_drain + 0.2}] [expr {$tab + 0.2}]
-rect metal2 [expr {$x_drain - 0.3}] [expr {$tab - 0.2}] [expr {$x_drain + 0.3}] [expr {$tab + 0.2}]
+rect poly [expr {$va_x - 0.25}] $ml_y [expr {$va_x + 0.25}] [expr {$tab + 0.25}]
+rect polycont [expr {$va_x - 0.2}] [expr {$tab - 0.2}] [expr {$va_x + 0.2}] [expr {$tab + 0.2}]
+vias 3 [expr {$va_x - 0.2}] [expr {$tab - 0.2}] [expr {$va_x + 0.2}] [expr {$tab + 0.2}]
+rect metal2 [expr {$va_x - 0.3}] [expr {$tab - 0.2}] [expr {$va_x + 0.3}] [expr {$tab + 0.2}]
+
+# run va up from the QS base to the ML gate on metal3
+set va_foot [expr {$qy - 2.4}]
+via via2 $va_x $va_foot
+wire3 $va_x $va_foot $tab
 
 # run lk0 on a metal2 line from the MLD drain past the MKC gate to the ML source
 set ml_end [expr {$ml_x + $ml_l / 2.0}]
@@ -243,13 +267,9 @@ via via2 $kc_x $lk_bus
 # extend the s column up to the ML drain
 wire2 $s_x [expr {$s_bus - 0.15}] $ml_y
 
-# take the ML gate down to the MKP2 drain on metal3
-via via2 $x_drain $high_y
-wire3 $x_drain $high_y $tab
-
-# place CS over the left end of the vdd well with s on its bottom plate
+# place CS over the left end of both rings with s on its bottom plate
 set cs_x 2.2
-set cs_y $p_bottom
+set cs_y [expr {$ml_top + 0.5 - $cs_size - 1.2}]
 set cs_mid [expr {$cs_y + ($cs_size + 1.2) / 2.0}]
 box values [um $cs_x] [um $cs_y] [um $cs_x] [um $cs_y]
 magic::gencell sg13g2::cap_cmim CS w $cs_size l $cs_size

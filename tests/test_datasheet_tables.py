@@ -94,13 +94,14 @@ def test_garbled_item_text_fails(text):
     ("tt, sigma of 20 samples", "tt, sigma of 20 samples"),
     ("fast_hot", "fast_hot"),
     ("fast_hot ramp=0.01 temp=-40 vdd=2.3", "fast_hot, -40 degC, 2.3 V"),
+    ("slow_cold off=0.0002 temp=-40 vdd=2.3", "slow_cold, 200 us at 0 V, -40 degC, 2.3 V"),
 ])
 def test_place_is_described(where, text):
     assert tables.describe_where(where) == text
 
 
 @pytest.mark.parametrize("where", ["", "slow_cold hot", "tt sample two", "tt temp=hot",
-                                   "tt speed=3", "tt ramp=slow"])
+                                   "tt speed=3", "tt ramp=slow", "tt off=long"])
 def test_garbled_place_fails(where):
     with pytest.raises(tables.DatasheetError):
         tables.describe_where(where)

@@ -25,13 +25,16 @@ N 0 -60 300 -60 {lab=vss}
 N 300 -60 340 -60 {lab=vss}
 N 340 -60 520 -60 {lab=vss}
 N 520 -60 560 -60 {lab=vss}
-N 560 -60 900 -60 {lab=vss}
+N 560 -60 760 -60 {lab=vss}
+N 760 -60 800 -60 {lab=vss}
+N 800 -60 900 -60 {lab=vss}
 N 900 -60 940 -60 {lab=vss}
 N 940 -60 1060 -60 {lab=vss}
 N 1060 -60 1100 -60 {lab=vss}
 N 300 -250 420 -250 {lab=s}
 N 420 -250 520 -250 {lab=s}
-N 520 -250 860 -250 {lab=s}
+N 520 -250 760 -250 {lab=s}
+N 760 -250 860 -250 {lab=s}
 N 860 -250 1020 -250 {lab=s}
 C {lab_wire.sym} 640 -250 0 0 {name=l1 lab=s}
 C {hv_pmos.sym} 280 -480 0 0 {name=MS1 model=sg13_hv_pmos spiceprefix=X w=0.15u l=45u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
@@ -83,13 +86,26 @@ N 700 -410 700 -370 {lab=lk0}
 C {lab_wire.sym} 700 -390 0 0 {name=l4 lab=lk0}
 N 700 -310 700 -290 {lab=s}
 C {lab_pin.sym} 700 -290 0 1 {name=l6 lab=s}
-N 660 -340 640 -340 {lab=x}
-C {lab_pin.sym} 640 -340 0 0 {name=l7 lab=x}
+N 660 -340 640 -340 {lab=va}
+C {lab_pin.sym} 640 -340 0 0 {name=l7 lab=va}
 N 700 -340 740 -340 {lab=vdd}
 C {lab_pin.sym} 740 -340 0 1 {name=l8 lab=vdd}
 T {always-on leaker, one 200 um device so that no
 floating node splits its channel: 4 to 9 nA at
-2.3 V, 26 to 54 nA at 3.6 V over corners} 760 -400 0 0 0.2 0.2 {}
+2.3 V, 26 to 54 nA at 3.6 V over corners. Its gate
+is on va, which R2A empties while the supply is off,
+so the charge that Cc keeps on x cannot starve it} 760 -400 0 0 0.2 0.2 {}
+C {hv_nmos.sym} 740 -160 0 0 {name=MXS model=sg13_hv_nmos spiceprefix=X w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+N 760 -250 760 -190 {lab=s}
+N 720 -160 700 -160 {lab=x}
+C {lab_pin.sym} 700 -160 0 0 {name=l14 lab=x}
+N 760 -130 760 -60 {lab=vss}
+N 760 -160 800 -160 {lab=vss}
+N 800 -160 800 -60 {lab=vss}
+T {drains s once x nears its working level, so a
+slow ramp does not overcharge x. It stays off
+at the 0.45 V that Cc keeps on x through a
+power-down at -40 degC} 600 -40 0 0 0.2 0.2 {}
 C {hv_nmos.sym} 880 -160 0 0 {name=MK model=sg13_hv_nmos spiceprefix=X w=3u l=10u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 N 860 -250 860 -160 {lab=s}
 N 900 -190 900 -220 {lab=vg}
@@ -97,8 +113,8 @@ N 900 -220 960 -220 {lab=vg}
 N 900 -130 900 -60 {lab=vss}
 N 900 -160 940 -160 {lab=vss}
 N 940 -160 940 -60 {lab=vss}
-T {20 times MKD: pulls vg down
-while the excess lasts} 820 -110 0 0 0.2 0.2 {}
+T {ten times MKD: pulls vg down
+while the excess lasts} 860 -110 0 0 0.2 0.2 {}
 C {hv_nmos.sym} 1040 -160 0 0 {name=MK2 model=sg13_hv_nmos spiceprefix=X w=6u l=10u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u}
 N 1020 -250 1020 -160 {lab=s}
 N 1060 -190 1060 -230 {lab=kc}

@@ -27,8 +27,8 @@ C('iopin.sym', 960, -220, 'name=p2 lab=vg')
 C('ipin.sym', 100, -200, 'name=p3 lab=va')
 C('iopin.sym', 1440, -220, 'name=p4 lab=x')
 rail(-560, [0, 300, 340, 420, 700, 740, 1200, 1240, 1340, 1380, 1480, 1520], 'vdd')
-rail(-60, [0, 300, 340, 520, 560, 900, 940, 1060, 1100], 'vss')
-rail(-250, [300, 420, 520, 860, 1020], 's')
+rail(-60, [0, 300, 340, 520, 560, 760, 800, 900, 940, 1060, 1100], 'vss')
+rail(-250, [300, 420, 520, 760, 860, 1020], 's')
 C('lab_wire.sym', 640, -250, 'name=l1 lab=s')
 
 # sense: MS1 copies the branch, QS half of Q1
@@ -63,16 +63,23 @@ T('long diode keeps the leaker under\n3.2 V gate to source at 3.6 V', 760, -530)
 pmos('ML', 680, -340, 0.15, 200)
 N(700, -410, 700, -370, 'lk0'); C('lab_wire.sym', 700, -390, 'name=l4 lab=lk0')
 N(700, -310, 700, -290, 's'); C('lab_pin.sym', 700, -290, 'name=l6 lab=s', 0, 1)
-N(660, -340, 640, -340, 'x'); C('lab_pin.sym', 640, -340, 'name=l7 lab=x')
+N(660, -340, 640, -340, 'va'); C('lab_pin.sym', 640, -340, 'name=l7 lab=va')
 N(700, -340, 740, -340, 'vdd'); C('lab_pin.sym', 740, -340, 'name=l8 lab=vdd', 0, 1)
-T('always-on leaker, one 200 um device so that no\nfloating node splits its channel: 4 to 9 nA at\n2.3 V, 26 to 54 nA at 3.6 V over corners', 760, -400)
+T('always-on leaker, one 200 um device so that no\nfloating node splits its channel: 4 to 9 nA at\n2.3 V, 26 to 54 nA at 3.6 V over corners. Its gate\nis on va, which R2A empties while the supply is off,\nso the charge that Cc keeps on x cannot starve it', 760, -400)
+
+# kick held back by x
+nmos('MXS', 740, -160, 0.3, 10)
+N(760, -250, 760, -190, 's')
+N(720, -160, 700, -160, 'x'); C('lab_pin.sym', 700, -160, 'name=l14 lab=x')
+N(760, -130, 760, -60, 'vss'); N(760, -160, 800, -160, 'vss'); N(800, -160, 800, -60, 'vss')
+T('drains s once x nears its working level, so a\nslow ramp does not overcharge x. It stays off\nat the 0.45 V that Cc keeps on x through a\npower-down at -40 degC', 600, -40)
 
 # kick on vg
 nmos('MK', 880, -160, 3, 10)
 N(860, -250, 860, -160, 's')
 N(900, -190, 900, -220, 'vg'); N(900, -220, 960, -220, 'vg')
 N(900, -130, 900, -60, 'vss'); N(900, -160, 940, -160, 'vss'); N(940, -160, 940, -60, 'vss')
-T('20 times MKD: pulls vg down\nwhile the excess lasts', 820, -110)
+T('ten times MKD: pulls vg down\nwhile the excess lasts', 860, -110)
 
 # kick on x, through a PMOS mirror
 nmos('MK2', 1040, -160, 6, 10)

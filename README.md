@@ -217,8 +217,8 @@ Then it calls the procedure with the design file, which holds the ladder tables 
 
 For these readings it prints:
 
-    slope_code = 131
-    value_code = 132
+    slope_code = 130
+    value_code = 131
 
 When a reading is missing, out of range, or swapped between 27 and 125 degC, it prints an error on stderr instead and exits with code 2.
 

@@ -43,7 +43,7 @@ The loop through branch B (vb, the larger resistance) is negative, and the gain 
 
 A higher slope code gives a larger R1 and a lower PTAT share, and a higher value code gives a larger R4 and a higher VREF. Mid-scale (128) on both codes is the untrimmed design point. Each code pin enters through an NMOS pass device gated by vsw, which keeps the pin's full supply off the half-latch behind it. Drive every code pin to vss or vdd, because the input stage has no defined level of its own. Dulmera stores no code, so the SoC must hold both codes on the pins from fuses or registers whenever the macro is powered.
 
-Present the trimmed codes as the supply rises, as a register or fuse bank on the same supply does. Until they arrive, VREF sits at the value of whatever code the pins carry, and with every pin at 0 that is well above the trimmed value when hot (9.6% at fast_hot and 125 degC). A code can also be written to a running macro: VREF then settles within one value step (0.08%) in under 25 us, and a write that flips all sixteen bits at once moves VREF by up to 59 mV for a few microseconds before it settles, because R4 steps at once while the PTAT current follows through the loop. Row `write_settle` binds the settling and row `code_latches` checks that every latch takes its new state.
+Present the trimmed codes as the supply rises, as a register or fuse bank on the same supply does. Until they arrive, VREF sits at the value of whatever code the pins carry, and with every pin at 0 that is well above the trimmed value when hot (9.6% at fast_hot and 125 degC). A code can also be written to a running macro: VREF then settles within one value step (0.08%) in under 25 us with the benches' load on vref (2 pF and a PMOS pair's gates). A heavier load, up to the 10 pF allowed, slows it, because R4 drives Cout and the load. A write that flips all sixteen bits at once moves VREF by up to 59 mV for a few microseconds before it settles, because R4 steps at once while the PTAT current follows through the loop. Row `write_settle` binds the settling and row `code_latches` checks that every latch takes its new state.
 
 Dulmera has no logic. The codes are static pins into transistor input stages, so there is no RTL, no OpenROAD flow and no logic fault to test.
 
@@ -214,8 +214,8 @@ Then run the procedure with the production design file, which holds the ladder t
 
 For these readings it prints the two codes on stdout:
 
-    slope_code = 131
-    value_code = 132
+    slope_code = 130
+    value_code = 131
 
 Program these codes on the slope and value pins. The exit code tells the tester whether to use them:
 

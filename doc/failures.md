@@ -177,3 +177,20 @@ With MS1 at 0.3/30 um, the start-up cell drew 131 nA once the core ran at fast_h
 | start-up LVS after the schematic dropped MSD | the layout still had MSD between MS1 and s | remove MSD and join MS1's drain to the s column |
 
 The planted circuit fault `miller_cap_small.patch` no longer applied to the redrawn gain stage. Its successor first drew Cc 38.7 um square, but the capacitor's top-plate contact then fell among the block's routes and the patched copy failed LVS, so the fault's build failed, which is no catch. `comp_cap_small.patch` now draws and netlists Cc 54.8 by 27.4 um with its top edge where it was, half its capacitance, and `phase_margin` catches it at 30.2 deg (fast_hot, -40 degC, 2.3 V) in the clean-clone run of commit 82b0db3.
+
+## Restart after a power-down
+
+### A restart that waited for a starved leak
+
+The restart bench takes the supply to 0 V for 10 us, 200 us or 5 ms after a first start and ramps it back in 10 us. On the start-up cell of commit 25f5327, VREF settled 134.9, 167.7 and 127.7 us after the return ramp began at slow_cold, -40 degC and 2.3 V, against the 100 us row, while the first start took 39.1 us. Nothing discharges the OTA output x while the supply is off, so Cc kept it near 0.45 V, and the leaker, whose gate was on x, lost that much of its gate drive. The fall of the supply had also coupled s through CS down to -0.26 V, so the return ramp lifted s only to 0.44 V, under the level at which MKD and the kick mirrors conduct, and the starved leak needed about 80 us more to get it there.
+
+The leaker's gate is now on va, which R2A empties whenever the supply is off. The gate on x had a second job, which MXS (0.3/10 um, drain on s, gate on x) now does: it drains s once x nears its working level, so a slow ramp does not overcharge x. At the 0.45 V that Cc keeps through a power-down at -40 degC, MXS is still off. These attempts were not kept (recorded runs, restart after a power-down):
+
+- A pulse that discharges x during the return ramp, from a capacitor on vdd into a 1:12 NMOS mirror on x, restarted in 74 us. It also fought the kick on x in every first start (36 to 47 us at slow_cold), and the fall coupled its own gate node to -0.6 V, so it fired only late in the return ramp.
+- The leaker's gate on va alone restarted in 48 us, but the 10 ms ramp then overshot by 5.9%, and the branch dip at -40 degC and 3.6 V rose to 66%.
+- A larger CS (10 or 12 um square) with the gate left on x restarted in 23 to 30 us, but the 10 ms ramp overshot by up to 19.6%. At -40 degC the charge that CS couples onto s stays there however slow the ramp is, so it kicks at a low supply and overcharges x.
+- MXS at 1/10 um held s down at x's leftover level and made the restart slower (145 us at slow_cold, 239 us at tt, -40 degC, 2.3 V).
+
+### A restart deck that stopped at -40 degC
+
+The first restart runs stopped with a time step too small on one of Q2's npn units near the end of the return ramp, at fast_hot, -40 degC, with step limits of 200 ns, 100 ns and 80 ns, each at another condition. The deck now holds the truncation error tighter (trtol 1, where ngspice's default is 7) with a 200 ns step limit. That ran every condition that had stopped, and it moved no settling time by more than 0.1 us in the conditions that had run before.
