@@ -7,8 +7,8 @@ come from the first review of the plan, rows C1 and C2 from the second, and rows
 R13 to R22 from the review of the layout plan and of the first circuit, rows
 L1 to L4 were found while the core blocks were drawn and extracted, row M1
 was found by the model's first fit, rows R23 to R31 come from the review of
-the drawn core, the model and the datasheet, and rows R32 to R36 from the review
-of the start-up, code-write and model work.
+the drawn core, the model and the datasheet, rows R32 to R36 from the review
+of the start-up, code-write and model work, and row S1 from the restart bench.
 
 .. list-table::
    :header-rows: 1
@@ -524,10 +524,10 @@ of the start-up, code-write and model work.
        (``t_over_us``) and a table of every device above a rating in a start,
        which the datasheet's absolute-limit section reproduces. The mismatch
        stress row runs at fast_hot. QS's collector-emitter voltage
-       with the base driven is at most 0.87 V, no two MOS terminals differ by
+       with the base driven is at most 0.92 V, no two MOS terminals differ by
        more than 3.62 V, and no start from a ramp or a 100 ns step exceeds a
        rating. The static start still puts 3.6 V from gate to drain on the
-       mirrors for 0.24 to 0.34 us (the dead state itself), and at fast_hot
+       mirrors for 0.24 to 0.35 us (the dead state itself), and at fast_hot
        3.40 V on the ladders' code inputs for the whole run, so ``device_vmax``
        stays open. At rest the largest gate voltage is 3.251 V at fast_hot (the
        code inputs on vsw), 49 mV under the rating, so the 100 mV margin row
@@ -544,7 +544,13 @@ of the start-up, code-write and model work.
        supply reached the mirrors' gate-source voltage. With Cc on x and vss,
        M7 holds vg to vdd by construction. The psrr bench sweeps to 10 MHz and
        prints its least rejection over 100 Hz to 10 MHz and where
-       (``psrr_worst_db``, ``psrr_worst_hz``). Least rejection 24.9 dB
-       at 79 kHz (fast_hot, 125 degC, 3.6 V), and 73.6 dB at 100 Hz.
+       (``psrr_worst_db``, ``psrr_worst_hz``). Least rejection 35.8 dB
+       at 100 kHz (fast_hot, 125 degC, 3.6 V), and 74.6 dB at 100 Hz.
      - Row ``psrr_worst`` (at least 20 dB) at every corner, temperature and
        supply end; the datasheet's PSRR plot.
+   * - S1
+     - Restart after a power-down took 167.7 us (slow_cold, -40 degC, 2.3 V):
+       Cc kept x at 0.45 V, starving the x-gated leaker.
+     - serious
+     - Leaker gate on va, emptied by R2A; MXS, gated by x, stops the kick on x.
+     - Row ``startup_restart``.

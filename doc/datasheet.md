@@ -29,7 +29,7 @@ Three currents are summed in every branch of the core and mirrored into the outp
  conducts.
 ```
 
-The loop through branch B (vb, the larger resistance) is negative, and the gain stage holds va equal to vb. The compensation capacitor Cc (4.5 pF) sits between the OTA output x and vss, so the mirror gate line vg follows vdd through the diode M7 whatever the supply does, and neither a supply ramp nor supply ripple reaches the mirrors or x. The start-up cell senses a one-unit copy of Q1. Until it carries more than a small copy of the branch current plus an always-on leak, the difference pulls vg down and charges x, and Cc keeps that charge when the kick ends. The start-up rows check the start from supply ramps of 10 us, 100 us, 1 ms and 10 ms and from a supply that is already up. The gate rail makes vsw, about one PMOS gate-source voltage below vdd, which drives the ladder switches and the code input stages.
+The loop through branch B (vb, the larger resistance) is negative, and the gain stage holds va equal to vb. The compensation capacitor Cc (4.5 pF) sits between the OTA output x and vss, so the mirror gate line vg follows vdd through the diode M7 whatever the supply does, and neither a supply ramp nor supply ripple reaches the mirrors or x. The start-up cell senses a one-unit copy of Q1. Until it carries more than a small copy of the branch current plus an always-on leak, the difference pulls vg down and charges x, and Cc keeps that charge when the kick ends. The leak's gate sits on va, which the core's resistors empty whenever the supply is off, and MXS drains the kick once x nears its working level. The start-up rows check the start from supply ramps of 10 us, 100 us, 1 ms and 10 ms, from a supply that is already up, and the restart after the supply has been at 0 V for 10 us, 200 us or 5 ms. The gate rail makes vsw, about one PMOS gate-source voltage below vdd, which drives the ladder switches and the code input stages.
 
 ## Pins
 
@@ -59,16 +59,16 @@ Dulmera has no logic. The codes are static pins into transistor input stages, so
 | Code pins | vss or vdd, static, set as the supply rises | |
 | Load on vref | MOS gates, at most 10 pF, under 100 pA DC | |
 
-The ratings are those of the SG13G2 Process Specification (Rev. 1.2, sections 2.4, 2.5 and 3.1). The switch gates and the code input stages run from vsw, 0.35 to 0.73 V below vdd, and diodes take their share of the supply in the start-up cell, so in normal operation every gate stays within 3.3 V of its source and drain up to a 3.6 V supply. The device-stress bench shows this on the extracted core blocks at 3.6 V for every operating point with all code bits at 0 or at 1 and for start-ups from a 100 ns supply step and from a 10 us and a 1 ms supply ramp. The largest gate voltage there is 3.251 V, on the value ladder's code input stages at fast_hot with every bit at 1, 49 mV under the rating. No two terminals of any MOS device differ by more than 3.62 V, and the start-up's sense transistor QS sees at most 0.87 V from collector to emitter with its base driven and 0.86 V from collector to base, so every npn13G2 stays within BVCEO and BVCBO at every instant of every start.
+The ratings are those of the SG13G2 Process Specification (Rev. 1.2, sections 2.4, 2.5 and 3.1). The switch gates and the code input stages run from vsw, 0.35 to 0.73 V below vdd, and diodes take their share of the supply in the start-up cell, so in normal operation every gate stays within 3.3 V of its source and drain up to a 3.6 V supply. The device-stress bench shows this on the extracted core blocks at 3.6 V for every operating point with all code bits at 0 or at 1 and for start-ups from a 100 ns supply step and from a 10 us and a 1 ms supply ramp. The largest gate voltage there is 3.251 V, on the value ladder's code input stages at fast_hot with every bit at 1, 49 mV under the rating. No two terminals of any MOS device differ by more than 3.62 V, and the start-up's sense transistor QS sees at most 0.92 V from collector to emitter with its base driven and 0.85 V from collector to base, so every npn13G2 stays within BVCEO and BVCBO at every instant of every start.
 
 A start from a dead core with the supply already at 3.6 V (the static start) exceeds the gate rating for a short time. The dead state itself puts the full supply from gate to drain on the mirror devices, whose gate line vg sits at vdd while their drains sit at 0 V, until the kick pulls vg down. The table lists every device over its rating in that start, from the stress bench's per-device figures (run named above the electrical table). No other start exceeds a rating.
 
 | Devices | Rating | Peak | Time above the rating | Corners |
 |---|---|---|---|---|
-| The seven mirror units MA0 to MD1 of ptat_core | 3.3 V, gate to drain | 3.60 V | 0.24 to 0.34 us | tt, slow_cold, fast_hot |
-| gain_stage M6 (gate on x at 0 V, drain on vg) and MT | 3.3 V, gate to drain | 3.54 to 3.60 V | 0.17 to 0.32 us | tt, slow_cold, fast_hot |
-| gate_rail MPB | 3.3 V, gate to drain | 3.52 to 3.59 V | 0.20 to 0.31 us | tt, slow_cold, fast_hot |
-| gate_rail MN2 | 3.3 V, drain to gate | 3.40 V | 1.5 us | fast_hot |
+| The seven mirror units MA0 to MD1 of ptat_core | 3.3 V, gate to drain | 3.60 V | 0.24 to 0.35 us | tt, slow_cold, fast_hot |
+| gain_stage M6 (gate on x at 0 V, drain on vg) and MT | 3.3 V, gate to drain | 3.54 to 3.60 V | 0.17 to 0.33 us | tt, slow_cold, fast_hot |
+| gate_rail MPB | 3.3 V, gate to drain | 3.52 to 3.59 V | 0.20 to 0.32 us | tt, slow_cold, fast_hot |
+| gate_rail MN2 | 3.3 V, drain to gate | 3.40 V | 1.6 us | fast_hot |
 | The code input stages of both ladders (MI, MD, MU, MK) and the switches MS0 to MS6 | 3.3 V, gate to source or drain | 3.40 V | the whole 150 us of the run | fast_hot |
 
 At fast_hot the static start begins with vsw at 3.40 V, the value that the gate rail takes while vg is held at vdd, and the gate rail's small pull-down brings it toward its working 3.23 V only at about 0.6 mV/us, so the ladders' devices stay 0.1 V over the rating for the whole run. The static start stands for a core that is found dead with the supply already up, for example after a disturbance that stops the core without taking vdd down. Each such start above a 3.3 V supply stresses these devices beyond the kit's ratings for that time. Row `device_vmax` is open on the pending list for this reason.
@@ -85,63 +85,64 @@ The table below is generated from a sign-off report by `doc/datasheet_tables.py`
 
 <!-- electrical table: generated by doc/datasheet_tables.py -->
 
-Every figure in this table comes from make check, run by .ci/run in a clean clone of commit 9824e77 (sign-off verdict OPEN).
+Every figure in this table comes from make check, run by .ci/run in a clean clone of commit b218061 (sign-off verdict OPEN).
 
 | Parameter | Condition | Limit | Typical (tt) | Worst (where) | Unit | Source |
 |---|---|---|---|---|---|---|
-| Temperature coefficient after trim, box method (`tc_trimmed_2v3`) | -40 to 125 degC at 2.3 V, trimmed at the corner's supply, at tt, slow_cold and fast_hot | at most 25 | 8.08 | 8.486 at slow_cold | ppm/degC | extracted core blocks, other cells schematic |
-| Temperature coefficient after trim, box method (`tc_trimmed_3v3`) | -40 to 125 degC at 3.3 V, trimmed at the corner's supply, at tt, slow_cold and fast_hot | at most 25 | 7.939 | 8.719 at slow_cold | ppm/degC | extracted core blocks, other cells schematic |
-| Temperature coefficient after trim, box method (`tc_trimmed_3v6`) | -40 to 125 degC at 3.6 V, trimmed at the corner's supply, at tt, slow_cold and fast_hot | at most 25 | 7.929 | 8.699 at slow_cold | ppm/degC | extracted core blocks, other cells schematic |
-| VREF error after trim, from 0.500 V (`vref_trimmed_2v3`) | 27 degC, 2.3 V, trimmed at the corner's supply, at tt, slow_cold and fast_hot | -0.3 to 0.3 | 0.025 | 0.04 at slow_cold | % | extracted core blocks, other cells schematic |
-| VREF error after trim, from 0.500 V (`vref_trimmed_3v3`) | 27 degC, 3.3 V, trimmed at the corner's supply, at tt, slow_cold and fast_hot | -0.3 to 0.3 | 0.0222 | 0.0363 at slow_cold | % | extracted core blocks, other cells schematic |
-| VREF error after trim, from 0.500 V (`vref_trimmed_3v6`) | 27 degC, 3.6 V, trimmed at the corner's supply, at tt, slow_cold and fast_hot | -0.3 to 0.3 | 0.0265 | 0.041 at slow_cold | % | extracted core blocks, other cells schematic |
-| VREF error after trim, from 0.500 V (`vref_trimmed_mismatch_2v3`) | 27 degC, 2.3 V, trimmed at 3.3 V, 20 mismatch samples at tt | -0.3 to 0.3 | 0.025 | 0.0574 at tt, sample 1 | % | extracted core blocks, other cells schematic |
-| VREF error after trim, from 0.500 V (`vref_trimmed_mismatch_3v3`) | 27 degC, 3.3 V, trimmed at 3.3 V, 20 mismatch samples at tt | -0.3 to 0.3 | 0.0222 | 0.0533 at tt, sample 1 | % | extracted core blocks, other cells schematic |
-| VREF error after trim, from 0.500 V (`vref_trimmed_mismatch_3v6`) | 27 degC, 3.6 V, trimmed at 3.3 V, 20 mismatch samples at tt | -0.3 to 0.3 | 0.0265 | 0.0574 at tt, sample 1 | % | extracted core blocks, other cells schematic |
-| Temperature coefficient after trim, box method (`tc_trimmed_mismatch_2v3`) | -40 to 125 degC at 2.3 V, trimmed at 3.3 V, 20 mismatch samples at tt | at most 35 | 8.08 | 13.5 at tt, sample 9 | ppm/degC | extracted core blocks, other cells schematic |
-| Temperature coefficient after trim, box method (`tc_trimmed_mismatch_3v3`) | -40 to 125 degC at 3.3 V, trimmed at 3.3 V, 20 mismatch samples at tt | at most 35 | 7.939 | 12.84 at tt, sample 9 | ppm/degC | extracted core blocks, other cells schematic |
-| Temperature coefficient after trim, box method (`tc_trimmed_mismatch_3v6`) | -40 to 125 degC at 3.6 V, trimmed at 3.3 V, 20 mismatch samples at tt | at most 35 | 7.929 | 12.99 at tt, sample 9 | ppm/degC | extracted core blocks, other cells schematic |
-| VREF before trim, sigma (`vref_untrimmed_sigma`, stretch) | 27 degC, both codes 128, 20 mismatch samples at tt | none, reported | 0.01263 | 0.01263 at tt, sigma of 20 samples | V | extracted core blocks, other cells schematic |
-| Temperature coefficient before trim, sigma (`tc_untrimmed_sigma`, stretch) | -40 to 125 degC, both codes 128, 20 mismatch samples at tt | none, reported | 47.15 | 47.15 at tt, sigma of 20 samples | ppm/degC | extracted core blocks, other cells schematic |
-| Supply current (`supply_current`) | settled, both codes 128, at tt | at most 10 | 4.982 | 4.982 at tt | uA | extracted core blocks, other cells schematic |
+| Temperature coefficient after trim, box method (`tc_trimmed_2v3`) | -40 to 125 degC at 2.3 V, trimmed at the corner's supply, at tt, slow_cold and fast_hot | at most 25 | 8.107 | 8.49 at slow_cold | ppm/degC | extracted core blocks, other cells schematic |
+| Temperature coefficient after trim, box method (`tc_trimmed_3v3`) | -40 to 125 degC at 3.3 V, trimmed at the corner's supply, at tt, slow_cold and fast_hot | at most 25 | 7.947 | 8.733 at slow_cold | ppm/degC | extracted core blocks, other cells schematic |
+| Temperature coefficient after trim, box method (`tc_trimmed_3v6`) | -40 to 125 degC at 3.6 V, trimmed at the corner's supply, at tt, slow_cold and fast_hot | at most 25 | 7.939 | 8.715 at slow_cold | ppm/degC | extracted core blocks, other cells schematic |
+| VREF error after trim, from 0.500 V (`vref_trimmed_2v3`) | 27 degC, 2.3 V, trimmed at the corner's supply, at tt, slow_cold and fast_hot | -0.3 to 0.3 | 0.0239 | 0.0384 at slow_cold | % | extracted core blocks, other cells schematic |
+| VREF error after trim, from 0.500 V (`vref_trimmed_3v3`) | 27 degC, 3.3 V, trimmed at the corner's supply, at tt, slow_cold and fast_hot | -0.3 to 0.3 | 0.0214 | 0.0355 at slow_cold | % | extracted core blocks, other cells schematic |
+| VREF error after trim, from 0.500 V (`vref_trimmed_3v6`) | 27 degC, 3.6 V, trimmed at the corner's supply, at tt, slow_cold and fast_hot | -0.3 to 0.3 | 0.0258 | 0.0403 at slow_cold | % | extracted core blocks, other cells schematic |
+| VREF error after trim, from 0.500 V (`vref_trimmed_mismatch_2v3`) | 27 degC, 2.3 V, trimmed at 3.3 V, 20 mismatch samples at tt | -0.3 to 0.3 | 0.0239 | 0.0769 at tt, sample 16 | % | extracted core blocks, other cells schematic |
+| VREF error after trim, from 0.500 V (`vref_trimmed_mismatch_3v3`) | 27 degC, 3.3 V, trimmed at 3.3 V, 20 mismatch samples at tt | -0.3 to 0.3 | 0.0214 | 0.0744 at tt, sample 16 | % | extracted core blocks, other cells schematic |
+| VREF error after trim, from 0.500 V (`vref_trimmed_mismatch_3v6`) | 27 degC, 3.6 V, trimmed at 3.3 V, 20 mismatch samples at tt | -0.3 to 0.3 | 0.0258 | 0.0788 at tt, sample 16 | % | extracted core blocks, other cells schematic |
+| Temperature coefficient after trim, box method (`tc_trimmed_mismatch_2v3`) | -40 to 125 degC at 2.3 V, trimmed at 3.3 V, 20 mismatch samples at tt | at most 35 | 8.107 | 12.36 at tt, sample 9 | ppm/degC | extracted core blocks, other cells schematic |
+| Temperature coefficient after trim, box method (`tc_trimmed_mismatch_3v3`) | -40 to 125 degC at 3.3 V, trimmed at 3.3 V, 20 mismatch samples at tt | at most 35 | 7.947 | 11.65 at tt, sample 9 | ppm/degC | extracted core blocks, other cells schematic |
+| Temperature coefficient after trim, box method (`tc_trimmed_mismatch_3v6`) | -40 to 125 degC at 3.6 V, trimmed at 3.3 V, 20 mismatch samples at tt | at most 35 | 7.939 | 11.78 at tt, sample 9 | ppm/degC | extracted core blocks, other cells schematic |
+| VREF before trim, sigma (`vref_untrimmed_sigma`, stretch) | 27 degC, both codes 128, 20 mismatch samples at tt | none, reported | 0.01266 | 0.01266 at tt, sigma of 20 samples | V | extracted core blocks, other cells schematic |
+| Temperature coefficient before trim, sigma (`tc_untrimmed_sigma`, stretch) | -40 to 125 degC, both codes 128, 20 mismatch samples at tt | none, reported | 47.31 | 47.31 at tt, sigma of 20 samples | ppm/degC | extracted core blocks, other cells schematic |
+| Supply current (`supply_current`) | settled, both codes 128, at tt | at most 10 | 4.985 | 4.985 at tt | uA | extracted core blocks, other cells schematic |
 | VREF before trim (`vref_typical`) | settled, both codes 128, at tt | 0.49 to 0.51 | 0.4999 | 0.4999 at tt | V | extracted core blocks, other cells schematic |
-| Start-up time to within 1% of VREF (`startup_settle`) | from the start of a 10 us supply ramp, at tt, slow_cold and fast_hot, -40 and 125 degC, 2.3 and 3.6 V | at most 100 | 25.48 | 39.86 at slow_cold, 125 degC, 2.3 V | us | extracted core blocks, other cells schematic |
-| Start-up time to within 1% of VREF (`startup_settle_mismatch`) | from the start of a 10 us supply ramp, 20 mismatch samples at tt | at most 100 | 25.48 | 26.41 at tt, sample 1 | us | extracted core blocks, other cells schematic |
-| Power supply rejection at 100 Hz (`psrr_100hz`) | both codes 128, at tt, slow_cold and fast_hot, -40, 27 and 125 degC, 2.3 and 3.6 V | at least 40 | 75.26 to 78.91 (27 degC, 2.3 and 3.6 V) | 73.6 at slow_cold, -40 degC, 3.6 V | dB | extracted core blocks, other cells schematic |
-| Phase margin of the gain-stage loop (`phase_margin`) | worst of the code pairs (128, 128), (0, 0), (0, 255), (255, 0) and (255, 255), at tt, slow_cold and fast_hot, -40, 27 and 125 degC, 2.3 and 3.6 V | at least 50 | 62.93 to 63.19 (27 degC, 2.3 and 3.6 V) | 55.49 at fast_hot, -40 degC, 2.3 V | deg | extracted core blocks, other cells schematic |
-| Verilog-A model against transistors, trimmed VREF (`model_agreement`) | -40 to 125 degC, codes from the trim procedure, at tt, slow_cold and fast_hot | at most 0.5 | 0.0715 | 0.0858 at fast_hot | mV | Verilog-A model against transistors (extracted core blocks, other cells schematic) |
-| Temperature coefficient after trim, box method (`tc_trimmed_typical_stretch`, stretch) | -40 to 125 degC at 3.3 V, at tt | at most 12 | 7.939 | 7.939 at tt | ppm/degC | extracted core blocks, other cells schematic |
-| Output noise, 0.1 to 10 Hz (`noise_stretch`, stretch) | both codes 128, at tt, slow_cold and fast_hot | at most 15 | 45.39 | 50.09 at fast_hot (missed) | uVrms | extracted core blocks, other cells schematic |
-| Start-up time from a static supply (`startup_static_settle`) | supply up, core nodes held dead, then released, at tt, slow_cold and fast_hot, -40 and 125 degC, 2.3 and 3.6 V | at most 100 | 7.301 to 23.51 (-40 and 125 degC, 2.3 and 3.6 V) | 32.07 at slow_cold, 125 degC, 2.3 V | us | extracted core blocks, other cells schematic |
-| Start-up kick current once the core runs (`startup_kick`) | held at the settled voltages, at tt, slow_cold and fast_hot, -40 and 125 degC, 2.3 and 3.6 V | at most 1 | 0.0004725 to 0.02977 (-40 and 125 degC, 2.3 and 3.6 V) | 0.04938 at fast_hot, 125 degC, 3.6 V | nA | extracted core blocks, other cells schematic |
-| Start-up cell standing current (`startup_standing`) | once the core runs, at tt, slow_cold and fast_hot, -40 and 125 degC, 2.3 and 3.6 V | at most 70 | 20.67 to 49.81 (-40 and 125 degC, 2.3 and 3.6 V) | 57.87 at fast_hot, -40 degC, 3.6 V | nA | extracted core blocks, other cells schematic |
+| Start-up time to within 1% of VREF (`startup_settle`) | from the start of a 10 us supply ramp, at tt, slow_cold and fast_hot, -40 and 125 degC, 2.3 and 3.6 V | at most 100 | 26.65 | 42.19 at slow_cold, 125 degC, 2.3 V | us | extracted core blocks, other cells schematic |
+| Start-up time to within 1% of VREF (`startup_settle_mismatch`) | from the start of a 10 us supply ramp, 20 mismatch samples at tt | at most 100 | 26.65 | 28.2 at tt, sample 3 | us | extracted core blocks, other cells schematic |
+| Power supply rejection at 100 Hz (`psrr_100hz`) | both codes 128, at tt, slow_cold and fast_hot, -40, 27 and 125 degC, 2.3 and 3.6 V | at least 40 | 77.6 to 84.13 (27 degC, 2.3 and 3.6 V) | 74.62 at slow_cold, -40 degC, 3.6 V | dB | extracted core blocks, other cells schematic |
+| Phase margin of the gain-stage loop (`phase_margin`) | worst of the code pairs (128, 128), (0, 0), (0, 255), (255, 0) and (255, 255), at tt, slow_cold and fast_hot, -40, 27 and 125 degC, 2.3 and 3.6 V | at least 50 | 62.57 to 62.58 (27 degC, 2.3 and 3.6 V) | 55.05 at fast_hot, -40 degC, 2.3 V | deg | extracted core blocks, other cells schematic |
+| Verilog-A model against transistors, trimmed VREF (`model_agreement`) | -40 to 125 degC, codes from the trim procedure, at tt, slow_cold and fast_hot | at most 0.5 | 0.07 | 0.0856 at fast_hot | mV | Verilog-A model against transistors (extracted core blocks, other cells schematic) |
+| Temperature coefficient after trim, box method (`tc_trimmed_typical_stretch`, stretch) | -40 to 125 degC at 3.3 V, at tt | at most 12 | 7.947 | 7.947 at tt | ppm/degC | extracted core blocks, other cells schematic |
+| Output noise, 0.1 to 10 Hz (`noise_stretch`, stretch) | both codes 128, at tt, slow_cold and fast_hot | at most 15 | 45.39 | 50.1 at fast_hot (missed) | uVrms | extracted core blocks, other cells schematic |
+| Start-up time from a static supply (`startup_static_settle`) | supply up, core nodes held dead, then released, at tt, slow_cold and fast_hot, -40 and 125 degC, 2.3 and 3.6 V | at most 100 | 11.86 to 24.04 (-40 and 125 degC, 2.3 and 3.6 V) | 32.63 at slow_cold, 125 degC, 2.3 V | us | extracted core blocks, other cells schematic |
+| Start-up kick current once the core runs (`startup_kick`) | held at the settled voltages, at tt, slow_cold and fast_hot, -40 and 125 degC, 2.3 and 3.6 V | at most 1 | 0.0004725 to 0.02977 (-40 and 125 degC, 2.3 and 3.6 V) | 0.04934 at fast_hot, 125 degC, 3.6 V | nA | extracted core blocks, other cells schematic |
+| Start-up cell standing current (`startup_standing`) | once the core runs, at tt, slow_cold and fast_hot, -40 and 125 degC, 2.3 and 3.6 V | at most 70 | 21.8 to 52.76 (-40 and 125 degC, 2.3 and 3.6 V) | 59.96 at fast_hot, -40 degC, 3.6 V | nA | extracted core blocks, other cells schematic |
 | Gain stage's share of the output noise power (`noise_gain_share`) | 0.1 to 10 Hz, at tt, slow_cold and fast_hot | at most 50 | 41.22 | 45.03 at fast_hot | % | extracted core blocks, other cells schematic |
-| Least power supply rejection, 100 Hz to 10 MHz (`psrr_worst`) | both codes 128, at tt, slow_cold and fast_hot, -40, 27 and 125 degC, 2.3 and 3.6 V | at least 20 | 27.12 to 29.92 (27 degC, 2.3 and 3.6 V) | 24.9 at fast_hot, 125 degC, 3.6 V | dB | extracted core blocks, other cells schematic |
-| Power supply rejection at 100 Hz (`psrr_code_pairs`) | code pairs (0, 255) and (255, 0), the worse, at tt, slow_cold and fast_hot, -40 and 125 degC, 2.3 and 3.6 V | at least 40 | 71.39 to 76.19 (-40 and 125 degC, 2.3 and 3.6 V) | 71.06 at slow_cold, -40 degC, 3.6 V | dB | extracted core blocks, other cells schematic |
+| Least power supply rejection, 100 Hz to 10 MHz (`psrr_worst`) | both codes 128, at tt, slow_cold and fast_hot, -40, 27 and 125 degC, 2.3 and 3.6 V | at least 20 | 36.91 to 37.22 (27 degC, 2.3 and 3.6 V) | 35.79 at fast_hot, 125 degC, 3.6 V | dB | extracted core blocks, other cells schematic |
+| Power supply rejection at 100 Hz (`psrr_code_pairs`) | code pairs (0, 255) and (255, 0), the worse, at tt, slow_cold and fast_hot, -40 and 125 degC, 2.3 and 3.6 V | at least 40 | 71.79 to 77.37 (-40 and 125 degC, 2.3 and 3.6 V) | 71.43 at slow_cold, -40 degC, 3.6 V | dB | extracted core blocks, other cells schematic |
 | Start-up time to within 1% of VREF (`startup_ramp_1ms`) | from the end of a 1 ms supply ramp, at tt, slow_cold and fast_hot, -40 and 125 degC | at most 100 | 0 (-40 and 125 degC) | 0 at tt, -40 degC | us | extracted core blocks, other cells schematic |
-| VREF above its final value during the start-up (`startup_overshoot`) | from the start of a 10 us supply ramp, at tt, slow_cold and fast_hot, -40 and 125 degC, 2.3 and 3.6 V | at most 10 | 0 | 2.982e-06 at slow_cold, 125 degC, 2.3 V | % | extracted core blocks, other cells schematic |
-| VREF above its final value during the start-up (`startup_overshoot_mismatch`) | from the start of a 10 us supply ramp, 20 mismatch samples at tt | at most 10 | 0 | 3.928e-08 at tt, sample 7 | % | extracted core blocks, other cells schematic |
-| VREF above its final value during the start-up (`startup_static_overshoot`) | supply up, core nodes held dead, then released, at tt, slow_cold and fast_hot, -40 and 125 degC, 2.3 and 3.6 V | at most 10 | 0 to 2.001e-09 (-40 and 125 degC, 2.3 and 3.6 V) | 4.958 at fast_hot, 125 degC, 3.6 V | % | extracted core blocks, other cells schematic |
-| VREF above its final value during the start-up (`startup_ramp_overshoot`) | during and after a 1 ms supply ramp, at tt, slow_cold and fast_hot, -40 and 125 degC, 2.3 and 3.6 V | at most 10 | 0.06147 to 0.1708 (-40 and 125 degC, 2.3 and 3.6 V) | 0.1799 at slow_cold, 125 degC, 3.6 V | % | extracted core blocks, other cells schematic |
-| VREF above its final value during the start-up (`startup_ramp_overshoot_100us`) | during and after a 100 us supply ramp, at tt, slow_cold and fast_hot, -40 and 125 degC, 2.3 and 3.6 V | at most 10 | 0 to 1.676 (-40 and 125 degC, 2.3 and 3.6 V) | 1.743 at slow_cold, 125 degC, 3.6 V | % | extracted core blocks, other cells schematic |
-| VREF above its final value during the start-up (`startup_ramp_overshoot_10ms`) | during and after a 10 ms supply ramp, at tt, slow_cold and fast_hot, -40 and 125 degC, 2.3 and 3.6 V | at most 10 | 0.04948 to 0.7288 (-40 and 125 degC, 2.3 and 3.6 V) | 2.874 at fast_hot, -40 degC, 2.3 V | % | extracted core blocks, other cells schematic |
-| Start-up time to within 1% of VREF, design figure (`startup_settle_design`) | from the start of a 10 us supply ramp, at tt, slow_cold and fast_hot, -40 and 125 degC, 2.3 and 3.6 V | at most 30 | 25.48 | 39.86 at slow_cold, 125 degC, 2.3 V (missed) | us | extracted core blocks, other cells schematic |
-| Start-up time from a static supply, design figure (`startup_static_settle_design`) | supply up, core nodes held dead, then released, at tt, slow_cold and fast_hot, -40 and 125 degC, 2.3 and 3.6 V | at most 30 | 7.301 to 23.51 (-40 and 125 degC, 2.3 and 3.6 V) | 32.07 at slow_cold, 125 degC, 2.3 V (missed) | us | extracted core blocks, other cells schematic |
-| Fall of the PTAT branch after it first reaches half its final value (`startup_branch_dip`) | from the start of a 10 us supply ramp, at tt, slow_cold and fast_hot, -40 and 125 degC, 2.3 and 3.6 V | at most 10 | 17.81 | 41.51 at tt, -40 degC, 3.6 V (missed) | % | extracted core blocks, other cells schematic |
-| Fall of the PTAT branch after it first reaches half its final value (`startup_static_branch_dip`) | supply up, core nodes held dead, then released, at tt, slow_cold and fast_hot, -40 and 125 degC, 2.3 and 3.6 V | at most 10 | 0.2394 to 24.06 (-40 and 125 degC, 2.3 and 3.6 V) | 41.96 at fast_hot, -40 degC, 3.6 V (missed) | % | extracted core blocks, other cells schematic |
-| Fall of the PTAT branch after it first reaches half its final value (`startup_ramp_branch_dip_100us`) | during and after a 100 us supply ramp, at tt, slow_cold and fast_hot, -40 and 125 degC, 2.3 and 3.6 V | at most 10 | 0.001704 to 23.05 (-40 and 125 degC, 2.3 and 3.6 V) | 23.05 at tt, -40 degC, 3.6 V (missed) | % | extracted core blocks, other cells schematic |
-| Fall of the PTAT branch after it first reaches half its final value (`startup_ramp_branch_dip_1ms`) | during and after a 1 ms supply ramp, at tt, slow_cold and fast_hot, -40 and 125 degC, 2.3 and 3.6 V | at most 10 | 0.0008841 to 4.172 (-40 and 125 degC, 2.3 and 3.6 V) | 6.145 at fast_hot, -40 degC, 3.6 V | % | extracted core blocks, other cells schematic |
-| Fall of the PTAT branch after it first reaches half its final value (`startup_ramp_branch_dip_10ms`) | during and after a 10 ms supply ramp, at tt, slow_cold and fast_hot, -40 and 125 degC, 2.3 and 3.6 V | at most 10 | 0.01779 to 0.2953 (-40 and 125 degC, 2.3 and 3.6 V) | 0.446 at slow_cold, -40 degC, 3.6 V | % | extracted core blocks, other cells schematic |
-| Settling after a code write, to one value LSB (`write_settle`) | both MSBs, then all sixteen bits, written each way on the running macro, at tt, slow_cold and fast_hot | at most 100 | 20.13 | 22.67 at slow_cold | us | extracted core blocks, other cells schematic |
+| VREF above its final value during the start-up (`startup_overshoot`) | from the start of a 10 us supply ramp, at tt, slow_cold and fast_hot, -40 and 125 degC, 2.3 and 3.6 V | at most 10 | 0 | 6.477e-06 at fast_hot, -40 degC, 2.3 V | % | extracted core blocks, other cells schematic |
+| VREF above its final value during the start-up (`startup_overshoot_mismatch`) | from the start of a 10 us supply ramp, 20 mismatch samples at tt | at most 10 | 0 | 0 at tt, sample 1 | % | extracted core blocks, other cells schematic |
+| VREF above its final value during the start-up (`startup_static_overshoot`) | supply up, core nodes held dead, then released, at tt, slow_cold and fast_hot, -40 and 125 degC, 2.3 and 3.6 V | at most 10 | 0 (-40 and 125 degC, 2.3 and 3.6 V) | 3.74 at fast_hot, 125 degC, 3.6 V | % | extracted core blocks, other cells schematic |
+| VREF above its final value during the start-up (`startup_ramp_overshoot`) | during and after a 1 ms supply ramp, at tt, slow_cold and fast_hot, -40 and 125 degC, 2.3 and 3.6 V | at most 10 | 0.02548 to 0.04249 (-40 and 125 degC, 2.3 and 3.6 V) | 0.07968 at fast_hot, -40 degC, 2.3 V | % | extracted core blocks, other cells schematic |
+| VREF above its final value during the start-up (`startup_ramp_overshoot_100us`) | during and after a 100 us supply ramp, at tt, slow_cold and fast_hot, -40 and 125 degC, 2.3 and 3.6 V | at most 10 | 3.202e-08 to 0.391 (-40 and 125 degC, 2.3 and 3.6 V) | 0.391 at tt, 125 degC, 3.6 V | % | extracted core blocks, other cells schematic |
+| VREF above its final value during the start-up (`startup_ramp_overshoot_10ms`) | during and after a 10 ms supply ramp, at tt, slow_cold and fast_hot, -40 and 125 degC, 2.3 and 3.6 V | at most 10 | 0.05836 to 1.174 (-40 and 125 degC, 2.3 and 3.6 V) | 1.454 at fast_hot, 125 degC, 3.6 V | % | extracted core blocks, other cells schematic |
+| Restart time to within 1% of VREF (`startup_restart`) | from the start of a 10 us return ramp after 10 us, 200 us or 5 ms at 0 V, at tt, slow_cold and fast_hot, -40 and 125 degC, 2.3 and 3.6 V | at most 100 | 22.65 to 34.7 (-40 and 125 degC, 2.3 and 3.6 V) | 40.97 at slow_cold, 5000 us at 0 V, 125 degC, 2.3 V | us | extracted core blocks, other cells schematic |
+| Start-up time to within 1% of VREF, design figure (`startup_settle_design`) | from the start of a 10 us supply ramp, at tt, slow_cold and fast_hot, -40 and 125 degC, 2.3 and 3.6 V | at most 30 | 26.65 | 42.19 at slow_cold, 125 degC, 2.3 V (missed) | us | extracted core blocks, other cells schematic |
+| Start-up time from a static supply, design figure (`startup_static_settle_design`) | supply up, core nodes held dead, then released, at tt, slow_cold and fast_hot, -40 and 125 degC, 2.3 and 3.6 V | at most 30 | 11.86 to 24.04 (-40 and 125 degC, 2.3 and 3.6 V) | 32.63 at slow_cold, 125 degC, 2.3 V (missed) | us | extracted core blocks, other cells schematic |
+| Fall of the PTAT branch after it first reaches half its final value (`startup_branch_dip`) | from the start of a 10 us supply ramp, at tt, slow_cold and fast_hot, -40 and 125 degC, 2.3 and 3.6 V | at most 10 | 1.051 | 79.99 at tt, -40 degC, 3.6 V (missed) | % | extracted core blocks, other cells schematic |
+| Fall of the PTAT branch after it first reaches half its final value (`startup_static_branch_dip`) | supply up, core nodes held dead, then released, at tt, slow_cold and fast_hot, -40 and 125 degC, 2.3 and 3.6 V | at most 10 | 0.09407 to 23.06 (-40 and 125 degC, 2.3 and 3.6 V) | 45.95 at fast_hot, -40 degC, 3.6 V (missed) | % | extracted core blocks, other cells schematic |
+| Fall of the PTAT branch after it first reaches half its final value (`startup_ramp_branch_dip_100us`) | during and after a 100 us supply ramp, at tt, slow_cold and fast_hot, -40 and 125 degC, 2.3 and 3.6 V | at most 10 | 0.008104 to 24.26 (-40 and 125 degC, 2.3 and 3.6 V) | 24.85 at slow_cold, -40 degC, 3.6 V (missed) | % | extracted core blocks, other cells schematic |
+| Fall of the PTAT branch after it first reaches half its final value (`startup_ramp_branch_dip_1ms`) | during and after a 1 ms supply ramp, at tt, slow_cold and fast_hot, -40 and 125 degC, 2.3 and 3.6 V | at most 10 | 0.0023 to 3.125 (-40 and 125 degC, 2.3 and 3.6 V) | 4.372 at fast_hot, -40 degC, 3.6 V | % | extracted core blocks, other cells schematic |
+| Fall of the PTAT branch after it first reaches half its final value (`startup_ramp_branch_dip_10ms`) | during and after a 10 ms supply ramp, at tt, slow_cold and fast_hot, -40 and 125 degC, 2.3 and 3.6 V | at most 10 | 0.0176 to 0.04683 (-40 and 125 degC, 2.3 and 3.6 V) | 0.06607 at slow_cold, -40 degC, 3.6 V | % | extracted core blocks, other cells schematic |
+| Settling after a code write, to one value LSB (`write_settle`) | both MSBs, then all sixteen bits, written each way on the running macro, at tt, slow_cold and fast_hot | at most 100 | 20.01 | 22.63 at slow_cold | us | extracted core blocks, other cells schematic |
 | Code latches in their written state (`code_latches`) | after every write of the code-write bench, at tt, slow_cold and fast_hot | at least 1 | 1 | 1 at tt | flag | extracted core blocks, other cells schematic |
 | Largest gate to source or drain voltage of any MOS (`device_vmax`) | 3.6 V, start-ups from a 100 ns step, a 10 us and a 1 ms ramp and a static supply, all codes 0 and all 1, at tt, slow_cold and fast_hot | at most 3.3 | 3.6 | 3.6 at tt (missed) | V | extracted core blocks, other cells schematic |
 | Largest gate to source or drain voltage of any MOS (`device_vmax_mismatch`) | 3.6 V, start-ups from a 100 ns step, a 10 us and a 1 ms ramp and a static supply, all codes 0 and all 1, 3 mismatch samples at fast_hot | at most 3.3 | 3.6 | 3.6 at fast_hot, sample 1 (missed) | V | extracted core blocks, other cells schematic |
 | Largest gate to source or drain voltage of any MOS at rest (`device_vmax_operating`) | 3.6 V, all codes 0 and all 1, held 100 mV under the rating, at tt, slow_cold and fast_hot | at most 3.2 | 3.026 | 3.251 at fast_hot (missed) | V | extracted core blocks, other cells schematic |
-| Largest voltage between any two MOS terminals (`device_vterminal`) | 3.6 V, start-ups from a 100 ns step, a 10 us and a 1 ms ramp and a static supply, all codes 0 and all 1, at tt, slow_cold and fast_hot | at most 5.3 | 3.601 | 3.62 at slow_cold | V | extracted core blocks, other cells schematic |
-| Largest npn13G2 collector-emitter voltage with the base driven (`hbt_vce`) | 3.6 V, start-ups from a 100 ns step, a 10 us and a 1 ms ramp and a static supply, all codes 0 and all 1, at tt, slow_cold and fast_hot | at most 1.4 | 0.7595 | 0.869 at slow_cold | V | extracted core blocks, other cells schematic |
-| Largest npn13G2 collector-base voltage (`hbt_vcb`) | 3.6 V, start-ups from a 100 ns step, a 10 us and a 1 ms ramp and a static supply, all codes 0 and all 1, at tt, slow_cold and fast_hot | at most 3.8 | 0.7527 | 0.8586 at slow_cold | V | extracted core blocks, other cells schematic |
-| Verilog-A model against transistors, VREF (`model_agreement_extremes`) | -40 to 125 degC, code pairs (0, 255) and (255, 0), the worse, at tt, slow_cold and fast_hot | at most 0.5 | 0.1285 | 0.2115 at slow_cold | mV | Verilog-A model against transistors (extracted core blocks, other cells schematic) |
-| Verilog-A model against transistors, VREF (`model_agreement_patterns`) | -40 to 125 degC, code pairs (85, 51), (51, 15) and (15, 85), the worst, at tt, slow_cold and fast_hot | at most 0.5 | 0.1009 | 0.1099 at slow_cold | mV | Verilog-A model against transistors (extracted core blocks, other cells schematic) |
+| Largest voltage between any two MOS terminals (`device_vterminal`) | 3.6 V, start-ups from a 100 ns step, a 10 us and a 1 ms ramp and a static supply, all codes 0 and all 1, at tt, slow_cold and fast_hot | at most 5.3 | 3.601 | 3.618 at slow_cold | V | extracted core blocks, other cells schematic |
+| Largest npn13G2 collector-emitter voltage with the base driven (`hbt_vce`) | 3.6 V, start-ups from a 100 ns step, a 10 us and a 1 ms ramp and a static supply, all codes 0 and all 1, at tt, slow_cold and fast_hot | at most 1.4 | 0.8196 | 0.9182 at slow_cold | V | extracted core blocks, other cells schematic |
+| Largest npn13G2 collector-base voltage (`hbt_vcb`) | 3.6 V, start-ups from a 100 ns step, a 10 us and a 1 ms ramp and a static supply, all codes 0 and all 1, at tt, slow_cold and fast_hot | at most 3.8 | 0.7464 | 0.853 at slow_cold | V | extracted core blocks, other cells schematic |
+| Verilog-A model against transistors, VREF (`model_agreement_extremes`) | -40 to 125 degC, code pairs (0, 255) and (255, 0), the worse, at tt, slow_cold and fast_hot | at most 0.5 | 0.1301 | 0.2137 at slow_cold | mV | Verilog-A model against transistors (extracted core blocks, other cells schematic) |
+| Verilog-A model against transistors, VREF (`model_agreement_patterns`) | -40 to 125 degC, code pairs (85, 51), (51, 15) and (15, 85), the worst, at tt, slow_cold and fast_hot | at most 0.5 | 0.1031 | 0.1128 at slow_cold | mV | Verilog-A model against transistors (extracted core blocks, other cells schematic) |
 
 Corners are tt (tt, 3.3 V, 27 degC), slow_cold (ss, 2.3 V, -40 degC, wcs passives) and fast_hot (ff, 3.6 V, 125 degC, bcs passives). The typical figure is taken at tt, at its nominal supply and temperature, and for a mismatch row on the tt die without mismatch. Where a row does not run there, the tt points nearest to it are given, with their conditions in parentheses.
 
@@ -151,9 +152,13 @@ Rows marked stretch are printed and gate nothing.
 
 <!-- end of electrical table -->
 
+### Start-up and restart
+
+The macro needs no enable or reset. From a 10 us supply ramp VREF is within 1% of its final value at most 42.2 us after the ramp begins, and from a supply that is already up at most 32.6 us after the core is released (both at slow_cold, 125 degC, 2.3 V). A supply that is switched off and on again restarts it no slower than a first start: after 10 us, 200 us or 5 ms at 0 V and a 10 us return ramp, VREF is within 1% at most 41.0 us after the return ramp begins (row `startup_restart`, slow_cold, 125 degC, 2.3 V, after 5 ms at 0 V). The charge that the compensation capacitor keeps while the supply is off does not slow the restart, because the start-up's leak has its gate on va, which the core's resistors empty.
+
 ### Untrimmed spread and start-up current
 
-The spread before trim is reported and bound by no limit. Rows `vref_untrimmed_sigma` and `tc_untrimmed_sigma` give the sigma of VREF at 27 degC and of the box temperature coefficient over the 20 mismatch samples at tt, with both codes at 128. Row `startup_standing` gives the current that the start-up cell keeps drawing once the core runs, which is part of the supply current. It is the always-on leak and MS1's copy of the branch current, which flow to vss through the saturated sense transistor QS, so it sets how much of Q1's share the kick waits for. The leaker's gate sits on the OTA output x, so its current falls once the core runs.
+The spread before trim is reported and bound by no limit. Rows `vref_untrimmed_sigma` and `tc_untrimmed_sigma` give the sigma of VREF at 27 degC and of the box temperature coefficient over the 20 mismatch samples at tt, with both codes at 128. Row `startup_standing` gives the current that the start-up cell keeps drawing once the core runs, which is part of the supply current. It is the always-on leak and MS1's copy of the branch current, which flow to vss through the saturated sense transistor QS, so it sets how much of Q1's share the kick waits for. The leaker's gate sits on va, so its current falls once the core runs.
 
 ## Plots
 
@@ -173,7 +178,7 @@ VREF against temperature after trim for the 20 mismatch samples at tt, with the 
 
 ![PSRR against frequency](psrr.png)
 
-Supply rejection against frequency from 1 Hz to 10 MHz at tt, slow_cold and fast_hot, each at its own temperature, at 2.3 and 3.6 V, and in black the run with the least rejection over 100 Hz to 10 MHz (24.9 dB at 79 kHz, fast_hot, 125 degC, 3.6 V). At every corner the least rejection lies between 56 and 160 kHz, near the loop's unity-gain frequency, and above about 1 MHz Cout filters the output.
+Supply rejection against frequency from 1 Hz to 10 MHz at tt, slow_cold and fast_hot, each at its own temperature, at 2.3 and 3.6 V, and in black the run with the least rejection over 100 Hz to 10 MHz (35.8 dB at 100 kHz, fast_hot, 125 degC, 3.6 V). At every corner the least rejection lies between 89 and 178 kHz, near the loop's unity-gain frequency, and above about 1 MHz Cout filters the output.
 
 ![Start-up from supply ramps](startup.png)
 
@@ -203,10 +208,10 @@ Write the four readings to a CSV file whose first line is exactly `temp_c,slope_
 The readings of the tt corner at 3.3 V are in `doc/readings_example.csv`:
 
     temp_c,slope_code,value_code,vref_v
-    27,64,128,0.531375
-    125,64,128,0.542421
-    27,192,128,0.475121
-    125,192,128,0.467478
+    27,64,128,0.531382
+    125,64,128,0.542479
+    27,192,128,0.475125
+    125,192,128,0.467532
 
 Then run the procedure with the production design file, which holds the ladder tables and the design constants. The same file serves every die, because the tester knows neither the corner nor the die.
 
@@ -214,8 +219,8 @@ Then run the procedure with the production design file, which holds the ladder t
 
 For these readings it prints the two codes on stdout:
 
-    slope_code = 130
-    value_code = 131
+    slope_code = 131
+    value_code = 132
 
 Program these codes on the slope and value pins. The exit code tells the tester whether to use them:
 
@@ -265,7 +270,7 @@ The model minus the transistors, trimmed VREF at each corner and supply, from th
 
 To simulate it, compile it and fit the cards with `make model model-cards`, then load `build/model/dulmera.osdi` with `pre_osdi` and instantiate the model with an `N` line and a card from `build/model/` (the README shows a deck). The model is DC and continuous-time only. It has no start-up, noise or frequency response, and VREF falls to zero below about 1.6 V of supply.
 
-Through the model fitted at tt, the whole 256 x 256 code map at 27 and 125 degC puts the best code exactly where the procedure lands (slope 131, value 132), and 2,000 model dies drawn with the untrimmed spread of the mismatch run all trim within ±0.3% and 25 ppm/degC, with none outside the trim ranges (Recorded runs, Code map and trim yield through the model; `make model-records` on commit 82b0db3, with the mismatch spread of its clean-clone `make check`).
+Through the model fitted at tt, the whole 256 x 256 code map at 27 and 125 degC puts the best code exactly where the procedure lands (slope 131, value 132), and 2,000 model dies drawn with the untrimmed spread of the mismatch run all trim within ±0.3% and 25 ppm/degC, with none outside the trim ranges (Recorded runs, Code map and trim yield through the model; `make model-records` on commit 82b0db3, which had the start-up cell before the restart change, with the mismatch spread of its clean-clone `make check`).
 
 ## What was not verified
 
@@ -278,8 +283,8 @@ These items are open on the pending list of the sign-off:
 | Output noise stretch row (`noise_stretch`) | the 15 uVrms stretch row is missed. About 9,300 um2 more gate area in the mirrors and the gain stage would reach it, which takes the drawn core past its 35,000 um2 budget (Recorded runs, Noise priced in area) |
 | Device voltages in a static start (`device_vmax`, `device_vmax_mismatch`) | at 3.6 V a start from a dead core puts 3.6 V from gate to drain on the mirrors for about 0.3 us, and at fast_hot 3.40 V on the ladders' code input stages for the whole run (see the absolute limits above) |
 | Gate voltage at rest (`device_vmax_operating`) | the code input stages reach 3.251 V at fast_hot, 49 mV from the rating, against the 100 mV margin that the design keeps; vsw is set by the gate rail, which is drawn and resized with the ladders |
-| Start-up within 30 us (`startup_settle_design`, `startup_static_settle_design`) | 39.9 us from a 10 us ramp and 32.1 us from a static supply at slow_cold, 125 degC, 2.3 V, within the 100 us row |
-| A monotonic start (`startup_branch_dip`, `startup_static_branch_dip`, `startup_ramp_branch_dip_100us`) | at -40 degC and 3.6 V the PTAT branch falls back by up to 42% after the kick first lifts it past half its final value (README, Start-up) |
-| The static start and the 100 us, 1 ms and 10 ms ramps over mismatch | only the 10 us ramp runs over the 20 mismatch samples in CI |
+| Start-up within 30 us (`startup_settle_design`, `startup_static_settle_design`) | 42.2 us from a 10 us ramp and 32.6 us from a static supply at slow_cold, 125 degC, 2.3 V, within the 100 us row |
+| A monotonic start (`startup_branch_dip`, `startup_static_branch_dip`, `startup_ramp_branch_dip_100us`) | at -40 degC and 3.6 V the PTAT branch falls back by up to 80% after the kick first lifts it past half its final value (README, Start-up) |
+| The static start, the 100 us, 1 ms and 10 ms ramps and the restart over mismatch | only the 10 us ramp runs over the 20 mismatch samples in CI |
 
 Some conditions were not simulated at all. The model is compared with the transistors at the trimmed codes and at the code pairs (0, 255), (255, 0), (85, 51), (51, 15) and (15, 85) of the three corners, without mismatch, and the code map and trim yield in the recorded runs are drawn through its fit at tt. The gate rail, the ladders and the top level are not drawn, so their devices and routes are simulated from schematics with estimated loads, also in the device-stress and code-write benches. The 100 ns supply step is simulated with the kit's quasi-static MOS model, which the design failures show to be unreliable for long channels on floating nodes at that speed; no node of the present start-up cell floats.

@@ -63,33 +63,33 @@ Only tt moved, by one code of each, because the design file's residual (2.5e-4, 
 
 ## Crossings
 
-`make records` ran each block's shortest bench at the corners that cross transistors against passives: ss transistors with bcs resistors, capacitors and HBTs (`ss_bcs`), ff transistors with wcs passives (`ff_wcs`), and, as in CI, slow and cold (`slow_cold`) and fast and hot at 2.3 V (`fast_hot_2v3`). Each bench ran at both supply ends and at -40 and 125 degC where its rows ask for them, with no mismatch samples. The run was `make records` on the working tree of commit 82b0db3 (the circuits and benches of the README's run; the tree differed from it in docs only), with the extracted netlists of the four drawn blocks in every deck, in 29 minutes on 8 cores with nothing else running. Every row of CI was met at every crossing; the table gives the worst figure of each, and the three rows that are open in CI are open at the crossings too.
+`make records` ran each block's shortest bench at the corners that cross transistors against passives: ss transistors with bcs resistors, capacitors and HBTs (`ss_bcs`), ff transistors with wcs passives (`ff_wcs`), and, as in CI, slow and cold (`slow_cold`) and fast and hot at 2.3 V (`fast_hot_2v3`). Each bench ran at both supply ends and at -40 and 125 degC where its rows ask for them, with no mismatch samples. The run was `make records` on the working tree of commit b218061 (the circuits and benches of the README's run; the tree differed from it in docs only), with the extracted netlists of the four drawn blocks in every deck, in 52 minutes on 8 cores with only documents being edited beside it (the same target took 29 minutes on commit 82b0db3). Every row of CI that CI meets was met at every crossing; the table gives the worst figure of each, and the rows that are open in CI (the branch dips and the 30 us design figures) are open at the crossings too.
 
 | Row (bench) | ss_bcs | ff_wcs | slow_cold | fast_hot_2v3 |
 |---|---|---|---|---|
-| startup_settle (startup), us | 38.8 | 34.5 | 39.9 | 29.4 |
-| startup_overshoot (startup), % | 0.00001 | 0.000001 | 0.000003 | 0.000001 |
-| startup_branch_dip (startup, open in CI), % | 19.0 | 41.2 | 37.3 | 14.0 |
-| supply_current (startup, corner's own supply and temperature), uA | 5.60 | 4.45 | 4.66 | 5.32 |
-| startup_static_settle (startup_static), us | 23.2 | 24.5 | 32.1 | 17.2 |
-| startup_static_overshoot (startup_static), % | 2.66 | 0 | 0 | 4.96 |
-| startup_static_branch_dip (startup_static, open in CI), % | 26.2 | 17.0 | 29.2 | 42.0 |
+| startup_settle (startup), us | 37.5 | 36.1 | 42.2 | 29.7 |
+| startup_overshoot (startup), % | 0.000012 | 0.000003 | 0.000004 | 0.000006 |
+| startup_branch_dip (startup, open in CI), % | 33.5 | 83.3 | 76.6 | 13.2 |
+| supply_current (startup, corner's own supply and temperature), uA | 5.60 | 4.45 | 4.66 | 5.33 |
+| startup_static_settle (startup_static), us | 24.2 | 24.8 | 32.6 | 17.9 |
+| startup_static_overshoot (startup_static), % | 2.19 | 0 | 0 | 3.74 |
+| startup_static_branch_dip (startup_static, open in CI), % | 24.4 | 17.0 | 27.5 | 46.0 |
 | startup_kick (startup_current), nA | 0.022 | 0.050 | 0.022 | 0.049 |
-| startup_standing (startup_current), nA | 46.7 | 54.3 | 43.0 | 57.9 |
-| psrr_100hz (psrr), dB | 75.1 | 72.9 | 73.6 | 74.5 |
-| psrr_worst (psrr), dB | 25.7 | 26.8 | 27.5 | 24.9 |
-| phase_margin (loop), deg | 57.7 | 61.7 | 63.5 | 55.5 |
+| startup_standing (startup_current), nA | 50.5 | 55.6 | 46.3 | 60.0 |
+| psrr_100hz (psrr), dB | 76.2 | 73.9 | 74.6 | 75.5 |
+| psrr_worst (psrr), dB | 36.1 | 36.8 | 37.0 | 35.8 |
+| phase_margin (loop), deg | 57.4 | 61.4 | 63.3 | 55.0 |
 | trimmed codes (trim), slope and value | 127, 132 | 137, 132 | 135, 130 | 128, 133 |
-| tc_trimmed at 2.3, 3.3, 3.6 V (trim), ppm/degC | 6.94, 7.15, 7.12 | 10.51, 9.74, 9.81 | 8.49, 8.72, 8.70 | 7.84, 8.09, 8.09 |
-| vref_trimmed at 2.3, 3.3, 3.6 V (trim), % | +0.053, +0.047, +0.050 | +0.023, +0.024, +0.030 | +0.040, +0.036, +0.041 | +0.035, +0.033, +0.038 |
+| tc_trimmed at 2.3, 3.3, 3.6 V (trim), ppm/degC | 6.95, 7.16, 7.14 | 10.55, 9.76, 9.82 | 8.49, 8.73, 8.71 | 7.84, 8.10, 8.10 |
+| vref_trimmed at 2.3, 3.3, 3.6 V (trim), % | +0.052, +0.046, +0.049 | +0.022, +0.022, +0.028 | +0.038, +0.035, +0.040 | +0.034, +0.033, +0.037 |
 
-Every DC point that these figures use was checked against a settling transient of the same circuit; all held, the largest difference 0.0026 mV (the slope scan at slow_cold). No block stopped working at a crossing, so no crossing needed a mend or a row of its own.
+Every DC point that these figures use was checked against a settling transient of the same circuit; all held, the largest difference 0.0068 mV (startup_current at ss_bcs). No block stopped working at a crossing, so no crossing needed a mend or a row of its own.
 
 The same table on commit a074420, with the Miller capacitor, the ramp follower and the old start-up cell, gave start-up times of 52.5 to 74.6 us from a ramp and 34.5 to 54.2 us from a static supply, PSRR at 100 Hz of 51.9 to 55.1 dB and phase margins of 57.6 to 62.6 deg; those figures no longer describe the circuit.
 
 ## Box TC against slope code at the corners
 
-`benches/slope_scan.py` sweeps VREF from 27 degC outward at slope codes 96 to 160 with the value code at 128 and the corner's supply, and gives the box TC at each. It ran at slow_cold (2.3 V) and fast_hot (3.6 V) through `make records` on the working tree of commit 82b0db3 (see Crossings), on the extracted blocks, with each code's 27 degC point and both ends checked against a settling transient (worst difference 0.0026 mV at slow_cold and 0.0019 mV at fast_hot).
+`benches/slope_scan.py` sweeps VREF from 27 degC outward at slope codes 96 to 160 with the value code at 128 and the corner's supply, and gives the box TC at each. It ran at slow_cold (2.3 V) and fast_hot (3.6 V) through `make records` on the working tree of commit 82b0db3, with the start-up cell before the restart change, on the extracted blocks, with each code's 27 degC point and both ends checked against a settling transient (worst difference 0.0026 mV at slow_cold and 0.0019 mV at fast_hot). The rerun in `make records` on commit b218061 (see Crossings) put the least box TC at code 136 at slow_cold (8.86 ppm/degC) and at code 128 at fast_hot (8.10 ppm/degC), within 0.04 ppm/degC of the table.
 
 | Slope code | 96 | 104 | 112 | 120 | 122 | 124 | 126 | 128 | 130 | 132 | 134 | 136 | 138 | 140 | 144 | 152 | 160 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -145,16 +145,16 @@ The bench makes vg with its own mirror-unit fixture, so vsw here differs by some
 
 ## Start-up with the gain stage's input skewed
 
-`benches/startup_skew.py` takes the start-up deck and the top level as they stand and adds a DC source in series with the OTA's vb input, which adds an input offset of either sign. The plan puts the offset's sigma near 0.8 mV, so 3.2 mV is 4 sigma, and 6 mV was run as well; the resized pair's offset sigma is smaller still. Each run ramps vdd in 10 us, once at slow_cold (-40 degC, 2.3 V) and once at fast_hot (125 degC, 3.6 V). The runs are those of `make records` on the working tree of commit 82b0db3 (see Crossings), on the extracted blocks.
+`benches/startup_skew.py` takes the start-up deck and the top level as they stand and adds a DC source in series with the OTA's vb input, which adds an input offset of either sign. The plan puts the offset's sigma near 0.8 mV, so 3.2 mV is 4 sigma, and 6 mV was run as well; the resized pair's offset sigma is smaller still. Each run ramps vdd in 10 us, once at slow_cold (-40 degC, 2.3 V) and once at fast_hot (125 degC, 3.6 V). The runs are those of `make records` on the working tree of commit b218061 (see Crossings), on the extracted blocks.
 
 | Added offset | slow_cold: settle, branch dip, VREF | fast_hot: settle, branch dip, VREF |
 |---|---|---|
-| -6 mV | 39.6 us, 3.9%, 0.5360 V | 21.5 us, 1.8%, 0.5324 V |
-| -3.2 mV | 39.4 us, 4.7%, 0.5202 V | 21.2 us, 1.8%, 0.5167 V |
-| +3.2 mV | 38.7 us, 7.0%, 0.4827 V | 19.3 us, 1.6%, 0.4800 V |
-| +6 mV | 38.3 us, 8.3%, 0.4652 V | 15.1 us, 1.5%, 0.4635 V |
+| -6 mV | 39.0 us, 12.2%, 0.5360 V | 23.2 us, 1.0%, 0.5323 V |
+| -3.2 mV | 38.8 us, 13.5%, 0.5202 V | 23.1 us, 0.9%, 0.5167 V |
+| +3.2 mV | 38.2 us, 17.1%, 0.4827 V | 22.4 us, 2.9%, 0.4800 V |
+| +6 mV | 37.8 us, 19.3%, 0.4652 V | 21.7 us, 3.2%, 0.4635 V |
 
-The core started and regulated in every case, within 40 us against the 100 us of the start-up row, and VREF overshot by at most 0.1% (fast_hot, +6 mV). An offset of either sign only moves the settled VREF, which the trim takes out. The same runs on commit a074420, with the ramp follower and the old start-up cell, settled within 37.6 to 51.7 us.
+The core started and regulated in every case, within 40 us against the 100 us of the start-up row, and VREF did not overshoot. On commit 82b0db3, with the start-up cell before the restart change, the same runs settled within 15.1 to 39.6 us with branch dips of 1.5 to 8.3%. An offset of either sign only moves the settled VREF, which the trim takes out. The same runs on commit a074420, with the ramp follower and the old start-up cell, settled within 37.6 to 51.7 us.
 
 ## Operating points of the extracted macro
 
@@ -218,7 +218,7 @@ Every figure of the table above was read from that run's model logs at the three
 
 ## Code map and trim yield through the model
 
-`make model-records` ran on the working tree of commit 82b0db3 (the circuits and benches of the README's run; the tree differed from it in docs only), with the 20-sample mismatch spread of that commit's clean-clone `make check`. It fitted the model at tt again from the block runs (`error_mv` 0.0715 mV, `error_extreme_mv` 0.1285 mV and `error_pattern_mv` 0.1009 mV, the same figures as the sign-off run at tt) and simulated the compiled model in ngspice, 4,096 instances a deck, in 5.7 minutes.
+`make model-records` ran on the working tree of commit 82b0db3 (with the start-up cell before the restart change; the tree differed from that commit in docs only), with the 20-sample mismatch spread of that commit's clean-clone `make check`. It fitted the model at tt again from the block runs (`error_mv` 0.0715 mV, `error_extreme_mv` 0.1285 mV and `error_pattern_mv` 0.1009 mV, the same figures as the sign-off run at tt) and simulated the compiled model in ngspice, 4,096 instances a deck, in 5.7 minutes.
 
 The whole 256 x 256 code map at 3.3 V, 27 and 125 degC, spans 0.4103 to 0.6295 V at 27 degC, and slopes (VREF(125 degC) / VREF(27 degC) − 1) from −3.09% to +4.38%. The procedure's choice from the four readings lands on the best code of the map:
 
@@ -270,7 +270,7 @@ Every operating point and both ramps stay within the 3.3 V gate rating, with 24 
 
 ## Start-up from every supply ramp
 
-These development runs led to the present gain stage and start-up cell. Each ran one bench at one corner and condition with `signoff sim`, with the start-up cell (and, in the first three, the gain stage) from its schematic and the other core blocks extracted, on the working tree of commit 9cf0610 with the variant named. The figures of the committed circuit are in the README, from the clean-clone run named there.
+These development runs led to the present gain stage and to the start-up cell that came before the restart change below. Each ran one bench at one corner and condition with `signoff sim`, with the start-up cell (and, in the first three, the gain stage) from its schematic and the other core blocks extracted, on the working tree of commit 9cf0610 with the variant named. That cell's figures came from the clean-clone run of commit 9824e77.
 
 The first runs replaced the Miller capacitor by a grounded one. Cc from x to vss gave a phase margin of 38.8 deg at tt (2 pF), 63.1 deg (4 pF) and 72.5 deg (6 pF) at mid-scale codes and 27 degC; 4.5 pF (54.8 um square) was kept, which gave 55.5 deg at worst over every corner, end and code pair in the clean-clone run.
 
@@ -285,16 +285,16 @@ The start-up cell went through these variants. The kick ratio is the width of th
 | kick on vg 20x, on x 60x, leaker gate on x, MS1 0.15/30 um | 39.9 us (slow_cold) | dip 104% | overshoot 0.16% at tt | the dip, and 76 nA of standing current at fast_hot |
 | kick on vg 10x, on x 60x, leaker gate on x, MS1 0.15/45 um | 33.3 us (slow_cold) | dip 13.2% | overshoot 6.0% at tt, 12.0% at fast_hot | the 10 ms overshoot |
 | the same with MK 15x | 36.7 us (slow_cold) | dip 86.0% | overshoot 0.99% at tt | the dip |
-| the same with MK 10x and MKR (committed) | 39.4 us (slow_cold) | dip 9.1% | overshoot 0.07% at tt, 0.26% at fast_hot | kept |
+| the same with MK 10x and MKR (kept then) | 39.4 us (slow_cold) | dip 9.1% | overshoot 0.07% at tt, 0.26% at fast_hot | kept |
 | the committed cell with MKP2 6/10 | 29.0 us (slow_cold) | overshoot 23.2%, dip 35.0% | overshoot 0.08% at tt | the static overshoot |
 
-On the extracted start-up and gain stage the committed cell gives a branch dip of up to 42.0% in the static start and 41.5% from a 10 us ramp, both at -40 degC and 3.6 V, where the schematic gave 9.1% at tt: the dip depends steeply on the kick's strength at 3.6 V, where the leak is largest, so `startup_branch_dip`, `startup_static_branch_dip` and `startup_ramp_branch_dip_100us` stay open with these attempts. Every variant above 10x on vg gave a larger dip, and every variant below it a larger overshoot after a slow ramp.
+On the extracted start-up and gain stage that cell gave a branch dip of up to 42.0% in the static start and 41.5% from a 10 us ramp, both at -40 degC and 3.6 V, where the schematic gave 9.1% at tt: the dip depends steeply on the kick's strength at 3.6 V, where the leak is largest, so `startup_branch_dip`, `startup_static_branch_dip` and `startup_ramp_branch_dip_100us` stay open with these attempts. Every variant above 10x on vg gave a larger dip, and every variant below it a larger overshoot after a slow ramp.
 
 A 100 ns supply step at tt, -40 degC and 3.6 V drove the nodes between the series leakers to -8.6 V with their wells on vdd and to -11 V in a well of their own, and -1.8 V with the kit's non-quasi-static model (rfmode=1 on the leakers). The single 0.15/200 um leaker left no node below -0.53 V. This is why the leaker is one straight device (design failures, series leakers and long sense devices in a 100 ns step).
 
 ## Device voltages over the rebuilt start-up
 
-`benches/device_stress.py` now runs a 100 ns supply step from 0 V as well, the fastest physical start, and prints for the worst device of each rating how long it stays above it (`t_over_us`, `t_over_vterminal_us`, `t_over_vce_us`) and a table of every device above a rating in any start. In the clean-clone run named in the README:
+`benches/device_stress.py` now runs a 100 ns supply step from 0 V as well, the fastest physical start, and prints for the worst device of each rating how long it stays above it (`t_over_us`, `t_over_vterminal_us`, `t_over_vce_us`) and a table of every device above a rating in any start. In the clean-clone run of commit 9824e77, before the restart change:
 
 | Corner | Gate to source or drain (static start) | Time above 3.3 V, worst device | Any two MOS terminals | QS, VCE with the base driven | QS, VCB | At rest, gate to source or drain |
 |---|---|---|---|---|---|---|
@@ -304,6 +304,34 @@ A 100 ns supply step at tt, -40 degC and 3.6 V drove the nodes between the serie
 | fast_hot, 3 mismatch samples | 3.600 V | up to 0.33 us | up to 3.606 V | up to 0.611 V | | up to 3.256 V |
 
 The 100 ns step reproduces none of the static start's overstress. In the step, vg follows vdd through M7 and the kick pulls the mirrors on within a few microseconds, so no MOS gate sees more than 3.226 V (the value ladder's code inputs on vsw at the end of the run) and QS's collector stays under 0.76 V. The mirrors' 3.6 V from gate to drain exists only in the held dead state of the static start, and so does vsw at 3.40 V at fast_hot. The old cell's other static-start stresses are gone with it: the node between MS1 and MSD no longer exists, and QS's collector is held by MKD.
+
+## Restart after a power-down
+
+`benches/restart.sp` powers the macro up, takes the supply to 0 V for 10 us, 200 us or 5 ms, and ramps it back in 10 us. Run with `signoff sim signoff/dulmera.toml restart --corner CORNER` on commit 25f5327 (the previous start-up cell, extracted core blocks), it gave these times from the start of the return ramp until VREF stays within 1%, at -40 degC and 2.3 V:
+
+| Corner | First start | 10 us at 0 V | 200 us at 0 V | 5 ms at 0 V |
+|---|---|---|---|---|
+| slow_cold | 39.1 us | 134.9 us | 167.7 us | 127.7 us |
+| tt | 33.9 us | 75.4 us | 76.3 us | 66.2 us |
+| fast_hot | 29.4 us | 46.0 us | stopped, time step too small | 43.9 us |
+
+Every other condition (125 degC, or 3.6 V) restarted within 48 us. The stopped run is why the bench now runs through `benches/ngrun.py` with trtol 1 (design failures).
+
+The variants below were run as ngspice reruns of those run folders, with the start-up cell replaced by the variant's schematic netlist and every other core block extracted, after 200 us at 0 V. "Dip" is the largest `branch_dip_pct` of the first start over slow_cold, tt and fast_hot at -40 degC and both supply ends, and "10 ms" is the largest overshoot from a 10 ms ramp at -40 degC (reruns of `startup_ramp` run folders, where measured).
+
+| Variant | Restart, slow_cold, -40 degC, 2.3 V | First start there | Dip | 10 ms | Why it was not kept |
+|---|---|---|---|---|---|
+| previous cell (leaker gate on x, CS 6 um) | 126.8 us | 36.3 us | 44.0% | 4.9% | the restart |
+| pulse on x from a 150 fF capacitor and a 1:12 mirror | 74.3 us | 47.1 us | | | slows every first start |
+| leaker gate on va | 47.9 us | 35.7 us | 65.7% | 5.9% | restart still waits on s |
+| gate on x, CS 10 um | 30.4 us | 25.9 us | 46.0% | 19.6% | the 10 ms overshoot |
+| gate on x, CS 12 um | 23.5 us | 24.4 us | 61.6% | | the dip |
+| gate on va, CS 12 um | 24.0 us | 24.5 us | | 19.3% (extracted) | the 10 ms overshoot |
+| gate on va, MXS 1/10 um | 145.0 us | 39.3 us | 79.3% | 0.5% | the restart (239 us at tt) |
+| gate on va, MXS 0.3/10 um (committed) | 36.2 us | 36.1 us | 71.5% | 1.2% | kept |
+| gate on va, MXS 0.45 or 0.6/10 um | 38.1, 52.0 us | 36.5, 37.1 us | 75.0, 76.9% | | no smaller dip, slower restart |
+
+With MXS at 0.3/10 um, 35 of the 36 restart conditions restarted at most 0.3 us slower than the first start at the same condition (schematic start-up cell). The 36th, tt at -40 degC and 2.3 V after 10 us at 0 V, stopped with a time step too small in the return ramp, before the deck set trtol. The figures of the committed, extracted cell are in the README, from the clean-clone run named there.
 
 ## Extraction gaps
 
